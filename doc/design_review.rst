@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before design work started, and the review's findings were fixed in the plan. A second review of the plan raised three more cases, and the bit-slice work found five of its own in simulation. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test comes with a later part of the work, the row names the part, and the part stands in ``signoff/pending``.
+
+The kit's corner sections are named as they load: the section ``fs`` of the combined model library gives slow NMOS and fast PMOS (nfet_01v8 at 1.3e-7 A/um against 3.3e-7 A/um at tt, pfet_01v8_lvt at L = 1 um at 2.5e-6 A/um against 1.0e-6 A/um), and ``sf`` the reverse.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 32 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A rising bit through two standard-threshold transmission gates into a low-threshold inverter took 0.73 us at tt and 1.18 us at ss, against a 490 ns window.
+     - Blocks every conversion row
+     - Dual-rail data path into a low-threshold master latch, so every capture is a pull-down by a standard NMOS.
+     - Slice bench rows ``slice_capture_ok`` and ``slice_capture`` at tt, ss and ff; the conversion rows with the register.
+   * - The estimator treated a pass device as a pull-down from the rail (13 ns predicted, 611 ns simulated).
+     - Breaks the 25% estimate requirement
+     - Pass devices are evaluated with the source at the moving node, and the delay cross-check covers capture as well as clock-to-bit delay.
+     - ``crosscheck_delay``, with the estimator (not built).
+   * - With preset_n low for one period, nz reached mid-supply after the first capture edge at tt and 0.55 V.
+     - Blocks the mismatch yield
+     - preset_n is held low for two periods, and the search holds the preset path at tt and 0.55 V.
+     - ``code0`` and ``mismatch_yield``, with the register (not built).
+   * - Paths 1.5 to 1.6 times slower at tt and 0.55 V than at ss and 0.6 V left about 32 of 40 mismatch samples passing.
+     - Blocks the mismatch yield
+     - The search holds capture slack at tt and 0.55 V with every path device at its 3-sigma weak mismatch.
+     - ``mismatch_yield``, with the sizing search (not built).
+   * - With uCox free in each fit, a VT computed from Celsius taken as kelvin is absorbed by n.
+     - Breaks the planted-fault acceptance
+     - The fit stores n, Vth0, eta and uCox, and the estimator computes VT from the corner's temperature. A fit with n outside 1 to 2 is refused.
+     - The fault entry on ``crosscheck_leakage``, with the estimator (not built).
+   * - ngspice's default gmin of 1e-12 S adds 0.6 pA per junction at 0.6 V, more than the off-current of the standard devices.
+     - Blocks ``crosscheck_leakage``
+     - gmin is 1e-15 S in every deck and sweep.
+     - ``[spice]`` of both signoff configurations, held by ``tests/test_configuration.py``; generated decks get their own test with the sweeps.
+   * - The low-threshold PMOS is past weak inversion at VGS = 0 at ff, so a sweep from 0 V leaves the fit window empty.
+     - Blocks the cross-check at ff
+     - Sweeps start at VGS = -0.4 V, and a window of fewer than 20 points is refused.
+     - Unit tests with the sweeps and fits (not built).
+   * - C vdd^2 charged on every transition counts the falling edge too.
+     - Blocks ``crosscheck_energy``
+     - C vdd^2 per rising transition only, checked against 72 fJ for ten rising transitions into 20 fF at 0.6 V.
+     - Unit test with the estimator (not built).
+   * - One calibration constant for all flavours put predicted over simulated drive current at 0.32, 1.03 and 0.60.
+     - Blocks ``crosscheck_delay``
+     - One constant per flavour, each calibrated on its own inverter chain at tt.
+     - ``crosscheck_delay``, with the estimator (not built).
+   * - On the plan's figures CI took about 66 minutes on two cores.
+     - Breaks the 60-minute CI limit
+     - Capture slack replaces the highest-clock search, the supply search takes at most four steps, and the stage budget is measured.
+     - ``doc/ci_budget.md``.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 32 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The nz nodes have no pull-up after preset. If the clock stops for a sample pause of 20 ms, nz(9) leaks low and the result reads 1000000000 for any input. Every bench clocks straight after preset, so no row sees it.
+     - Blocks correct conversion in the wearable's duty cycle
+     - Not built yet. The z chain must hold a standard-PMOS keeper on each nz, gated by z, and a register bench must preset, stop the clock until nz reaches its DC level, then convert.
+     - The register's z chain and its conversion bench (not built).
+   * - The ratioed master write is hardest with slow NMOS and fast PMOS, which no row covers. Simulation of the bit slice confirms it: every capture that writes against the stored value fails in the ``fs`` section at 0.6 V and at 0.55 V, while tt, ss and ff at 0.6 V pass.
+     - Yield loss on slow-NMOS, fast-PMOS dice inside the stated range
+     - Still open. The master pull-up is a weak always-on stack during the transparent phase and a strong clocked header otherwise, which passes every locked corner. A standard-NMOS write beating a low-threshold PMOS across the ``fs`` to ``ss`` spread of about 9 times in current was not found with any width or stack of this topology. The sizing search must hold write-ability at ``fs`` and 0.55 V.
+     - Crossings run of the slice bench in ``doc/bit_slice.md``; the sizing search (not built).
+   * - A two-period preset cannot raise nz through the standard PMOS pull-up at ss, 0 °C and 0.55 V.
+     - Blocks conversion at the cold, slow, low-supply crossing
+     - Not built yet. The search must hold the preset path at ss, 0 °C and 0.55 V, and the port table must state the minimum preset_n width that results.
+     - The register's z chain and the sizing search (not built).
+
+Bit-slice work
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 32 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A master latch written against a static low-threshold PMOS (0.42/1.0 um) stayed at 0.44 V at tt and 0.6 V behind three standard pass devices of 3 um.
+     - Blocks every capture
+     - The latch PMOS are fed from a shared node that a stack of two weak PMOS (0.42/0.75 um) supplies while the master is transparent and a clocked header supplies while it holds.
+     - ``slice_capture_ok`` at tt, ss and ff.
+   * - The comparator complement from a standard inverter rises in microseconds, and the restoring rail of the master had to charge it through the pass path.
+     - Capture time near 450 ns at ss
+     - The false rail of the comparator path is a gated pull-down by cmp itself, so the slow rail never loads the master.
+     - ``slice_capture`` at ss.
+   * - A static slave latch pulled the weak side of the master through the slave gate when it opened, and the capture was lost at ``sf``.
+     - Blocks captures at a crossing
+     - The slave latch has a clocked header and footer and is off while the slave is transparent.
+     - ``slice_capture_ok`` at every corner.
+   * - A preset made by a standard inverter rose to 0.35 V only after 1.5 us at ss, so the clear from a stored one was lost within the two-period preset.
+     - Blocks the preset at ss
+     - preset_n enters two low-threshold clock gates (the master gate enable and the header gate), whose outputs are both high only during preset. A stack of two standard NMOS driven by them pulls the master down.
+     - ``slice_capture_ok`` (the second preset clears a stored one).
+   * - With the master gate open during preset, the data path pulled the other master rail down and the latch resolved to one.
+     - Blocks the preset
+     - The master gate is held closed while preset_n is low.
+     - ``slice_capture_ok``.

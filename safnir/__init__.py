@@ -1,0 +1,1 @@
+"""Near-threshold logic sizing on SKY130."""

@@ -1,0 +1,7 @@
+"""Own SKY130 layout primitives and a row-and-channel cell generator."""
+
+from .primitives import LayoutError
+from .rows import Device, build_cell, write_gds
+from .tech import KitError
+
+__all__ = ["Device", "KitError", "LayoutError", "build_cell", "write_gds"]

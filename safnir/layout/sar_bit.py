@@ -1,0 +1,89 @@
+"""Device list of the sar_bit layout, kept apart from the schematic so that LVS compares two descriptions."""
+
+from .rows import Device
+
+CELL = "sar_bit"
+PORTS = ("clk", "preset_n", "nz", "cmp", "b_up", "b_up_n", "b", "b_n", "vdd", "vss")
+MODELS = {"n": "nfet_01v8", "nlvt": "nfet_01v8_lvt", "p": "pfet_01v8", "plvt": "pfet_01v8_lvt"}
+
+# name, drain, gate, source, model, size group
+TABLE = (
+    # CLOCK BUFFERS
+    ("xc1n", "ckn", "clk", "vss", "nlvt", "clock_n"),
+    ("xc1p", "ckn", "clk", "vdd", "plvt", "clock_p"),
+    ("xc2n", "ck", "ckn", "vss", "nlvt", "clock_n"),
+    ("xc2p", "ck", "ckn", "vdd", "plvt", "clock_p"),
+
+    # MASTER GATE ENABLE
+    ("xgn1", "mgb", "ckn", "g1", "nlvt", "gate_n"),
+    ("xgn2", "g1", "preset_n", "vss", "nlvt", "gate_n"),
+    ("xgp1", "mgb", "ckn", "vdd", "plvt", "gate_p"),
+    ("xgp2", "mgb", "preset_n", "vdd", "plvt", "gate_p"),
+    ("xgn3", "mg", "mgb", "vss", "nlvt", "clock_n"),
+    ("xgp3", "mg", "mgb", "vdd", "plvt", "clock_p"),
+
+    # HEADER GATE
+    ("xhn1", "hg", "ck", "h1", "nlvt", "gate_n"),
+    ("xhn2", "h1", "preset_n", "vss", "nlvt", "gate_n"),
+    ("xhp1", "hg", "ck", "vdd", "plvt", "gate_p"),
+    ("xhp2", "hg", "preset_n", "vdd", "plvt", "gate_p"),
+
+    # PRESET
+    ("xpd1", "mt", "hg", "p1", "n", "preset_pull"),
+    ("xpd2", "p1", "mgb", "vss", "n", "preset_pull"),
+
+    # INPUT SELECT
+    ("xsct", "xt", "b", "cmp", "n", "select_n"),
+    ("xscpt", "xt", "b_n", "cmp", "p", "select_p"),
+    ("xsst", "xt", "b_n", "b_up", "n", "select_n"),
+    ("xsspt", "xt", "b", "b_up", "p", "select_p"),
+    ("xcmp", "xf", "cmp", "cx", "n", "cmp_pull"),
+    ("xscf", "cx", "b", "vss", "n", "select_n"),
+    ("xssf", "xf", "b_n", "b_up_n", "n", "select_n"),
+    ("xsspf", "xf", "b", "b_up_n", "p", "select_p"),
+
+    # MASTER GATE AND HOLD
+    ("xmgt", "yt", "mg", "xt", "n", "master_gate_n"),
+    ("xmgpt", "yt", "ck", "xt", "p", "master_gate_p"),
+    ("xmgf", "yf", "mg", "xf", "n", "master_gate_n"),
+    ("xmgpf", "yf", "ck", "xf", "p", "master_gate_p"),
+    ("xht", "mt", "nz", "yt", "n", "hold"),
+    ("xhf", "mf", "nz", "yf", "n", "hold"),
+
+    # MASTER LATCH
+    ("xmln1", "mf", "mt", "vss", "nlvt", "master_latch_n"),
+    ("xmlp1", "mf", "mt", "mv", "plvt", "master_latch_p"),
+    ("xmln2", "mt", "mf", "vss", "nlvt", "master_latch_n"),
+    ("xmlp2", "mt", "mf", "mv", "plvt", "master_latch_p"),
+    ("xmhs", "mv", "hg", "vdd", "plvt", "master_header"),
+    ("xmw1", "mv", "vss", "w1", "plvt", "master_weak"),
+    ("xmw2", "w1", "vss", "vdd", "plvt", "master_weak"),
+
+    # SLAVE GATE AND LATCH
+    ("xsgnt", "st", "ck", "mt", "nlvt", "slave_gate_n"),
+    ("xsgpt", "st", "ckn", "mt", "plvt", "slave_gate_p"),
+    ("xsgnf", "sf", "ck", "mf", "nlvt", "slave_gate_n"),
+    ("xsgpf", "sf", "ckn", "mf", "plvt", "slave_gate_p"),
+    ("xsln1", "sf", "st", "sv", "nlvt", "slave_latch_n"),
+    ("xslp1", "sf", "st", "su", "plvt", "slave_latch_p"),
+    ("xsln2", "st", "sf", "sv", "nlvt", "slave_latch_n"),
+    ("xslp2", "st", "sf", "su", "plvt", "slave_latch_p"),
+    ("xsft", "sv", "ckn", "vss", "nlvt", "slave_footer"),
+    ("xsht", "su", "ck", "vdd", "plvt", "slave_header"),
+
+    # OUTPUT DRIVERS
+    ("xdbn", "b", "sf", "vss", "nlvt", "driver_n"),
+    ("xdbp", "b", "sf", "vdd", "plvt", "driver_p"),
+    ("xdnn", "b_n", "st", "vss", "nlvt", "driver_n"),
+    ("xdnp", "b_n", "st", "vdd", "plvt", "driver_p"),
+)
+
+
+def devices(sizes):
+    """Devices of the cell with W and L from `sizes`, a mapping of group to an object with w_nm and l_nm."""
+    placed = []
+    for name, drain, gate, source, kind, group in TABLE:
+        size = sizes[group]
+        body = "vss" if kind.startswith("n") else "vdd"
+        placed.append(Device(name, MODELS[kind], drain, gate, source, body, size.w_nm / 1000, size.l_nm / 1000))
+    return placed

@@ -1,0 +1,93 @@
+# driver_p, a low-threshold PMOS group, at l = 0.35 um
+
+[sar_bit.clock_n]
+w = 1.0
+l = 0.35
+
+[sar_bit.clock_p]
+w = 2.0
+l = 0.5
+
+[sar_bit.gate_n]
+w = 1.0
+l = 0.35
+
+[sar_bit.gate_p]
+w = 0.84
+l = 0.5
+
+[sar_bit.preset_pull]
+w = 5.0
+l = 0.35
+
+[sar_bit.select_n]
+w = 4.0
+l = 0.35
+
+[sar_bit.select_p]
+w = 0.42
+l = 0.35
+
+[sar_bit.cmp_pull]
+w = 4.0
+l = 0.35
+
+[sar_bit.master_gate_n]
+w = 4.0
+l = 0.35
+
+[sar_bit.master_gate_p]
+w = 0.42
+l = 0.35
+
+[sar_bit.hold]
+w = 4.0
+l = 0.35
+
+[sar_bit.master_latch_n]
+w = 0.84
+l = 0.35
+
+[sar_bit.master_latch_p]
+w = 0.84
+l = 0.5
+
+[sar_bit.master_header]
+w = 1.5
+l = 0.5
+
+[sar_bit.master_weak]
+w = 0.42
+l = 0.75
+
+[sar_bit.slave_gate_n]
+w = 0.84
+l = 0.35
+
+[sar_bit.slave_gate_p]
+w = 0.84
+l = 0.5
+
+[sar_bit.slave_latch_n]
+w = 0.42
+l = 0.35
+
+[sar_bit.slave_latch_p]
+w = 0.42
+l = 0.5
+
+[sar_bit.slave_footer]
+w = 0.42
+l = 0.35
+
+[sar_bit.slave_header]
+w = 0.42
+l = 0.5
+
+[sar_bit.driver_n]
+w = 1.5
+l = 0.35
+
+[sar_bit.driver_p]
+w = 1.5
+l = 0.35

@@ -1,0 +1,29 @@
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = sorted((ROOT / "signoff").glob("*.toml"))
+CONFIGS = [path for path in CONFIGS if not path.name.endswith(".limits.toml")]
+
+
+def gmin(options):
+    match = re.search(r"\bgmin\s*=\s*([0-9.eE+-]+)", options)
+    return float(match.group(1)) if match else None
+
+
+@pytest.mark.parametrize("path", CONFIGS, ids=lambda path: path.name)
+def test_every_simulation_sets_gmin(path):
+    config = tomllib.loads(path.read_text())
+    assert gmin(config.get("spice", {}).get("options", "")) == pytest.approx(1e-15)
+
+
+def test_gmin_reader_refuses_the_default():
+    assert gmin("reltol=1e-4") is None
+    assert gmin("gmin=1e-12") == pytest.approx(1e-12)
+
+
+def test_both_blocks_have_a_configuration():
+    assert {path.stem for path in CONFIGS} == {"sar_register", "sram8t"}

@@ -1,0 +1,77 @@
+import pytest
+
+from safnir.flavour import FlavourError, check, on_clock_to_q
+
+N = "sky130_fd_pr__nfet_01v8"
+NLVT = "sky130_fd_pr__nfet_01v8_lvt"
+P = "sky130_fd_pr__pfet_01v8"
+PLVT = "sky130_fd_pr__pfet_01v8_lvt"
+
+
+# GROUPS
+@pytest.mark.parametrize("group", [
+    "clock_n", "clock_p", "master_latch_n", "master_latch_p", "master_header", "master_weak",
+    "slave_gate_n", "slave_gate_p", "slave_latch_n", "slave_latch_p", "slave_footer",
+    "slave_header", "driver_n", "driver_p",
+])
+def test_clock_to_q_groups(group):
+    assert on_clock_to_q(group)
+
+
+@pytest.mark.parametrize("group", [
+    "select_n", "select_p", "cmp_pull", "master_gate_n", "master_gate_p", "hold",
+    "preset_inv_n", "preset_inv_p", "preset_pull",
+])
+def test_standard_groups(group):
+    assert not on_clock_to_q(group)
+
+
+# DEVICES
+def test_rule_kept():
+    check([
+        ("xc1n", NLVT, "clock_n", 0.35),
+        ("xc1p", PLVT, "clock_p", 0.5),
+        ("xsct", N, "select_n", 0.35),
+        ("xscpt", P, "select_p", 0.35),
+        ("xmw1", PLVT, "master_weak", 0.75),
+    ])
+
+
+def test_low_threshold_in_standard_group_refused():
+    with pytest.raises(FlavourError, match="xsct: .*low-threshold.*select_n"):
+        check([("xsct", NLVT, "select_n", 0.35)])
+
+
+def test_low_threshold_pmos_in_standard_group_refused():
+    with pytest.raises(FlavourError, match="xmgpt: .*low-threshold.*master_gate_p"):
+        check([("xmgpt", PLVT, "master_gate_p", 0.5)])
+
+
+def test_standard_in_clock_to_q_group_refused():
+    with pytest.raises(FlavourError, match="xc1n: .*standard.*clock_n"):
+        check([("xc1n", N, "clock_n", 0.35)])
+
+
+def test_standard_pmos_in_clock_to_q_group_refused():
+    with pytest.raises(FlavourError, match="xdbp: .*standard.*driver_p"):
+        check([("xdbp", P, "driver_p", 0.5)])
+
+
+def test_low_threshold_pmos_length_035_refused():
+    with pytest.raises(FlavourError, match="xc1p: .*l = 0.35 um"):
+        check([("xc1p", PLVT, "clock_p", 0.35)])
+
+
+def test_low_threshold_pmos_length_at_limit_taken():
+    check([("xc1p", PLVT, "clock_p", 0.5 - 1e-12)])
+
+
+def test_unknown_model_refused():
+    with pytest.raises(FlavourError, match="xc1n: model sky130_fd_pr__nfet_03v3_nvt"):
+        check([("xc1n", "sky130_fd_pr__nfet_03v3_nvt", "clock_n", 0.5)])
+
+
+def test_every_fault_reported():
+    with pytest.raises(FlavourError) as caught:
+        check([("xsct", NLVT, "select_n", 0.35), ("xc1n", N, "clock_n", 0.35)])
+    assert "xsct" in str(caught.value) and "xc1n" in str(caught.value)

@@ -1,0 +1,122 @@
+import json
+import os
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from safnir.layout import Device, KitError, LayoutError, build_cell, write_gds
+from safnir.layout import primitives, tech
+
+CASES = Path(__file__).parent / "cases"
+KIT_READY = "PDK_ROOT" in os.environ and (Path(os.environ["PDK_ROOT"]) / tech.LAYER_FILE).is_file()
+needs_kit = pytest.mark.skipif(not KIT_READY, reason="sky130A kit not installed under PDK_ROOT")
+
+
+def gates(canvas):
+    cell, layers = canvas.cell, canvas.layers
+    diff = kdb.Region(cell.begin_shapes_rec(layers["diff"])).merged()
+    poly = kdb.Region(cell.begin_shapes_rec(layers["poly"])).merged()
+    shapes = list((diff & poly).each_merged())
+    assert all(shape.is_box() for shape in shapes)
+    return sorted((shape.bbox().height(), shape.bbox().width()) for shape in shapes)
+
+
+def inverter(bulk="vss"):
+    return [
+        Device("MN", "nfet_01v8", "y", "a", "vss", bulk, 0.42, 0.15),
+        Device("MP", "pfet_01v8", "y", "a", "vdd", "vdd", 0.84, 0.15),
+    ]
+
+
+# GATE SIZES
+@needs_kit
+@pytest.mark.parametrize("model", sorted(tech.MODELS))
+@pytest.mark.parametrize("w, l", [(0.42, 0.35), (0.84, 0.5), (1.5, 1.0), (3.0, 0.35), (0.655, 0.455)])
+def test_mos_gate_matches_request(model, w, l):
+    canvas = primitives.new_canvas("one")
+    primitives.mos(canvas, model, w, l)
+    assert gates(canvas) == [(tech.dbu(w), tech.dbu(l))]
+
+
+@needs_kit
+@pytest.mark.parametrize("model", ["nfet_01v8", "pfet_01v8", "nfet_01v8_lvt"])
+def test_mos_short_gate(model):
+    canvas = primitives.new_canvas("one")
+    primitives.mos(canvas, model, 0.42, 0.15, side=-1)
+    assert gates(canvas) == [(420, 150)]
+
+
+@needs_kit
+def test_cell_gates_match_case():
+    case = json.loads((CASES / "layout_mix.json").read_text())
+    layout = build_cell(case["cell"], case["devices"], case["ports"])
+    wanted = sorted((tech.dbu(d["w"]), tech.dbu(d["l"])) for d in case["devices"])
+    assert gates(layout.canvas) == wanted
+    assert layout.area_um2 > 0
+
+
+def test_case_matches_spice():
+    case = json.loads((CASES / "layout_mix.json").read_text())
+    lines = [line.split() for line in (CASES / "layout_mix.spice").read_text().splitlines()]
+    header = next(line for line in lines if line and line[0].lower() == ".subckt")
+    assert header[1] == case["cell"]
+    assert sorted(header[2:]) == sorted(case["ports"])
+    spice = {}
+    for line in lines:
+        if line and line[0].upper().startswith("X"):
+            values = dict(item.split("=") for item in line[6:])
+            spice[line[0][1:]] = (line[1:5], line[5], float(values["W"]), float(values["L"]))
+    listed = {d["name"]: ([d["d"], d["g"], d["s"], d["b"]], tech.MODEL_PREFIX + d["model"], d["w"], d["l"])
+              for d in case["devices"]}
+    assert spice == listed
+
+
+# REFUSALS
+def test_unknown_kit_writes_nothing(tmp_path):
+    target = tmp_path / "cell.gds"
+    with pytest.raises(KitError, match="nokit"):
+        write_gds("cell", inverter(), ["a", "y"], target, kit="nokit")
+    assert not target.exists()
+
+
+def test_missing_pdk_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="sky130A.lyp"):
+        write_gds("cell", inverter(), ["a", "y"], tmp_path / "cell.gds")
+    assert not (tmp_path / "cell.gds").exists()
+
+
+def test_unset_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        build_cell("cell", inverter(), ["a", "y"])
+
+
+@needs_kit
+def test_bulk_off_rail_refused(tmp_path):
+    with pytest.raises(LayoutError, match="bulk"):
+        write_gds("cell", inverter(bulk="y"), ["a", "y"], tmp_path / "cell.gds")
+    assert not (tmp_path / "cell.gds").exists()
+
+
+@needs_kit
+@pytest.mark.parametrize("w, l", [(0.4, 0.35), (0.42, 0.1), (0.4201, 0.35)])
+def test_bad_sizes_refused(w, l):
+    devices = [Device("MN", "nfet_01v8", "y", "a", "vss", "vss", w, l)]
+    with pytest.raises(LayoutError):
+        build_cell("cell", devices, ["a", "y"])
+
+
+# LAYERS
+@needs_kit
+def test_layers_read_from_kit():
+    layers = tech.read_layers()
+    assert set(layers) == set(tech.LAYER_NAMES)
+    assert layers["met1_pin"][0] == layers["met1"][0] != layers["met2"][0]
+    assert len(set(layers.values())) == len(layers)
+
+
+def test_drawn_sizes_keep_rules():
+    short = {rule: margin for rule, margin in tech.rule_margins().items() if margin < 0}
+    assert not short

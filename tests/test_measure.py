@@ -1,0 +1,170 @@
+import numpy as np
+import pytest
+
+from safnir import measure
+
+VDD = 0.6
+STEP = 0.5e-9
+SCHEDULE = [  # nz, cmp, b_up for the periods after the preset, as in benches/slice.sp
+    (1, 0, 1), (1, 1, 0), (1, 0, 0), (1, 0, 0), (1, 0, 1), (0, 0, 0),
+    (1, 0, 0), (0, 0, 1), (1, 1, 0), (1, 1, 1), (1, 1, 0),
+]
+
+
+# SYNTHETIC BENCH
+
+def pwl(time, points):
+    times, values = zip(*points)
+    return np.interp(time, times, values)
+
+
+def steps(time, start, changes, edge=10e-9):
+    """Logic wave that starts at `start` and takes each (time, level) of `changes` with a linear edge."""
+    points = [(0.0, start * VDD)]
+    level = start
+    for when, value in changes:
+        points += [(when, level * VDD), (when + edge, value * VDD)]
+        level = value
+    return pwl(time, points)
+
+
+def synthetic(capture_delays=None, b_delays=None, final_levels=None, schedule=SCHEDULE):
+    """Waves of a correct slice: master rails ramp linearly for `capture_delays[k]` after the data change."""
+    stop = 15.2e-6
+    time = np.arange(0, stop + STEP / 2, STEP)
+    capture_delays = capture_delays or {}
+    b_delays = b_delays or {}
+    final_levels = final_levels or {}
+
+    clock_points = [(0.0, 0.0)]
+    for k in range(15):
+        rise = 0.5e-6 + k * 1e-6
+        clock_points += [(rise, 0.0), (rise + 10e-9, VDD), (rise + 500e-9, VDD), (rise + 510e-9, 0.0)]
+    clk = pwl(time, clock_points)
+
+    preset_n = steps(time, 0, [(2.0e-6, 1), (13.0e-6, 0)])
+    nz = steps(time, 1, [(2.01e-6 + k * 1e-6, s[0]) for k, s in enumerate(schedule)])
+    cmp = steps(time, 0, [(2.01e-6 + k * 1e-6, s[1]) for k, s in enumerate(schedule)])
+    b_up = steps(time, 0, [(2.01e-6 + k * 1e-6, s[2]) for k, s in enumerate(schedule)])
+
+    bit = 0
+    b_points = [(0.0, 0.0)]
+    mt_points = [(0.0, 0.0)]
+    for k in range(15):
+        edge = 0.505e-6 + k * 1e-6
+        period = k - 2
+        if edge > 13.0e-6 or period < 0:
+            new = 0
+        else:
+            nz_k, cmp_k, b_up_k = schedule[period]
+            new = bit if not nz_k else (cmp_k if bit else b_up_k)
+        if new != bit:
+            start = edge - 490e-9
+            delay = capture_delays.get(period, 100e-9)
+            b_delay = b_delays.get(period, 30e-9)
+            mt_points += [(start, bit * VDD), (start + delay, new * VDD)]
+            b_points += [(edge + b_delay - 10e-9, bit * VDD), (edge + b_delay + 10e-9, new * VDD)]
+        final = final_levels.get(period)
+        if final is not None:
+            mt_points += [(edge - 20e-9, final), (edge + 1e-9, final), (edge + 20e-9, new * VDD)]
+        bit = new
+    mt = pwl(time, mt_points)
+    b = pwl(time, b_points)
+
+    return {"time": time, "vdd": np.full_like(time, VDD), "clk": clk, "preset_n": preset_n,
+            "nz": nz, "cmp": cmp, "b_up": b_up, "b": b, "b_n": VDD - b, "mt": mt, "mf": VDD - mt}
+
+
+# HAND-WORKED FIGURES
+
+def test_linear_ramps_give_the_hand_worked_figures():
+    # The master rails ramp linearly over 200 ns from the data crossing, so they enter the 10 % band
+    # after 180 ns. b crosses mid-supply 30 ns after the clock does.
+    waves = synthetic(capture_delays={0: 200e-9})
+    figures = measure.slice_figures(measure.slice_captures(waves))
+    assert figures["capture_ok"] == 1
+    assert figures["capture_ns"] == pytest.approx(180, abs=1.0)
+    assert figures["clock_to_q_ns"] == pytest.approx(30, abs=0.6)
+
+
+def test_every_capture_kind_is_found():
+    kinds = [capture.kind for capture in measure.slice_captures(synthetic())]
+    for kind in measure.SLICE_KINDS + ("preset",):
+        assert kind in kinds
+
+
+# WORST CAPTURE, BOTH ORDERS
+
+@pytest.mark.parametrize("first, second", [(120e-9, 220e-9), (220e-9, 120e-9)])
+def test_worst_capture_is_taken_in_either_order(first, second):
+    waves = synthetic(capture_delays={0: first, 2: second})
+    figures = measure.slice_figures(measure.slice_captures(waves))
+    assert figures["capture_ns"] == pytest.approx(0.9 * 220, abs=1.0)
+
+
+@pytest.mark.parametrize("first, second", [(20e-9, 40e-9), (40e-9, 20e-9)])
+def test_worst_clock_to_q_is_taken_in_either_order(first, second):
+    waves = synthetic(b_delays={0: first, 2: second})
+    assert measure.slice_figures(measure.slice_captures(waves))["clock_to_q_ns"] == pytest.approx(40, abs=0.6)
+
+
+# SETTLING BAND
+
+def test_rail_just_outside_the_band_is_not_settled():
+    waves = synthetic(final_levels={0: 0.9 * VDD - 0.003})
+    assert measure.slice_figures(measure.slice_captures(waves))["capture_ok"] == 0
+
+
+def test_rail_just_inside_the_band_is_settled():
+    waves = synthetic(final_levels={0: 0.9 * VDD + 0.003})
+    assert measure.slice_figures(measure.slice_captures(waves))["capture_ok"] == 1
+
+
+def test_wrong_result_is_caught():
+    # b misses the shift to one at 6.505 us and recovers before the next edge
+    waves = synthetic()
+    late = (waves["time"] > 6.5e-6) & (waves["time"] < 6.7e-6)
+    waves["b"] = np.where(late, 0.0, waves["b"])
+    waves["b_n"] = VDD - waves["b"]
+    assert measure.slice_figures(measure.slice_captures(waves))["capture_ok"] == 0
+
+
+# BAD INPUT
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "slice.txt", measure.SLICE_COLUMNS)
+
+
+def test_garbled_waveform_file_fails(tmp_path):
+    path = tmp_path / "slice.txt"
+    path.write_text("0 0.6 0 0.6\n1e-9 0.6 1e-9 nonsense\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, measure.SLICE_COLUMNS)
+
+
+def test_short_waveform_file_fails(tmp_path):
+    path = tmp_path / "slice.txt"
+    path.write_text("0 0.6 0 0.6\n1e-9 0.6 1e-9 0.6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, measure.SLICE_COLUMNS)
+
+
+def test_bench_without_a_hold_capture_fails():
+    schedule = [(1, s[1], s[2]) for s in SCHEDULE]
+    with pytest.raises(measure.MeasureError, match="hold"):
+        measure.slice_figures(measure.slice_captures(synthetic(schedule=schedule)))
+
+
+def test_command_line_fails_without_waveforms(tmp_path, capsys):
+    assert measure.main(["slice", "--dir", str(tmp_path)]) == 1
+    assert "no waveform file" in capsys.readouterr().err
+
+
+def test_cell_that_never_switches_has_no_clock_to_q():
+    waves = synthetic()
+    waves["b"] = np.zeros_like(waves["b"])
+    waves["b_n"] = VDD - waves["b"]
+    figures = measure.slice_figures(measure.slice_captures(waves))
+    assert figures["capture_ok"] == 0
+    assert "clock_to_q_ns" not in figures

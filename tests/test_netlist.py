@@ -1,0 +1,251 @@
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from safnir import netlist
+from safnir.kit import kit
+from safnir.netlist import NetlistError
+from safnir.sizes import SizesError, load, um_text
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+LEAD_SIZES = ROOT / "sizes" / "sar_register.toml"
+PORTS = "clk preset_n nz cmp b_up b_up_n b b_n vdd vss".split()
+MODELS = {
+    "n": "sky130_fd_pr__nfet_01v8",
+    "nlvt": "sky130_fd_pr__nfet_01v8_lvt",
+    "p": "sky130_fd_pr__pfet_01v8",
+    "plvt": "sky130_fd_pr__pfet_01v8_lvt",
+}
+
+
+# The device table of the cell, written out apart from the schematic script.
+# name: drain gate source, flavour, size group
+CELL = """
+xc1n ckn clk vss nlvt clock_n
+xc1p ckn clk vdd plvt clock_p
+xc2n ck ckn vss nlvt clock_n
+xc2p ck ckn vdd plvt clock_p
+xgn1 mgb ckn g1 nlvt gate_n
+xgn2 g1 preset_n vss nlvt gate_n
+xgp1 mgb ckn vdd plvt gate_p
+xgp2 mgb preset_n vdd plvt gate_p
+xgn3 mg mgb vss nlvt clock_n
+xgp3 mg mgb vdd plvt clock_p
+xhn1 hg ck h1 nlvt gate_n
+xhn2 h1 preset_n vss nlvt gate_n
+xhp1 hg ck vdd plvt gate_p
+xhp2 hg preset_n vdd plvt gate_p
+xpd1 mt hg p1 n preset_pull
+xpd2 p1 mgb vss n preset_pull
+xsct xt b cmp n select_n
+xscpt xt b_n cmp p select_p
+xsst xt b_n b_up n select_n
+xsspt xt b b_up p select_p
+xcmp xf cmp cx n cmp_pull
+xscf cx b vss n select_n
+xssf xf b_n b_up_n n select_n
+xsspf xf b b_up_n p select_p
+xmgt yt mg xt n master_gate_n
+xmgpt yt ck xt p master_gate_p
+xmgf yf mg xf n master_gate_n
+xmgpf yf ck xf p master_gate_p
+xht mt nz yt n hold
+xhf mf nz yf n hold
+xmln1 mf mt vss nlvt master_latch_n
+xmlp1 mf mt mv plvt master_latch_p
+xmln2 mt mf vss nlvt master_latch_n
+xmlp2 mt mf mv plvt master_latch_p
+xmhs mv hg vdd plvt master_header
+xmw1 mv vss w1 plvt master_weak
+xmw2 w1 vss vdd plvt master_weak
+xsgnt st ck mt nlvt slave_gate_n
+xsgpt st ckn mt plvt slave_gate_p
+xsgnf sf ck mf nlvt slave_gate_n
+xsgpf sf ckn mf plvt slave_gate_p
+xsln1 sf st sv nlvt slave_latch_n
+xslp1 sf st su plvt slave_latch_p
+xsln2 st sf sv nlvt slave_latch_n
+xslp2 st sf su plvt slave_latch_p
+xsft sv ckn vss nlvt slave_footer
+xsht su ck vdd plvt slave_header
+xdbn b sf vss nlvt driver_n
+xdbp b sf vdd plvt driver_p
+xdnn b_n st vss nlvt driver_n
+xdnp b_n st vdd plvt driver_p
+"""
+EXPECTED = [line.split() for line in CELL.strip().splitlines()]
+
+
+def write(tmp_path, sizes, capsys):
+    out = tmp_path / "sar_bit.spice"
+    code = netlist.main(["sar_bit", "--sizes", str(sizes), "--out", str(out)])
+    return code, out, capsys.readouterr().err
+
+
+def read_netlist(text):
+    lines = text.splitlines()
+    header = lines[1].split()
+    devices = [line.split() for line in lines[2:] if line != ".ends"]
+    return lines[0], header, devices
+
+
+@pytest.fixture(scope="module")
+def generated(tmp_path_factory):
+    out, _ = netlist.build("sar_bit", out=tmp_path_factory.mktemp("netlist") / "sar_bit.spice")
+    return out.read_text()
+
+
+# SIZES FILE REFUSALS
+def test_missing_sizes_file_refused(tmp_path, capsys):
+    code, out, err = write(tmp_path, tmp_path / "absent.toml", capsys)
+    assert code == 2 and not out.exists()
+    assert "absent.toml" in err and "not found" in err
+
+
+def test_garbled_sizes_file_refused(tmp_path, capsys):
+    code, out, err = write(tmp_path, CASES / "sizes_garbled.toml", capsys)
+    assert code == 2 and not out.exists()
+    assert "sizes_garbled.toml" in err and "TOML" in err
+
+
+def test_length_0345_refused(tmp_path, capsys):
+    code, out, err = write(tmp_path, CASES / "sizes_l_0345.toml", capsys)
+    assert code == 2 and not out.exists()
+    assert "sar_bit.cmp_pull" in err and "0.345" in err
+
+
+def test_length_035_taken(tmp_path, capsys):
+    code, out, err = write(tmp_path, CASES / "sizes_l_035.toml", capsys)
+    assert code == 0, err
+    assert "xcmp xf cmp cx vss sky130_fd_pr__nfet_01v8 w=4 l=0.35" in out.read_text().splitlines()
+
+
+def test_width_0415_refused(tmp_path, capsys):
+    code, out, err = write(tmp_path, CASES / "sizes_w_0415.toml", capsys)
+    assert code == 2 and not out.exists()
+    assert "sar_bit.select_p" in err and "0.415" in err
+
+
+def test_lvt_pmos_length_refused_by_writer(tmp_path, capsys):
+    code, out, err = write(tmp_path, CASES / "sizes_lvt_pmos_l_035.toml", capsys)
+    assert code == 2 and not out.exists()
+    assert "xdbp" in err and "xdnp" in err
+
+
+def test_refusal_keeps_previous_netlist(tmp_path, capsys):
+    out = tmp_path / "sar_bit.spice"
+    out.write_text("previous\n")
+    code = netlist.main(["sar_bit", "--sizes", str(CASES / "sizes_l_0345.toml"), "--out", str(out)])
+    assert code == 2
+    assert out.read_text() == "previous\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["sar_bit.spice"]
+
+
+# SIZES LOADER
+def test_sizes_on_grid_and_at_minimum(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text("[sar_bit.a]\nw = 0.42\nl = 0.35\n[sar_bit.b]\nw = 12.345\nl = 1\n")
+    sizes = load(path, "sar_bit")
+    assert (sizes["a"].w_nm, sizes["a"].l_nm) == (420, 350)
+    assert (um_text(sizes["b"].w_nm), um_text(sizes["b"].l_nm)) == ("12.345", "1")
+
+
+@pytest.mark.parametrize("entry, words", [
+    ("w = 0.4201\nl = 0.35", "off the 5 nm grid"),
+    ("w = 0.42\nl = 0.352", "off the 5 nm grid"),
+    ("w = '1.0'\nl = 0.35", "not a number"),
+    ("w = true\nl = 0.35", "not a number"),
+    ("w = 1.0", "lacks l"),
+    ("w = 0.42\nl = 0.3449999", "off the 5 nm grid"),
+])
+def test_sizes_refused(tmp_path, entry, words):
+    path = tmp_path / "sizes.toml"
+    path.write_text(f"[sar_bit.select_n]\n{entry}\n")
+    with pytest.raises(SizesError, match=words) as caught:
+        load(path, "sar_bit")
+    assert str(path) in str(caught.value) and "sar_bit.select_n" in str(caught.value)
+
+
+def test_sizes_within_tolerance_taken(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text("[sar_bit.select_n]\nw = 0.42\nl = 0.3500000000001\n")
+    assert load(path, "sar_bit")["select_n"].l_nm == 350
+
+
+def test_missing_group_refused():
+    sizes = load(LEAD_SIZES, "sar_bit")
+    with pytest.raises(SizesError, match=r"\[sar_bit.no_such_group\] is missing"):
+        sizes["no_such_group"]
+
+
+def test_sizes_error_is_value_error():
+    assert issubclass(SizesError, ValueError)
+
+
+# XSCHEM NETLIST PARSING
+GOOD = """** sch_path: /somewhere/sar_bit.sch
+.subckt sar_bit a vdd vss
+*.PININFO a:I vdd:B vss:B
+xn1 y a vss vss sky130_fd_pr__nfet_01v8 L=l_hold
++ W=w_hold nf=1 m=1
+.ends
+"""
+
+
+def test_parse_joins_continuation_lines():
+    ports, devices = netlist.parse(GOOD, "sar_bit")
+    assert ports == ["a", "vdd", "vss"]
+    assert [(device.name, device.group) for device in devices] == [("xn1", "hold")]
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("xn1 y a vss vss", "R1 y a 1k\nxn1 y a vss vss", "cannot parse"),
+    ("nf=1", "nf=2", "single devices"),
+    ("m=1", "m=1 ad=0.1", "does not take"),
+    ("L=l_hold", "L=l_select_n", "one size group"),
+    ("W=w_hold", "W=4", "one size group"),
+    ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_g5v0d10v5", "none of"),
+    (".ends\n", "", "no complete"),
+    (".subckt sar_bit", ".subckt other", "expected .subckt sar_bit"),
+])
+def test_parse_refuses(old, new, words):
+    with pytest.raises(NetlistError, match=words):
+        netlist.parse(GOOD.replace(old, new), "sar_bit")
+
+
+def test_xschem_failure_refused(tmp_path):
+    drawn = (ROOT / "xschem" / "sar_bit.sch").read_text().splitlines()
+    gate_label = next(line for line in drawn if "lab_pin" in line and "lab=nz}" in line)
+    broken = tmp_path / "sar_bit.sch"
+    broken.write_text("\n".join(line for line in drawn if line != gate_label) + "\n")
+    with pytest.raises(NetlistError, match="xschem exited"):
+        netlist.run_xschem(broken, kit("sky130"))
+
+
+# GENERATED NETLIST
+def test_header_and_ports(generated):
+    first, header, _ = read_netlist(generated)
+    assert first == ("* generated by python3 -m safnir.netlist from xschem/sar_bit.sch "
+                     "and sizes/sar_register.toml")
+    assert header == [".subckt", "sar_bit", *PORTS]
+    assert generated.splitlines()[-1] == ".ends"
+
+
+def test_devices_match_table_and_sizes(generated):
+    with LEAD_SIZES.open("rb") as handle:
+        groups = tomllib.load(handle)["sar_bit"]
+    _, _, devices = read_netlist(generated)
+
+    assert len(devices) == len(EXPECTED) == 51
+    for line, (name, drain, gate, source, kind, group) in zip(devices, EXPECTED):
+        body = "vss" if kind.startswith("n") else "vdd"
+        assert line[:6] == [name, drain, gate, source, body, MODELS[kind]]
+        assert len(line) == 8
+        assert float(line[6].removeprefix("w=")) == pytest.approx(groups[group]["w"], abs=1e-9)
+        assert float(line[7].removeprefix("l=")) == pytest.approx(groups[group]["l"], abs=1e-9)
+
+
+def test_committed_netlist_is_current(generated):
+    assert (ROOT / "cells" / "sar_bit.spice").read_text() == generated

@@ -1,0 +1,46 @@
+# Safnir
+
+Safnir sizes near-threshold logic and memory on the SkyWater SKY130 process (sky130A) from fitted device data, and proves the method on two blocks that run from 0.6 V: a 10-bit non-redundant SAR register and an 8T SRAM buffer. Schematics are drawn in xschem, netlists and layouts are generated from one sizes file, and every block is signed off after extraction.
+
+## Setting up and running
+
+Two commands set up a fresh machine and run everything:
+
+    make          # netlists, layouts and sign-off of every block
+    make check    # the unit tests, then signoff run on every configuration
+
+Both install the Python packages first (`pip install ".[test]"`), so they need no other preparation.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| ngspice | device sweeps and every testbench |
+| xschem | schematics and symbols, netlisted in batch |
+| KLayout (klayout.db) | own layout primitives and cell generators |
+| Magic | extraction of parasitics |
+| netgen | LVS |
+| signoff | the project's sign-off |
+
+`signoff` runs the kit's DRC and LVS, extracts parasitics and holds every figure of the specification against its limit over the corners. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+
+Python packages: numpy, scipy, pandas, jinja2, klayout and pytest. All are served by the package registry under these names.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `xschem/` | schematics and symbols, and the script that types out the regular ones |
+| `sizes/` | device sizes of every cell |
+| `cells/` | SPICE netlists written by `python3 -m safnir.netlist`, the LVS references |
+| `safnir/layout/` | own primitives (MOS, contacts, taps, guard ring) and cell generators |
+| `benches/` | ngspice testbenches run by signoff |
+| `signoff/` | signoff configurations, the locked limits and the open list |
+| `doc/` | design notes, the design review table and the CI budget |
+| `tests/` | unit tests, with inputs in `tests/cases/` |
+
+Built files (GDS, extracted netlists, waveforms, logs) go to `build/` and are never committed.
+
+## Locked limits
+
+The limits in `signoff/*.limits.toml` are copies of the locked specification. `make lock` refreshes them, and `signoff run` compares them with the lock on every run.
