@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := signoff/sar_register.toml signoff/sram8t.toml
-CELLS := sar_bit
+CELLS := sar_bit sar_bit_set
 
 .PHONY: all setup netlists layouts signoff test check lock clean
 
@@ -14,15 +14,12 @@ build/.setup: pyproject.toml
 	mkdir -p build && touch $@
 
 # NETLISTS AND LAYOUTS
-netlists: build/.setup $(CELLS:%=cells/%.spice)
+# Both are written again on every run, so CI always checks what the sources give.
+netlists: build/.setup
+	for cell in $(CELLS); do $(PYTHON) -m safnir.netlist $$cell --sizes sizes/sar_register.toml --out cells/$$cell.spice || exit 1; done
 
-cells/%.spice: xschem/%.sch sizes/sar_register.toml safnir/netlist.py safnir/sizes.py safnir/flavour.py
-	$(PYTHON) -m safnir.netlist $* --sizes sizes/sar_register.toml --out $@
-
-layouts: build/.setup $(CELLS:%=build/gds/%.gds)
-
-build/gds/%.gds: sizes/sar_register.toml safnir/layout/*.py
-	$(PYTHON) -m safnir.layout $* --sizes sizes/sar_register.toml --out $@
+layouts: build/.setup
+	for cell in $(CELLS); do $(PYTHON) -m safnir.layout $$cell --sizes sizes/sar_register.toml --out build/gds/$$cell.gds || exit 1; done
 
 # SIGN-OFF
 signoff: netlists layouts
@@ -35,7 +32,7 @@ test: build/.setup
 check: test signoff
 
 # LOCKED LIMITS
-# Copies the lead's locked limits into the project; CI never runs this.
+# Copies the locked limits into the project; CI never runs this, because signoff run compares the lock itself.
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and the review's findings were fixed in the plan. A second review of the plan raised three more cases, and the bit-slice work found five of its own in simulation. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test comes with a later part of the work, the row names the part, and the part stands in ``signoff/pending``.
+The first review of the plan found ten faults, and the plan now carries their fixes. A second review of the plan raised three more cases, and the bit-slice work found six of its own in simulation. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test comes with a later part of the work, the row names the part, and the part stands in ``signoff/pending``.
 
 The kit's corner sections are named as they load: the section ``fs`` of the combined model library gives slow NMOS and fast PMOS (nfet_01v8 at 1.3e-7 A/um against 3.3e-7 A/um at tt, pfet_01v8_lvt at L = 1 um at 2.5e-6 A/um against 1.0e-6 A/um), and ``sf`` the reverse.
 
@@ -55,7 +55,7 @@ Plan review
    * - On the plan's figures CI took about 66 minutes on two cores.
      - Breaks the 60-minute CI limit
      - Capture slack replaces the highest-clock search, the supply search takes at most four steps, and the stage budget is measured.
-     - ``doc/ci_budget.md``.
+     - The CI budget note, measured on the first landing.
 
 Second review of the plan
 -------------------------
@@ -74,8 +74,8 @@ Second review of the plan
      - The register's z chain and its conversion bench (not built).
    * - The ratioed master write is hardest with slow NMOS and fast PMOS, which no row covers. Simulation of the bit slice confirms it: every capture that writes against the stored value fails in the ``fs`` section at 0.6 V and at 0.55 V, while tt, ss and ff at 0.6 V pass.
      - Yield loss on slow-NMOS, fast-PMOS dice inside the stated range
-     - Still open. The master pull-up is a weak always-on stack during the transparent phase and a strong clocked header otherwise, which passes every locked corner. A standard-NMOS write beating a low-threshold PMOS across the ``fs`` to ``ss`` spread of about 9 times in current was not found with any width or stack of this topology. The sizing search must hold write-ability at ``fs`` and 0.55 V.
-     - Crossings run of the slice bench in ``doc/bit_slice.md``; the sizing search (not built).
+     - Still open. While the master is transparent, the rail that held a one is fed only by a weak stack (two 0.42/1.0 um devices), and a strong restore device feeds the rail that held a zero. A DC deck of the fight showed that three standard pass devices of 4 um need a stack of six such PMOS to win at ``fs`` and 0.6 V, and that eight do not win at 0.55 V. A keeper fed by leakage alone would remove the fight, but a wrong comparator value during the first 10 ns of the transparent phase would then leave the rail unrestored until the edge, so the master opening must first be moved past the comparator change. The sizing search must hold write-ability at ``fs`` and 0.55 V.
+     - The crossings run of the slice bench in the bit-slice note; the sizing search (not built).
    * - A two-period preset cannot raise nz through the standard PMOS pull-up at ss, 0 °C and 0.55 V.
      - Blocks conversion at the cold, slow, low-supply crossing
      - Not built yet. The search must hold the preset path at ss, 0 °C and 0.55 V, and the port table must state the minimum preset_n width that results.
@@ -94,8 +94,12 @@ Bit-slice work
      - Covered by
    * - A master latch written against a static low-threshold PMOS (0.42/1.0 um) stayed at 0.44 V at tt and 0.6 V behind three standard pass devices of 3 um.
      - Blocks every capture
-     - The latch PMOS are fed from a shared node that a stack of two weak PMOS (0.42/0.75 um) supplies while the master is transparent and a clocked header supplies while it holds.
-     - ``slice_capture_ok`` at tt, ss and ff.
+     - While the master is transparent, the PMOS of each master rail is fed only by a weak stack (two 0.42/1.0 um devices) and by a restore device gated by the slave's copy of that rail. The rail that held a one fights the write through the weak stack alone, and the rail that held a zero is restored at full strength once the write trips the latch. A clocked header feeds both while the master holds.
+     - ``slice_capture_ok`` and ``slice_capture`` at tt, ss and ff.
+   * - With the restore fed only through the weak stack, extraction of the first layout put about 40 fF on each master rail and its pass path, and no capture settled within the half period at ss.
+     - Blocks every capture at ss
+     - The restore devices above, gated by the slave state, took the capture time at ss on the schematic from 190 ns to 51 ns.
+     - ``slice_capture`` at ss after extraction.
    * - The comparator complement from a standard inverter rises in microseconds, and the restoring rail of the master had to charge it through the pass path.
      - Capture time near 450 ns at ss
      - The false rail of the comparator path is a gated pull-down by cmp itself, so the slow rail never loads the master.
@@ -106,7 +110,7 @@ Bit-slice work
      - ``slice_capture_ok`` at every corner.
    * - A preset made by a standard inverter rose to 0.35 V only after 1.5 us at ss, so the clear from a stored one was lost within the two-period preset.
      - Blocks the preset at ss
-     - preset_n enters two low-threshold clock gates (the master gate enable and the header gate), whose outputs are both high only during preset. A stack of two standard NMOS driven by them pulls the master down.
+     - preset_n enters two low-threshold clock gates, NAND(ckn, preset_n) and NAND(ck, preset_n), whose outputs are both high only during preset. A stack of two standard NMOS driven by them pulls the master down.
      - ``slice_capture_ok`` (the second preset clears a stored one).
    * - With the master gate open during preset, the data path pulled the other master rail down and the latch resolved to one.
      - Blocks the preset

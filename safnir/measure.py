@@ -195,12 +195,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m safnir.measure")
     parser.add_argument("bench", choices=["slice"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--preset-value", type=int, choices=(0, 1), default=0)
     parser.add_argument("--verbose", action="store_true")
     arguments = parser.parse_args(argv)
 
     try:
         waves = read_wrdata(os.path.join(arguments.dir, "slice.txt"), SLICE_COLUMNS)
-        captures = slice_captures(waves)
+        captures = slice_captures(waves, arguments.preset_value)
         figures = slice_figures(captures)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)

@@ -15,9 +15,9 @@ from .kit import KitError, kit as find_kit
 from .sizes import SizesError, load as load_sizes, um_text
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("sar_bit",)
+# cell: the table of sizes/sar_register.toml it takes its sizes from
+CELLS = {"sar_bit": "sar_bit", "sar_bit_set": "sar_bit"}
 DEFAULT_SIZES = ROOT / "sizes" / "sar_register.toml"
-XSCHEM_TIMEOUT_S = 60
 BODIES = {"nmos": "vss", "pmos": "vdd"}
 SINGLE_DEVICE = {"nf": "1", "m": "1"}
 
@@ -64,12 +64,9 @@ def run_xschem(schematic, kit):
                    "--tcl", "set undo_type memory; set lvs_netlist 1",
                    "-o", str(out), str(schematic)]
         try:
-            result = subprocess.run(command, env=env, stdin=subprocess.DEVNULL, capture_output=True,
-                                    text=True, timeout=XSCHEM_TIMEOUT_S)
+            result = subprocess.run(command, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True)
         except FileNotFoundError:
             raise NetlistError("xschem is not on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise NetlistError(f"xschem took over {XSCHEM_TIMEOUT_S} s on {schematic}") from None
 
         # xschem exits with 10 and prints nothing for an unconnected pin or a
         # missing symbol, so the message names those causes when it is silent.
@@ -202,7 +199,7 @@ def write_whole(path, text):
 
 def build(cell, sizes_path=DEFAULT_SIZES, kit_name="sky130", out=None):
     kit = find_kit(kit_name)
-    sizes = load_sizes(sizes_path, cell)
+    sizes = load_sizes(sizes_path, CELLS[cell])
     schematic = ROOT / "xschem" / f"{cell}.sch"
     symbol = ROOT / "xschem" / f"{cell}.sym"
     out = Path(out) if out else ROOT / "cells" / f"{cell}.spice"
@@ -219,7 +216,7 @@ def build(cell, sizes_path=DEFAULT_SIZES, kit_name="sky130", out=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m safnir.netlist")
-    parser.add_argument("cell", choices=CELLS)
+    parser.add_argument("cell", choices=sorted(CELLS))
     parser.add_argument("--sizes", default=DEFAULT_SIZES, help="sizes TOML with [CELL.GROUP] tables")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--out", help="netlist to write; cells/CELL.spice unless given")

@@ -22,6 +22,38 @@ def gates(canvas):
     return sorted((shape.bbox().height(), shape.bbox().width()) for shape in shapes)
 
 
+def connectivity(layout):
+    """Nets of the metal stack down to poly and source/drain diffusion, for probing."""
+    canvas = layout.canvas
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(canvas.layout, canvas.cell, []))
+    regions = {key: l2n.make_layer(canvas.layers[key], key)
+               for key in ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2")}
+    regions["sd"] = regions.pop("diff") - regions["poly"]
+    l2n.register(regions["sd"], "sd")
+    for region in regions.values():
+        l2n.connect(region)
+    stack = ("licon", "li", "mcon", "met1", "via", "met2")
+    for lower in ("sd", "tap", "poly"):
+        l2n.connect(regions[lower], regions["licon"])
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(regions[lower], regions[upper])
+    l2n.extract_netlist()
+    return l2n, regions
+
+
+def gate_net(layout, l2n, regions, name):
+    item = next(i for row in layout.rows.values() for i in row if i.device.name == name)
+    cell, layers = layout.cell, layout.canvas.layers
+    channel = kdb.Region(cell.begin_shapes_rec(layers["diff"])) & kdb.Region(cell.begin_shapes_rec(layers["poly"]))
+    centre = next(s.bbox().center() for s in channel.each_merged() if s.bbox().left == item.gate_left)
+    return l2n.probe_net(regions["poly"], kdb.Point(centre.x, centre.y)).cluster_id
+
+
+def rail_net(layout, l2n, regions, rail):
+    y = tech.RAIL_HEIGHT // 2 if rail == "vss" else layout.height - tech.RAIL_HEIGHT // 2
+    return l2n.probe_net(regions["met1"], kdb.Point(layout.width // 2, y)).cluster_id
+
+
 def inverter(bulk="vss"):
     return [
         Device("MN", "nfet_01v8", "y", "a", "vss", bulk, 0.42, 0.15),
@@ -106,6 +138,33 @@ def test_bad_sizes_refused(w, l):
     devices = [Device("MN", "nfet_01v8", "y", "a", "vss", "vss", w, l)]
     with pytest.raises(LayoutError):
         build_cell("cell", devices, ["a", "y"])
+
+
+# TIE-OFFS
+@needs_kit
+@pytest.mark.parametrize("model, supply", [("pfet_01v8", "vss"), ("nfet_01v8", "vdd"), ("nfet_01v8", "vss")])
+def test_gate_tied_to_rail(model, supply):
+    body = "vss" if model.startswith("n") else "vdd"
+    other = "vdd" if supply == "vss" else "vss"
+    keeper = Device("MK", model, "y", supply, body, body, 0.42, 0.5)
+    layout = build_cell("cell", inverter() + [keeper], ["a", "y"])
+    l2n, regions = connectivity(layout)
+    tied = gate_net(layout, l2n, regions, "MK")
+    assert tied == rail_net(layout, l2n, regions, supply)
+    assert tied != rail_net(layout, l2n, regions, other)
+    assert gate_net(layout, l2n, regions, "MN") not in (rail_net(layout, l2n, regions, "vss"),
+                                                        rail_net(layout, l2n, regions, "vdd"))
+
+
+@needs_kit
+def test_gate_on_supply_without_rail_contact_refused(tmp_path):
+    devices = [
+        Device("MN", "nfet_01v8", "y", "vdd", "vss", "vss", 0.42, 0.15),
+        Device("MP", "pfet_01v8", "y", "a", "z", "vdd", 0.42, 0.15),
+    ]
+    with pytest.raises(LayoutError, match="gate on supply vdd"):
+        write_gds("cell", devices, ["a", "y", "z"], tmp_path / "cell.gds")
+    assert not (tmp_path / "cell.gds").exists()
 
 
 # LAYERS

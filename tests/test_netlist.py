@@ -54,22 +54,30 @@ xmgpf yf ck xf p master_gate_p
 xht mt nz yt n hold
 xhf mf nz yf n hold
 xmln1 mf mt vss nlvt master_latch_n
-xmlp1 mf mt mv plvt master_latch_p
+xmlp1 mf mt mvf plvt master_latch_p
 xmln2 mt mf vss nlvt master_latch_n
-xmlp2 mt mf mv plvt master_latch_p
-xmhs mv hg vdd plvt master_header
-xmw1 mv vss w1 plvt master_weak
-xmw2 w1 vss vdd plvt master_weak
-xsgnt st ck mt nlvt slave_gate_n
-xsgpt st ckn mt plvt slave_gate_p
-xsgnf sf ck mf nlvt slave_gate_n
-xsgpf sf ckn mf plvt slave_gate_p
+xmlp2 mt mf mvt plvt master_latch_p
+xmht mvt ckn vdd plvt master_header
+xmhf mvf ckn vdd plvt master_header
+xmct mvt st vdd plvt master_restore
+xmcf mvf sf vdd plvt master_restore
+xmwt1 mvt vss wt plvt master_weak
+xmwt2 wt vss vdd plvt master_weak
+xmwf1 mvf vss wf plvt master_weak
+xmwf2 wf vss vdd plvt master_weak
+xbtn mtb mf vss nlvt master_buffer_n
+xbtp mtb mf vdd plvt master_buffer_p
+xbfn mfb mt vss nlvt master_buffer_n
+xbfp mfb mt vdd plvt master_buffer_p
+xsgnt st ck mtb nlvt slave_gate_n
+xsgpt st ckn mtb plvt slave_gate_p
+xsgnf sf ck mfb nlvt slave_gate_n
+xsgpf sf ckn mfb plvt slave_gate_p
 xsln1 sf st sv nlvt slave_latch_n
-xslp1 sf st su plvt slave_latch_p
+xslp1 sf st vdd plvt slave_latch_p
 xsln2 st sf sv nlvt slave_latch_n
-xslp2 st sf su plvt slave_latch_p
+xslp2 st sf vdd plvt slave_latch_p
 xsft sv ckn vss nlvt slave_footer
-xsht su ck vdd plvt slave_header
 xdbn b sf vss nlvt driver_n
 xdbp b sf vdd plvt driver_p
 xdnn b_n st vss nlvt driver_n
@@ -238,7 +246,7 @@ def test_devices_match_table_and_sizes(generated):
         groups = tomllib.load(handle)["sar_bit"]
     _, _, devices = read_netlist(generated)
 
-    assert len(devices) == len(EXPECTED) == 51
+    assert len(devices) == len(EXPECTED) == 59
     for line, (name, drain, gate, source, kind, group) in zip(devices, EXPECTED):
         body = "vss" if kind.startswith("n") else "vdd"
         assert line[:6] == [name, drain, gate, source, body, MODELS[kind]]

@@ -8,7 +8,7 @@ from ..sizes import SizesError, load as load_sizes
 from . import KitError, LayoutError, sar_bit, write_gds
 from .tech import check_kit
 
-CELLS = {sar_bit.CELL: sar_bit}
+CELLS = {name: sar_bit for name in sar_bit.TABLES}
 
 
 def main(argv=None):
@@ -20,7 +20,7 @@ def main(argv=None):
     parser.add_argument("--kit", default="sky130")
     args = parser.parse_args(argv)
     if (args.cell is None) == (args.case is None):
-        parser.error("give a cell name or --case, not both")
+        parser.error("give either a cell name or --case")
     if args.cell and not args.sizes:
         parser.error("a cell name needs --sizes")
 
@@ -31,11 +31,14 @@ def main(argv=None):
                 case = json.load(handle)
             name, devices, ports = case["cell"], case["devices"], case["ports"]
             supplies = tuple(case.get("supplies", ("vdd", "vss")))
+            weights = fold = None
         else:
+            # Sizes come from the family's tables, so sar_bit_set takes those of sar_bit
             module = CELLS[args.cell]
-            name, ports, supplies = module.CELL, module.PORTS, ("vdd", "vss")
-            devices = module.devices(load_sizes(args.sizes, module.CELL))
-        layout = write_gds(name, devices, ports, args.out, supplies, args.kit)
+            name, ports, supplies = args.cell, module.PORTS, ("vdd", "vss")
+            devices = module.devices(load_sizes(args.sizes, module.CELL), module.TABLES[args.cell])
+            weights, fold = module.WIRE_WEIGHTS, module.FOLD
+        layout = write_gds(name, devices, ports, args.out, supplies, args.kit, weights=weights, fold=fold)
     except (KitError, LayoutError, SizesError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

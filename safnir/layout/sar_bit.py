@@ -52,24 +52,34 @@ TABLE = (
 
     # MASTER LATCH
     ("xmln1", "mf", "mt", "vss", "nlvt", "master_latch_n"),
-    ("xmlp1", "mf", "mt", "mv", "plvt", "master_latch_p"),
+    ("xmlp1", "mf", "mt", "mvf", "plvt", "master_latch_p"),
     ("xmln2", "mt", "mf", "vss", "nlvt", "master_latch_n"),
-    ("xmlp2", "mt", "mf", "mv", "plvt", "master_latch_p"),
-    ("xmhs", "mv", "hg", "vdd", "plvt", "master_header"),
-    ("xmw1", "mv", "vss", "w1", "plvt", "master_weak"),
-    ("xmw2", "w1", "vss", "vdd", "plvt", "master_weak"),
+    ("xmlp2", "mt", "mf", "mvt", "plvt", "master_latch_p"),
+    ("xmht", "mvt", "ckn", "vdd", "plvt", "master_header"),
+    ("xmhf", "mvf", "ckn", "vdd", "plvt", "master_header"),
+    ("xmct", "mvt", "st", "vdd", "plvt", "master_restore"),
+    ("xmcf", "mvf", "sf", "vdd", "plvt", "master_restore"),
+    ("xmwt1", "mvt", "vss", "wt", "plvt", "master_weak"),
+    ("xmwt2", "wt", "vss", "vdd", "plvt", "master_weak"),
+    ("xmwf1", "mvf", "vss", "wf", "plvt", "master_weak"),
+    ("xmwf2", "wf", "vss", "vdd", "plvt", "master_weak"),
+
+    # MASTER BUFFERS
+    ("xbtn", "mtb", "mf", "vss", "nlvt", "master_buffer_n"),
+    ("xbtp", "mtb", "mf", "vdd", "plvt", "master_buffer_p"),
+    ("xbfn", "mfb", "mt", "vss", "nlvt", "master_buffer_n"),
+    ("xbfp", "mfb", "mt", "vdd", "plvt", "master_buffer_p"),
 
     # SLAVE GATE AND LATCH
-    ("xsgnt", "st", "ck", "mt", "nlvt", "slave_gate_n"),
-    ("xsgpt", "st", "ckn", "mt", "plvt", "slave_gate_p"),
-    ("xsgnf", "sf", "ck", "mf", "nlvt", "slave_gate_n"),
-    ("xsgpf", "sf", "ckn", "mf", "plvt", "slave_gate_p"),
+    ("xsgnt", "st", "ck", "mtb", "nlvt", "slave_gate_n"),
+    ("xsgpt", "st", "ckn", "mtb", "plvt", "slave_gate_p"),
+    ("xsgnf", "sf", "ck", "mfb", "nlvt", "slave_gate_n"),
+    ("xsgpf", "sf", "ckn", "mfb", "plvt", "slave_gate_p"),
     ("xsln1", "sf", "st", "sv", "nlvt", "slave_latch_n"),
-    ("xslp1", "sf", "st", "su", "plvt", "slave_latch_p"),
+    ("xslp1", "sf", "st", "vdd", "plvt", "slave_latch_p"),
     ("xsln2", "st", "sf", "sv", "nlvt", "slave_latch_n"),
-    ("xslp2", "st", "sf", "su", "plvt", "slave_latch_p"),
+    ("xslp2", "st", "sf", "vdd", "plvt", "slave_latch_p"),
     ("xsft", "sv", "ckn", "vss", "nlvt", "slave_footer"),
-    ("xsht", "su", "ck", "vdd", "plvt", "slave_header"),
 
     # OUTPUT DRIVERS
     ("xdbn", "b", "sf", "vss", "nlvt", "driver_n"),
@@ -79,10 +89,26 @@ TABLE = (
 )
 
 
-def devices(sizes):
+# the bit 9 variant presets the false master rail instead of the true one
+TABLE_SET = tuple(("xpd1", "mf", *row[2:]) if row[0] == "xpd1" else row for row in TABLE)
+CELL_SET = "sar_bit_set"
+TABLES = {CELL: TABLE, CELL_SET: TABLE_SET}
+
+# Placement weights
+# In um2 of search cost per um of wire. The latch, clock and output nets set
+# the clock-to-q delay; every other net has the generator's default.
+CRITICAL_NETS = ("mt", "mf", "mtb", "mfb", "st", "sf", "ck", "ckn", "mg", "b", "b_n", "mvt", "mvf", "xt", "xf", "yt", "yf")
+WIRE_WEIGHTS = {net: 1.0 for net in CRITICAL_NETS}
+
+# Four micron PMOS are drawn as two fingers, which keeps the PMOS row 2 um high;
+# LVS merges the fingers back into the schematic's one device.
+FOLD = {"p": 2.0}
+
+
+def devices(sizes, table=TABLE):
     """Devices of the cell with W and L from `sizes`, a mapping of group to an object with w_nm and l_nm."""
     placed = []
-    for name, drain, gate, source, kind, group in TABLE:
+    for name, drain, gate, source, kind, group in table:
         size = sizes[group]
         body = "vss" if kind.startswith("n") else "vdd"
         placed.append(Device(name, MODELS[kind], drain, gate, source, body, size.w_nm / 1000, size.l_nm / 1000))

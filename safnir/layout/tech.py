@@ -163,12 +163,12 @@ LI_SIDE = 30
 MET_COLUMN = VIA + 2 * MET1_ENCLOSE_VIA         # 0.26 um, fits a via exactly
 MET1_PAD_LENGTH = snap_up(-(-MET1_AREA // MET_COLUMN)) + 10
 VIA_PAD_END = VIA // 2 + MET1_ENCLOSE_VIA_END
-COLUMN_PITCH = MET_COLUMN + MET1_SPACE + 60
-TRACK_PITCH = MET_COLUMN + MET2_SPACE + 80
-CHANNEL_OFFSET = 400                            # poly contact centre to nearest track
+COLUMN_PITCH = MET_COLUMN + MET1_SPACE          # every column sits on this grid
+TRACK_PITCH = 2 * VIA_PAD_END + MET1_SPACE      # via pads of two nets in one column
+CHANNEL_OFFSET = VIA_PAD_END                    # poly contact to first track; facing columns are ordered
 TRACK_GAP = MET2_SPACE + 60                     # met2 end to end on one track
 DIFF_GAP = DIFF_SPACE + 30                      # unshared diffusions in a row
-STEP_REACH = (POLY_DIFF_SPACE + DIFF_EXTENSION + 35) // 2
+STEP_GAP = POLY_DIFF_SPACE + DIFF_EXTENSION + 5  # gate to gate across a step in width
 TAP_HEIGHT = LICON + 2 * TAP_ENCLOSE_LICON
 TAP_WELL = snap_up(max(NWELL_ENCLOSE_NTAP + 20, (NWELL_WIDTH - TAP_HEIGHT) // 2 + GRID))
 TAP_INSET = NWELL_ENCLOSE_NTAP + 20             # tap to cell edge, inside a full-width nwell
@@ -197,7 +197,7 @@ def rule_margins():
         "poly.5": TAP_DIFF_GAP - POLY_END - POLY_TAP_SPACE,
         "poly.7": CONTACT_REACH + DIFF_BEYOND_COLUMN - DIFF_EXTENSION,
         "poly.8": POLY_END - POLY_ENDCAP,
-        "poly.4+poly.7": 2 * STEP_REACH - POLY_DIFF_SPACE - DIFF_EXTENSION,
+        "poly.4+poly.7": STEP_GAP - POLY_DIFF_SPACE - DIFF_EXTENSION,
         "licon.2": LICON_PITCH - LICON - LICON_SPACE,
         "licon.4": POLY_CONTACT_GAP - NPC_ENCLOSE_LICON + CONTACT_DIFF_ENCLOSURE - DIFF_LICON_NPC_SPACE,
         "licon.5c": CONTACT_DIFF_ENCLOSURE - DIFF_ENCLOSE_LICON_END,

@@ -1,23 +1,23 @@
 # driver_p, a low-threshold PMOS group, at l = 0.35 um
 
 [sar_bit.clock_n]
-w = 1.0
+w = 2.0
 l = 0.35
 
 [sar_bit.clock_p]
-w = 2.0
+w = 4.0
 l = 0.5
 
 [sar_bit.gate_n]
-w = 1.0
+w = 2.0
 l = 0.35
 
 [sar_bit.gate_p]
-w = 0.84
+w = 2.0
 l = 0.5
 
 [sar_bit.preset_pull]
-w = 5.0
+w = 3.0
 l = 0.35
 
 [sar_bit.select_n]
@@ -45,7 +45,7 @@ w = 4.0
 l = 0.35
 
 [sar_bit.master_latch_n]
-w = 0.84
+w = 1.0
 l = 0.35
 
 [sar_bit.master_latch_p]
@@ -53,19 +53,31 @@ w = 0.84
 l = 0.5
 
 [sar_bit.master_header]
-w = 1.5
+w = 1.0
+l = 0.5
+
+[sar_bit.master_restore]
+w = 1.0
 l = 0.5
 
 [sar_bit.master_weak]
 w = 0.42
-l = 0.75
+l = 1.0
+
+[sar_bit.master_buffer_n]
+w = 1.5
+l = 0.35
+
+[sar_bit.master_buffer_p]
+w = 2.0
+l = 0.5
 
 [sar_bit.slave_gate_n]
-w = 0.84
+w = 1.5
 l = 0.35
 
 [sar_bit.slave_gate_p]
-w = 0.84
+w = 1.5
 l = 0.5
 
 [sar_bit.slave_latch_n]
@@ -73,16 +85,13 @@ w = 0.42
 l = 0.35
 
 [sar_bit.slave_latch_p]
-w = 0.42
+w = 0.84
 l = 0.5
 
 [sar_bit.slave_footer]
 w = 0.42
 l = 0.35
 
-[sar_bit.slave_header]
-w = 0.42
-l = 0.5
 
 [sar_bit.driver_n]
 w = 1.5

@@ -1,0 +1,53 @@
+# Bit slice of the SAR register
+
+`sar_bit` is one bit of the non-redundant SAR register: a master-slave flip-flop with a dual-rail data path and a shift, comparator and hold input select. `sar_bit_set` is the same cell with the preset acting on the other master rail, for bit 9. Both run from 0.6 V and capture on the rising clock edge.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | Conversion clock, rising edge captures |
+| preset_n | input | Asserted low: `sar_bit` clears and `sar_bit_set` sets, with the clock running |
+| nz | input | Low when any lower bit is set (z active low); low holds the bit |
+| cmp | input | Comparator decision for the bit under test |
+| b_up, b_up_n | input | Both rails of the next more significant bit |
+| b, b_n | output | The bit and its complement |
+| vdd, vss | supply | 0.6 V and ground |
+
+The next state is b when nz is low, cmp when nz is high and b is set, and b_up when nz is high and b is clear.
+
+## Data path
+
+The standard-threshold PMOS passes almost nothing at 0.6 V, so every capture is a pull-down by standard NMOS on one rail. The true rail reaches the master through a transmission gate from cmp (selected by b) or from b_up (selected by b_n). The false rail is pulled down by cmp itself through two series NMOS (cmp and b), or passed from b_up_n (selected by b_n). The comparator complement is therefore never built as a driven signal, and no slow rising rail loads the master. Each rail then passes the master gate and the hold device (gate nz) into the master.
+
+## Master and slave
+
+The master is a pair of cross-coupled low-threshold inverters. While it is transparent, the PMOS of each rail is fed by a weak stack (two 0.42/1.0 um devices) and by a restore device gated by the slave's copy of the same rail. A rail that held a one fights the write only through the weak stack, and a rail that held a zero is restored at full strength once the write trips the latch. While the master holds, a clocked header feeds both rails.
+
+The slave is a pair of low-threshold transmission gates into a latch whose header and footer are off while the slave is transparent, so the master never has to overwrite it. Two low-threshold inverters drive b and b_n.
+
+## Clocks and preset
+
+Two inverters make ckn and ck from clk. The master header is gated by ckn, so it turns on one gate delay after the rising edge, together with the PMOS of the slave gates and before the master gate closes. The master gate is enabled by mg, the inverse of mgb = NAND(ckn, preset_n).
+
+The preset uses preset_n directly, because a standard-threshold inverter of it took more than 1 us to rise at ss. While preset_n is low, mgb holds the master gate closed, and hg = NAND(ck, preset_n) and mgb are both high. A stack of two standard NMOS gated by hg and mgb then pulls the master down (true rail in `sar_bit`, false rail in `sar_bit_set`). In normal operation hg and mgb overlap only for one gate delay after the rising edge, when the header is already on. During the high half of a preset period the stack fights the header and loses, and it writes the master in the low half.
+
+## Device flavours
+
+Low-threshold devices are used only on the clock-to-Q path: the clock inverters and gates, the master latch and its supply, the slave gates and latch, and the output drivers. The input select, the comparator pull-down, the master gate, the hold devices and the preset stack are standard. Every L is at least 0.35 um and every low-threshold PMOS has L of at least 0.5 um. `safnir.flavour` refuses a netlist that breaks these rules. The sizes are in `sizes/sar_register.toml`; they were chosen by simulation of this bench and will be replaced by the sizing search.
+
+## Results
+
+The slice bench (`benches/slice.sp`, and `benches/slice_set.sp` for the set variant) runs at 1 MHz with 50% duty and 10 ns edges, changes the inputs 10 ns after each falling edge and loads b and b_n with 20 fF. It captures 0 and 1 from each of cmp, shift and hold, and presets twice, the second time from a stored one (from a stored zero for `sar_bit_set`). `python3 -m safnir.measure slice` reads the waveforms and prints three figures.
+
+| Figure | Meaning | Limit |
+|---|---|---|
+| slice.capture_ok | 1 when every capture and both presets give the expected bit, with b_n its complement | at least 1 |
+| slice.capture_ns | Worst time from the later of the data change and the master opening to both master rails within 10% of their final levels | at most 245 ns |
+| slice.clock_to_q_ns | Worst rising clock edge to b crossing mid-supply, over captures that change b | at most 50 ns |
+
+RESULTS_TABLE
+
+## Open points
+
+- The master write is ratioed against the weak stack. In the kit's fs section (slow NMOS, fast PMOS) no capture that changes the stored bit succeeds, at 0.6 V or at 0.55 V, in a run of the slice bench on the schematic netlist outside CI. This crossing stands in `signoff/pending`.
+- At ss, 0 °C and 0.55 V the master settles within the half period, but b is wrong 100 ns after the edge, so the slice fails there as well. This also stands in `signoff/pending`.
+- The area of the slice, RESULTS_AREA um2, is too large for ten slices and the rings to fit the register's 6000 um2.
