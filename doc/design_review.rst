@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first review of the plan found ten faults, and the plan now carries their fixes. A second review of the plan raised three more cases, and the bit-slice work found six of its own in simulation. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test comes with a later part of the work, the row names the part, and the part stands in ``signoff/pending``.
+The first review of the plan found ten faults, and the plan now carries their fixes. A second review of the plan raised three more cases, and the bit-slice work found seven of its own in simulation. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test comes with a later part of the work, the row names the part, and the part stands in ``signoff/pending``.
 
 The kit's corner sections are named as they load: the section ``fs`` of the combined model library gives slow NMOS and fast PMOS (nfet_01v8 at 1.3e-7 A/um against 3.3e-7 A/um at tt, pfet_01v8_lvt at L = 1 um at 2.5e-6 A/um against 1.0e-6 A/um), and ``sf`` the reverse.
 
@@ -74,7 +74,7 @@ Second review of the plan
      - The register's z chain and its conversion bench (not built).
    * - The ratioed master write is hardest with slow NMOS and fast PMOS, which no row covers. Simulation of the bit slice confirms it: every capture that writes against the stored value fails in the ``fs`` section at 0.6 V and at 0.55 V, while tt, ss and ff at 0.6 V pass.
      - Yield loss on slow-NMOS, fast-PMOS dice inside the stated range
-     - Still open. While the master is transparent, the rail that held a one is fed only by a weak stack (two 0.42/1.0 um devices), and a strong restore device feeds the rail that held a zero. A DC deck of the fight showed that three standard pass devices of 4 um need a stack of six such PMOS to win at ``fs`` and 0.6 V, and that eight do not win at 0.55 V. A keeper fed by leakage alone would remove the fight, but a wrong comparator value during the first 10 ns of the transparent phase would then leave the rail unrestored until the edge, so the master opening must first be moved past the comparator change. The sizing search must hold write-ability at ``fs`` and 0.55 V.
+     - Still open. While the master is transparent, the rail that held a one is fed only by a weak stack (three 0.42/1.0 um devices), and a strong restore device feeds the rail that held a zero. On the extracted slices at ``fs`` both variants now capture correctly at 0.6 V but take 297 and 323 ns, over the 245 ns row, and at 0.55 V no capture that changes the bit completes. A DC deck of the fight showed that three standard pass devices of 4 um need a stack of six such PMOS to win at ``fs`` and 0.6 V, and that eight do not win at 0.55 V. A keeper fed by leakage alone would remove the fight, but a wrong comparator value during the first 10 ns of the transparent phase would then leave the rail unrestored until the edge, so the master opening must first be moved past the comparator change. The sizing search must hold write-ability at ``fs`` and 0.55 V.
      - The crossings run of the slice bench in the bit-slice note; the sizing search (not built).
    * - A two-period preset cannot raise nz through the standard PMOS pull-up at ss, 0 °C and 0.55 V.
      - Blocks conversion at the cold, slow, low-supply crossing
@@ -94,7 +94,7 @@ Bit-slice work
      - Covered by
    * - A master latch written against a static low-threshold PMOS (0.42/1.0 um) stayed at 0.44 V at tt and 0.6 V behind three standard pass devices of 3 um.
      - Blocks every capture
-     - While the master is transparent, the PMOS of each master rail is fed only by a weak stack (two 0.42/1.0 um devices) and by a restore device gated by the slave's copy of that rail. The rail that held a one fights the write through the weak stack alone, and the rail that held a zero is restored at full strength once the write trips the latch. A clocked header feeds both while the master holds.
+     - While the master is transparent, the PMOS of each master rail is fed only by a weak stack (three 0.42/1.0 um devices) and by a restore device gated by the slave's copy of that rail. The rail that held a one fights the write through the weak stack alone, and the rail that held a zero is restored at full strength once the write trips the latch. A clocked header feeds both while the master holds.
      - ``slice_capture_ok`` and ``slice_capture`` at tt, ss and ff.
    * - With the restore fed only through the weak stack, extraction of the first layout put about 40 fF on each master rail and its pass path, and no capture settled within the half period at ss.
      - Blocks every capture at ss
@@ -106,8 +106,12 @@ Bit-slice work
      - ``slice_capture`` at ss.
    * - A static slave latch pulled the weak side of the master through the slave gate when it opened, and the capture was lost at ``sf``.
      - Blocks captures at a crossing
-     - The slave latch has a clocked header and footer and is off while the slave is transparent.
+     - The slave gates are fed from two low-threshold inverters that buffer the master rails, so the slave cannot reach the master latch. The slave latch keeps a clocked footer.
      - ``slice_capture_ok`` at every corner.
+   * - With the slave gates on the master latch nodes, the slave's old charge pulled both master rails toward mid-supply when the slave opened. On the extracted slice the clock-to-q delay at ss was 63 ns against 50 ns.
+     - Blocks ``slice_clock_to_q`` at ss
+     - The buffer inverters above drive the slave at full strength in both directions. The extracted clock-to-q delay at ss fell to 40 ns.
+     - ``slice_clock_to_q`` at ss after extraction.
    * - A preset made by a standard inverter rose to 0.35 V only after 1.5 us at ss, so the clear from a stored one was lost within the two-period preset.
      - Blocks the preset at ss
      - preset_n enters two low-threshold clock gates, NAND(ckn, preset_n) and NAND(ck, preset_n), whose outputs are both high only during preset. A stack of two standard NMOS driven by them pulls the master down.

@@ -61,10 +61,12 @@ xmht mvt ckn vdd plvt master_header
 xmhf mvf ckn vdd plvt master_header
 xmct mvt st vdd plvt master_restore
 xmcf mvf sf vdd plvt master_restore
-xmwt1 mvt vss wt plvt master_weak
-xmwt2 wt vss vdd plvt master_weak
-xmwf1 mvf vss wf plvt master_weak
-xmwf2 wf vss vdd plvt master_weak
+xmwt1 mvt vss wt1 plvt master_weak
+xmwt2 wt1 vss wt2 plvt master_weak
+xmwt3 wt2 vss vdd plvt master_weak
+xmwf1 mvf vss wf1 plvt master_weak
+xmwf2 wf1 vss wf2 plvt master_weak
+xmwf3 wf2 vss vdd plvt master_weak
 xbtn mtb mf vss nlvt master_buffer_n
 xbtp mtb mf vdd plvt master_buffer_p
 xbfn mfb mt vss nlvt master_buffer_n
@@ -246,7 +248,7 @@ def test_devices_match_table_and_sizes(generated):
         groups = tomllib.load(handle)["sar_bit"]
     _, _, devices = read_netlist(generated)
 
-    assert len(devices) == len(EXPECTED) == 59
+    assert len(devices) == len(EXPECTED) == 61
     for line, (name, drain, gate, source, kind, group) in zip(devices, EXPECTED):
         body = "vss" if kind.startswith("n") else "vdd"
         assert line[:6] == [name, drain, gate, source, body, MODELS[kind]]

@@ -20,9 +20,9 @@ The standard-threshold PMOS passes almost nothing at 0.6 V, so every capture is 
 
 ## Master and slave
 
-The master is a pair of cross-coupled low-threshold inverters. While it is transparent, the PMOS of each rail is fed by a weak stack (two 0.42/1.0 um devices) and by a restore device gated by the slave's copy of the same rail. A rail that held a one fights the write only through the weak stack, and a rail that held a zero is restored at full strength once the write trips the latch. While the master holds, a clocked header feeds both rails.
+The master is a pair of cross-coupled low-threshold inverters. While it is transparent, the PMOS of each rail is fed by a weak stack (three 0.42/1.0 um devices) and by a restore device gated by the slave's copy of the same rail. A rail that held a one fights the write only through the weak stack, and a rail that held a zero is restored at full strength once the write trips the latch. While the master holds, a header gated by ckn feeds both rails.
 
-The slave is a pair of low-threshold transmission gates into a latch whose header and footer are off while the slave is transparent, so the master never has to overwrite it. Two low-threshold inverters drive b and b_n.
+Two low-threshold inverters buffer the master rails, and the slave gates are fed from them. The slave therefore never disturbs the master, and both of its rails are driven at full strength when it opens. The slave latch has its PMOS tied to vdd and a clocked footer, which is off while the slave is transparent. Two low-threshold inverters drive b and b_n from the slave.
 
 ## Clocks and preset
 
@@ -32,7 +32,7 @@ The preset uses preset_n directly, because a standard-threshold inverter of it t
 
 ## Device flavours
 
-Low-threshold devices are used only on the clock-to-Q path: the clock inverters and gates, the master latch and its supply, the slave gates and latch, and the output drivers. The input select, the comparator pull-down, the master gate, the hold devices and the preset stack are standard. Every L is at least 0.35 um and every low-threshold PMOS has L of at least 0.5 um. `safnir.flavour` refuses a netlist that breaks these rules. The sizes are in `sizes/sar_register.toml`; they were chosen by simulation of this bench and will be replaced by the sizing search.
+Low-threshold devices are used only on the clock-to-Q path: the clock inverters and gates, the master latch with its supply and buffers, the slave gates and latch, and the output drivers. The input select, the comparator pull-down, the master gate, the hold devices and the preset stack are standard. Every L is at least 0.35 um and every low-threshold PMOS has L of at least 0.5 um. `safnir.flavour` refuses a netlist that breaks these rules. The sizes are in `sizes/sar_register.toml`; they were chosen by simulation of this bench and will be replaced by the sizing search.
 
 ## Results
 
@@ -44,10 +44,31 @@ The slice bench (`benches/slice.sp`, and `benches/slice_set.sp` for the set vari
 | slice.capture_ns | Worst time from the later of the data change and the master opening to both master rails within 10% of their final levels | at most 245 ns |
 | slice.clock_to_q_ns | Worst rising clock edge to b crossing mid-supply, over captures that change b | at most 50 ns |
 
-RESULTS_TABLE
+The figures below are from the extracted netlists (Magic, wiring capacitance only). The rows at 0.6 V come from `signoff run signoff/sar_register.toml`; the row at 0.55 V comes from `signoff sim signoff/sar_register.toml slice --corner tt --at vdd=0.55` and the same for `slice_set`.
+
+| Corner | sar_bit capture_ok | capture (ns) | clock-to-q (ns) | sar_bit_set capture_ok | capture (ns) | clock-to-q (ns) |
+|---|---|---|---|---|---|---|
+| tt, 0.6 V, 27 °C | 1 | 83.5 | 22.1 | 1 | 80.5 | 21.2 |
+| ss, 0.6 V, 27 °C | 1 | 141.5 | 39.7 | 1 | 143.5 | 38.0 |
+| ff, 0.6 V, 27 °C | 1 | 58.5 | 14.8 | 1 | 57.5 | 14.2 |
+| tt, 0.55 V, 27 °C | 1 | 212.5 | 39.4 | 1 | 198.5 | 36.7 |
+
+The crossings were run once, outside CI, with ngspice on the same extracted netlists. The deck was the one that `signoff sim` wrote for tt at 0.55 V, with the corner section, supply and temperature changed.
+
+| Crossing | sar_bit capture_ok | capture (ns) | clock-to-q (ns) | sar_bit_set capture_ok | capture (ns) | clock-to-q (ns) |
+|---|---|---|---|---|---|---|
+| ss, 0.55 V, 0 °C | 0 | not settled | | 0 | not settled | |
+| ff, 0.55 V, 70 °C | 1 | 75.5 | 17.3 | 1 | 76.5 | 16.5 |
+| sf, 0.6 V, 27 °C | 1 | 148.5 | 35.8 | 1 | 147.5 | 34.2 |
+| fs, 0.6 V, 27 °C | 1 | 296.5 | 29.3 | 1 | 322.5 | 27.5 |
+| fs, 0.55 V, 27 °C | 0 | not settled | | 0 | not settled | |
+
+Neither cell contains a kit resistor or capacitor, so the passive corners do not apply. The layout of each cell is 39.7 by 15.05 um, 597.5 um2, with 61 devices.
 
 ## Open points
 
-- The master write is ratioed against the weak stack. In the kit's fs section (slow NMOS, fast PMOS) no capture that changes the stored bit succeeds, at 0.6 V or at 0.55 V, in a run of the slice bench on the schematic netlist outside CI. This crossing stands in `signoff/pending`.
-- At ss, 0 °C and 0.55 V the master settles within the half period, but b is wrong 100 ns after the edge, so the slice fails there as well. This also stands in `signoff/pending`.
-- The area of the slice, RESULTS_AREA um2, is too large for ten slices and the rings to fit the register's 6000 um2.
+- The master write is ratioed against the weak stack. In the kit's fs section (slow NMOS, fast PMOS) the capture takes longer than the 245 ns row at 0.6 V, and at 0.55 V no capture that changes the stored bit completes.
+- At ss, 0 °C and 0.55 V the master has not settled at the capturing edge. The edge completes the write, but the slice rows are not met there.
+- Ten slices at 597.5 um2 leave no room for the rings and routing within the register's 6000 um2.
+
+All three stand in `signoff/pending`.
