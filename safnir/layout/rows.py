@@ -252,13 +252,8 @@ def mutate(state, rng, current, partners):
             # Half of these take whole runs of shared diffusion, so that a run
             # keeps its sharing while it travels.
             if move < 0.75:
-                starts = run_starts(group)
-                i = max(s for s in starts if s <= i)
-                j = min([s for s in starts if s > j] + [len(group)]) - 1
-            piece = group[i:j + 1]
-            del group[i:j + 1]
-            if rng.random() < 0.5:
-                piece = turned(piece)
+                i, j = widen_to_runs(group, i, j)
+            piece = take(group, i, j, rng)
             k = rng.randrange(len(group) + 1)
             group[k:k] = piece
     result = dict(state)
@@ -276,16 +271,26 @@ def align(group, rng, current, partners):
     target = at[rng.choice(others)]
     i = j = k
     if rng.random() < 0.5:
-        starts = run_starts(group)
-        i = max(s for s in starts if s <= k)
-        j = min([s for s in starts if s > k] + [len(group)]) - 1
-    piece = group[i:j + 1]
-    del group[i:j + 1]
-    if rng.random() < 0.5:
-        piece = turned(piece)
+        i, j = widen_to_runs(group, k, k)
+    piece = take(group, i, j, rng)
     place = sum(1 for device, _ in group if at[device.name] < target)
     group[place:place] = piece
     return True
+
+
+def widen_to_runs(group, i, j):
+    """Stretch the slice i..j to whole runs of shared diffusion."""
+    starts = run_starts(group)
+    first = max(s for s in starts if s <= i)
+    last = min([s for s in starts if s > j] + [len(group)]) - 1
+    return first, last
+
+
+def take(group, i, j, rng):
+    """Cut the slice i..j out of the group, turned over half of the time."""
+    piece = group[i:j + 1]
+    del group[i:j + 1]
+    return turned(piece) if rng.random() < 0.5 else piece
 
 
 def turned(piece):
