@@ -1,5 +1,7 @@
 * sar_bit slice bench: captures from cmp, shift and hold at 1 MHz
 
+.option gmin=1e-15
+
 * SUPPLY AND CLOCK
 * Rising edges at 0.505 us + k us, falling edges at 1.005 us + k us (mid-swing).
 vdd vdd 0 {vdd}

@@ -39,7 +39,7 @@ Plan review
    * - ngspice's default gmin of 1e-12 S adds 0.6 pA per junction at 0.6 V, more than the off-current of the standard devices.
      - Blocks ``crosscheck_leakage``
      - gmin is 1e-15 S in every deck and sweep.
-     - ``[spice]`` of both signoff configurations, held by ``tests/test_configuration.py``; generated decks get their own test with the sweeps.
+     - ``[spice]`` of both signoff configurations and the ``.option`` line of every bench deck, held by a unit test; the sweep decks get the same test when they are written.
    * - The low-threshold PMOS is past weak inversion at VGS = 0 at ff, so a sweep from 0 V leaves the fit window empty.
      - Blocks the cross-check at ff
      - Sweeps start at VGS = -0.4 V, and a window of fewer than 20 points is refused.

@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = sorted((ROOT / "signoff").glob("*.toml"))
 CONFIGS = [path for path in CONFIGS if not path.name.endswith(".limits.toml")]
+DECKS = sorted((ROOT / "benches").glob("*.sp"))
 
 
 def gmin(options):
@@ -18,6 +19,16 @@ def gmin(options):
 def test_every_simulation_sets_gmin(path):
     config = tomllib.loads(path.read_text())
     assert gmin(config.get("spice", {}).get("options", "")) == pytest.approx(1e-15)
+
+
+@pytest.mark.parametrize("path", DECKS, ids=lambda path: path.name)
+def test_every_deck_sets_gmin(path):
+    options = " ".join(line for line in path.read_text().splitlines() if line.lower().startswith(".option"))
+    assert gmin(options) == pytest.approx(1e-15)
+
+
+def test_there_are_decks():
+    assert DECKS
 
 
 def test_gmin_reader_refuses_the_default():
