@@ -41,7 +41,7 @@ The slice bench (`benches/slice.sp`, and `benches/slice_set.sp` for the set vari
 | Figure | Meaning | Limit |
 |---|---|---|
 | slice.capture_ok | 1 when every capture and both presets give the expected bit, with b_n its complement | at least 1 |
-| slice.capture_ns | Worst time from the later of the data change and the master opening to both master rails within 10% of their final levels | at most 245 ns |
+| slice.capture_ns | Worst time from the later of the data change and the master opening (taken at the falling clock edge) to both master rails within 10% of their final levels | at most 245 ns |
 | slice.clock_to_q_ns | Worst rising clock edge to b crossing mid-supply, over captures that change b | at most 50 ns |
 
 The figures below are from the extracted netlists (Magic, wiring capacitance only). The rows at 0.6 V come from `signoff run signoff/sar_register.toml`; the row at 0.55 V comes from `signoff sim signoff/sar_register.toml slice --corner tt --at vdd=0.55` and the same for `slice_set`.
@@ -62,6 +62,8 @@ The crossings were run once, outside CI, with ngspice on the same extracted netl
 | sf, 0.6 V, 27 °C | 1 | 148.5 | 35.8 | 1 | 147.5 | 34.2 |
 | fs, 0.6 V, 27 °C | 1 | 296.5 | 29.3 | 1 | 322.5 | 27.5 |
 | fs, 0.55 V, 27 °C | 0 | not settled | | 0 | not settled | |
+
+A mismatch run of `sar_bit` was also made once outside CI: 40 samples with seeds 1 to 40, in the kit's tt_mm section at 0.55 V and 27 °C, on the same extracted netlist. Every sample captured correctly. The capture time reached 243.5 ns at worst (mean 210.3 ns, standard deviation 14.2 ns), and the clock-to-q delay 45.3 ns (mean 39.9 ns). The capture margin at 0.55 V is therefore thin against the 245 ns row, although that row binds only at 0.6 V.
 
 Neither cell contains a kit resistor or capacitor, so the passive corners do not apply. The layout of each cell is 39.7 by 15.05 um, 597.5 um2, with 61 devices.
 
