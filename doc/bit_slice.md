@@ -70,7 +70,7 @@ Neither cell contains a kit resistor or capacitor, so the passive corners do not
 ## Open points
 
 - The master write is ratioed against the weak stack. In the kit's fs section (slow NMOS, fast PMOS) the capture takes longer than the 245 ns row at 0.6 V, and at 0.55 V no capture that changes the stored bit completes.
-- At ss, 0 °C and 0.55 V the master has not settled at the capturing edge. The edge completes the write, but the slice rows are not met there.
+- At ss, 0 °C and 0.55 V the master has not settled at the capturing edge. The edge completes the write, but b takes its new value more than 100 ns after the edge, so the slice rows are not met there.
 - Ten slices at 597.5 um2 leave no room for the rings and routing within the register's 6000 um2. Two trials did not pay: narrowing the 4 um standard NMOS of the data path to 3 um saved 7% of the area but raised the capture time at tt and 0.55 V from 212.5 ns to 315.5 ns, and folding them into 2 um fingers saved 11% but raised the capture time at ss from 141.5 ns to 159.5 ns. The channel of the current layout is already at its density of 14 tracks, so the next saving has to come from routing single-row nets over their own row.
 
 All three stand in `signoff/pending`.
