@@ -1,13 +1,7 @@
-import os
-from pathlib import Path
-
 import pytest
 
 from safnir import netlist
 from safnir.kit import KitError, kit
-
-KIT_READY = "PDK_ROOT" in os.environ and (Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "xschem").is_dir()
-needs_kit = pytest.mark.skipif(not KIT_READY, reason="sky130A kit not installed under PDK_ROOT")
 
 
 # KIT NAME
@@ -24,7 +18,6 @@ def test_unknown_kit_refused_before_writing(tmp_path, capsys):
 
 
 # KIT FILES
-@needs_kit
 def test_kit_paths():
     found = kit("sky130")
     assert found.process == "sky130A"

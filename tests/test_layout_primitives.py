@@ -1,5 +1,4 @@
 import json
-import os
 from pathlib import Path
 
 import klayout.db as kdb
@@ -9,8 +8,6 @@ from safnir.layout import Device, KitError, LayoutError, build_cell, write_gds
 from safnir.layout import primitives, tech
 
 CASES = Path(__file__).parent / "cases"
-KIT_READY = "PDK_ROOT" in os.environ and (Path(os.environ["PDK_ROOT"]) / tech.LAYER_FILE).is_file()
-needs_kit = pytest.mark.skipif(not KIT_READY, reason="sky130A kit not installed under PDK_ROOT")
 
 
 def gates(canvas):
@@ -62,7 +59,6 @@ def inverter(bulk="vss"):
 
 
 # GATE SIZES
-@needs_kit
 @pytest.mark.parametrize("model", sorted(tech.MODELS))
 @pytest.mark.parametrize("w, l", [(0.42, 0.35), (0.84, 0.5), (1.5, 1.0), (3.0, 0.35), (0.655, 0.455)])
 def test_mos_gate_matches_request(model, w, l):
@@ -71,7 +67,6 @@ def test_mos_gate_matches_request(model, w, l):
     assert gates(canvas) == [(tech.dbu(w), tech.dbu(l))]
 
 
-@needs_kit
 @pytest.mark.parametrize("model", ["nfet_01v8", "pfet_01v8", "nfet_01v8_lvt"])
 def test_mos_short_gate(model):
     canvas = primitives.new_canvas("one")
@@ -79,7 +74,6 @@ def test_mos_short_gate(model):
     assert gates(canvas) == [(420, 150)]
 
 
-@needs_kit
 def test_cell_gates_match_case():
     case = json.loads((CASES / "layout_mix.json").read_text())
     layout = build_cell(case["cell"], case["devices"], case["ports"])
@@ -125,14 +119,12 @@ def test_unset_pdk_root(tmp_path, monkeypatch):
         build_cell("cell", inverter(), ["a", "y"])
 
 
-@needs_kit
 def test_bulk_off_rail_refused(tmp_path):
     with pytest.raises(LayoutError, match="bulk"):
         write_gds("cell", inverter(bulk="y"), ["a", "y"], tmp_path / "cell.gds")
     assert not (tmp_path / "cell.gds").exists()
 
 
-@needs_kit
 @pytest.mark.parametrize("w, l", [(0.4, 0.35), (0.42, 0.1), (0.4201, 0.35)])
 def test_bad_sizes_refused(w, l):
     devices = [Device("MN", "nfet_01v8", "y", "a", "vss", "vss", w, l)]
@@ -141,7 +133,6 @@ def test_bad_sizes_refused(w, l):
 
 
 # TIE-OFFS
-@needs_kit
 @pytest.mark.parametrize("model, supply", [("pfet_01v8", "vss"), ("nfet_01v8", "vdd"), ("nfet_01v8", "vss")])
 def test_gate_tied_to_rail(model, supply):
     body = "vss" if model.startswith("n") else "vdd"
@@ -156,7 +147,6 @@ def test_gate_tied_to_rail(model, supply):
                                                         rail_net(layout, l2n, regions, "vdd"))
 
 
-@needs_kit
 def test_gate_on_supply_without_rail_contact_refused(tmp_path):
     devices = [
         Device("MN", "nfet_01v8", "y", "vdd", "vss", "vss", 0.42, 0.15),
@@ -168,7 +158,6 @@ def test_gate_on_supply_without_rail_contact_refused(tmp_path):
 
 
 # LAYERS
-@needs_kit
 def test_layers_read_from_kit():
     layers = tech.read_layers()
     assert set(layers) == set(tech.LAYER_NAMES)

@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 import klayout.db as kdb
@@ -10,8 +9,6 @@ from safnir.layout.__main__ import main
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "sizes" / "sar_register.toml"
-KIT_READY = "PDK_ROOT" in os.environ and (Path(os.environ["PDK_ROOT"]) / tech.LAYER_FILE).is_file()
-needs_kit = pytest.mark.skipif(not KIT_READY, reason="sky130A kit not installed under PDK_ROOT")
 
 
 @pytest.fixture(scope="module", params=sorted(sar_bit.TABLES))
@@ -30,7 +27,6 @@ def region(layout, key):
 
 
 # GATES
-@needs_kit
 def test_every_device_drawn_at_its_size(cell):
     devices, layout = cell
     gates = region(layout, "diff") & region(layout, "poly")
@@ -58,7 +54,6 @@ def test_every_device_drawn_at_its_size(cell):
     assert gates.count() == sum(len(shapes) for shapes in fingers.values())
 
 
-@needs_kit
 def test_fingers_no_wider_than_the_fold(cell):
     _, layout = cell
     for kind, row in layout.rows.items():
@@ -68,7 +63,6 @@ def test_fingers_no_wider_than_the_fold(cell):
 
 
 # PORTS
-@needs_kit
 def test_every_port_labelled_on_metal(cell):
     _, layout = cell
     found = set()
@@ -84,7 +78,6 @@ def test_every_port_labelled_on_metal(cell):
     assert set(sar_bit.PORTS) <= found
 
 
-@needs_kit
 def test_rails_span_the_cell(cell):
     _, layout = cell
     met1 = region(layout, "met1")
@@ -93,7 +86,6 @@ def test_rails_span_the_cell(cell):
         assert (rail - met1).is_empty()
 
 
-@needs_kit
 def test_preset_pull_on_its_rail(cell):
     devices, layout = cell
     wanted = "mf" if layout.name == sar_bit.CELL_SET else "mt"
