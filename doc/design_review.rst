@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first review of the plan found ten faults, and the plan now carries their fixes. A second review of the plan raised three more cases, and the bit-slice work found seven of its own in simulation. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test comes with a later part of the work, the row names the part, and the part stands in ``signoff/pending``.
+The first review of the plan found ten faults, and the plan now carries their fixes. A second review of the plan raised three more cases, and the bit-slice work found seven of its own in simulation. Two reviewers who had no part in the slice then worked cases against its extracted netlist and found six more, all still open. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test comes with a later part of the work, the row names the part, and the part stands in ``signoff/pending``.
 
 The kit's corner sections are named as they load: the section ``fs`` of the combined model library gives slow NMOS and fast PMOS (nfet_01v8 at 1.3e-7 A/um against 3.3e-7 A/um at tt, pfet_01v8_lvt at L = 1 um at 2.5e-6 A/um against 1.0e-6 A/um), and ``sf`` the reverse.
 
@@ -120,3 +120,41 @@ Bit-slice work
      - Blocks the preset
      - The master gate is held closed while preset_n is low.
      - ``slice_capture_ok``.
+
+Independent review of the bit slice
+-----------------------------------
+
+The reviewers were given the statement of work, the plan, the bit-slice note, the schematic and extracted netlists and the slice bench. One hunted ordinary operation, timing and races, the other limits, corners and budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 32 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A comparator decision that arrives late is lost. With b set and the old cmp at 0, the master is written to 0 as soon as it opens; the restore device gated by the slave's copy then holds the new high rail, and cmp rising 70 ns after the falling edge cannot write it back. The latest arrival that still works is 25 ns at ff, 0.65 V and 60 ns at tt, 0.6 V. A cmp glitch of 30 ns at ff does the same.
+     - High for the ADC: the comparator must settle within about 25 ns of the falling edge, and the bench's 10 ns convention hides it
+     - Still open. Without the restore devices the late decision is taken, but the capture at ss then takes 360 ns or more, over the 245 ns row; a restore device weak enough to lose a second write is too weak to restore. The master needs a write that does not fight a low-threshold PMOS.
+     - ``slice_late_capture_ok`` (benches/slice_late.sp), failing at tt and ff and listed in ``signoff/pending``.
+   * - The same mechanism leaves the master half-written with a steady current: 471 nA per slice after power-up without preset (the slice bench starts in this state), 354 nA with the clock stopped low when cmp moves twice, and 476 nA with the clock stopped high and preset asserted.
+     - Breaks the 30 nA standby budget in those states
+     - Still open, with the case above.
+     - The register's standby bench (not built); listed in ``signoff/pending``.
+   * - From the power-up state the first preset period does not clear the master, and b is high for one period during preset.
+     - Low: a two-period preset still ends cleared
+     - Still open, with the case above.
+     - Listed in ``signoff/pending``.
+   * - At fs and 0.6 V below about 18 °C no capture that sets the bit completes, because the standard NMOS lose to the weak stack.
+     - The register returns all zeros on such a die inside the stated range
+     - Still open; the same as the second review's case on the ratioed write.
+     - Listed in ``signoff/pending``.
+   * - At ss with 30 ns clock edges and the next slice's inputs on b, clock-to-bit reaches 51.7 ns.
+     - Low: the row is stated at 10 ns edges, but the register's clock spine will be slower
+     - Not fixed; the register's delay bench must use the spine's own edges.
+     - The register's delay bench (not built); listed in ``signoff/pending``.
+   * - At sf, 0.55 V and 0 °C five of eleven captures read wrong 100 ns after the edge; b settles about 130 ns after the edge.
+     - The slice rows fail at a point inside the stated range
+     - Not fixed; added to the crossings to run.
+     - The corner crossings study (not built).

@@ -7,7 +7,7 @@
 | clk | input | Conversion clock, rising edge captures |
 | preset_n | input | Asserted low: `sar_bit` clears and `sar_bit_set` sets, with the clock running |
 | nz | input | Low when any lower bit is set (z active low); low holds the bit |
-| cmp | input | Comparator decision for the bit under test |
+| cmp | input | Comparator decision for the bit under test; it must settle within 25 ns of the falling clock edge (see Open points) |
 | b_up, b_up_n | input | Both rails of the next more significant bit |
 | b, b_n | output | The bit and its complement |
 | vdd, vss | supply | 0.6 V and ground |
@@ -73,4 +73,6 @@ Neither cell contains a kit resistor or capacitor, so the passive corners do not
 - At ss, 0 °C and 0.55 V the master has not settled at the capturing edge. The edge completes the write, but b takes its new value more than 100 ns after the edge, so the slice rows are not met there.
 - Ten slices at 597.5 um2 leave no room for the rings and routing within the register's 6000 um2. Two trials did not pay: narrowing the 4 um standard NMOS of the data path to 3 um saved 7% of the area but raised the capture time at tt and 0.55 V from 212.5 ns to 315.5 ns, and folding them into 2 um fingers saved 11% but raised the capture time at ss from 141.5 ns to 159.5 ns. The channel of the current layout is already at its density of 14 tracks, so the next saving has to come from routing single-row nets over their own row.
 
-All three stand in `signoff/pending`.
+- The master takes only the first value it sees in a low phase. If cmp still holds the previous decision when the master opens and the new decision arrives later than about 25 ns after the falling edge at ff and 0.65 V (60 ns at tt, 0.6 V), the new decision is lost, and the master stays half-written with a steady current of about 350 nA. The same state follows power-up without preset. This was found by an independent review of the slice; `benches/slice_late.sp` shows it at tt and ff. Until it is fixed, the capture figure above holds only for data that changes within that time.
+
+All of these stand in `signoff/pending`.
