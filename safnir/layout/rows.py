@@ -236,16 +236,11 @@ def mutate(state, rng, current, partners):
         if len(groups) < 2:
             return None
         groups.reverse()
-    elif move < 0.15:
-        item = rng.choice(group)
-        item[1] = not item[1]
     else:
         if len(group) < 2:
             return None
         i, j = sorted(rng.sample(range(len(group)), 2))
-        if move < 0.3:
-            group[i], group[j] = group[j], group[i]
-        elif move < 0.45:
+        if move < 0.45:
             group[i:j + 1] = turned(group[i:j + 1])
         else:
             # Chain moves
