@@ -1,8 +1,8 @@
 PYTHON ?= python3
-CONFIGS := signoff/sar_register.toml signoff/sram8t.toml
+CONFIGS := signoff/sar_register.toml signoff/sar_bit_crossings.toml signoff/sram8t.toml
 CELLS := sar_bit sar_bit_set
 
-.PHONY: all setup netlists layouts signoff test check lock clean
+.PHONY: all setup netlists layouts signoff slice-mismatch test check lock clean
 
 all: netlists layouts signoff
 
@@ -24,6 +24,18 @@ layouts: build/.setup
 # SIGN-OFF
 signoff: netlists layouts
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# SLICE MISMATCH
+# Outside CI. Runs slice_late on the extracted sar_bit at tt and 0.55 V, sample k with seed k.
+# The sim's own exit status is ignored because a failed sample must still reach the report.
+SEEDS ?= 200
+JOBS ?= 2
+MISMATCH := build/mismatch
+
+slice-mismatch: netlists layouts
+	rm -rf $(MISMATCH) && mkdir -p $(MISMATCH)
+	signoff sim signoff/sar_bit_crossings.toml slice_late --corner tt_27c_0v55 --at vdd=0.55 --samples $(SEEDS) -j $(JOBS) --out $(MISMATCH)/sim > $(MISMATCH)/sim.log 2>&1; cat $(MISMATCH)/sim.log
+	$(PYTHON) -m safnir.mismatch $(MISMATCH)/sim --samples $(SEEDS) --log $(MISMATCH)/sim.log --report $(MISMATCH)/report.md
 
 # TESTS
 test: build/.setup

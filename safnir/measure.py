@@ -28,6 +28,7 @@ class Capture:
     got: int                  # -1 where the master had not settled or b_n equals b
     capture_s: float | None
     clock_to_q_s: float | None
+    slack_s: float | None
 
 
 # WAVEFORM FILES
@@ -126,7 +127,7 @@ def slice_captures(waves, preset_value=0):
                 continue
             expected = model = preset_value
             kind = "preset"
-            capture = None
+            capture = slack = None
         elif model is None:
             continue
         else:
@@ -136,7 +137,9 @@ def slice_captures(waves, preset_value=0):
             expected = next_bit(model, nz, cmp, b_up)
             kind = ("hold" if not nz else "cmp" if model else "shift") + str(expected)
             model = expected
-            capture, settled = _capture_time(waves, falls, edge, kind, expected, vdd)
+            start = _capture_start(waves, falls, edge, kind, vdd)
+            capture, settled = _capture_time(waves, start, edge, expected, vdd)
+            slack = _slack(waves, start, edge, expected, vdd)
             if not settled:
                 got = -1
 
@@ -148,17 +151,17 @@ def slice_captures(waves, preset_value=0):
             later = crossings(time, waves["b"], half, bool(got))
             later = later[later > edge]
             clock_to_q = float(later[0] - edge) if later.size else math.inf
-        captures.append(Capture(edge, kind, expected, got, capture, clock_to_q))
+        captures.append(Capture(edge, kind, expected, got, capture, clock_to_q, slack))
     return captures
 
 
-def _capture_time(waves, falls, edge, kind, expected, vdd):
+def _capture_start(waves, falls, edge, kind, vdd):
+    """The later of the master opening and the selected data changing."""
     opened = falls[falls < edge]
     if not opened.size:
         raise MeasureError(f"no falling clock edge before {edge * 1e6:.3f} us")
     start = float(opened[-1])
 
-    # the later of the master opening and the selected data changing
     source = {"cmp": "cmp", "shift": "b_up", "hold": "nz"}[kind[:-1]]
     time = waves["time"]
     changes = np.concatenate([crossings(time, waves[source], vdd / 2, True),
@@ -166,11 +169,32 @@ def _capture_time(waves, falls, edge, kind, expected, vdd):
     changes = changes[(changes > start) & (changes < edge)]
     if changes.size:
         start = float(changes.max())
+    return start
 
+
+def _master_targets(expected, vdd):
+    return [("mt", vdd * expected), ("mf", vdd * (1 - expected))]
+
+
+def _capture_time(waves, start, edge, expected, vdd):
     # a master that has not settled by the edge is held to the whole window
-    targets = [("mt", vdd * expected), ("mf", vdd * (1 - expected))]
-    settled = settle_time(waves, targets, start, edge, vdd)
+    settled = settle_time(waves, _master_targets(expected, vdd), start, edge, vdd)
     return min(settled, edge) - start, settled <= edge
+
+
+def _slack(waves, start, edge, expected, vdd):
+    """Capturing edge less the time the master settles on the expected bit, at least -READ_AFTER_EDGE."""
+    read = edge + READ_AFTER_EDGE
+
+    # An empty window would read as settled at its start, so a gap in the samples fails.
+    time = waves["time"]
+    if not np.any((time >= start) & (time <= edge)) or not np.any((time > edge) & (time <= read)):
+        raise MeasureError(f"no waveform samples around the capture at {edge * 1e6:.3f} us")
+
+    # The master must stay settled until the read time, so a write that is lost, or one that the
+    # edge undoes, counts as not settled and gets the read time as its slack.
+    settled = settle_time(waves, _master_targets(expected, vdd), start, read, vdd)
+    return edge - min(settled, read)
 
 
 def slice_figures(captures):
@@ -183,9 +207,11 @@ def slice_figures(captures):
     correct = all(capture.got == capture.expected for capture in captures)
     capture_times = [capture.capture_s for capture in captures if capture.capture_s is not None]
     delays = [capture.clock_to_q_s for capture in captures if capture.clock_to_q_s is not None]
+    slacks = [capture.slack_s for capture in captures if capture.slack_s is not None]
     figures = {"capture_ok": int(correct), "capture_ns": max(capture_times) * 1e9}
     if delays:
         figures["clock_to_q_ns"] = max(delays) * 1e9
+    figures["slack_ns"] = min(slacks) * 1e9
     return figures
 
 
@@ -210,7 +236,8 @@ def main(argv=None):
     if arguments.verbose:
         for capture in captures:
             print(f"* {capture.edge * 1e6:8.3f} us {capture.kind:7s} expected {capture.expected} got {capture.got}"
-                  f" capture {_ns(capture.capture_s)} clock-to-q {_ns(capture.clock_to_q_s)}")
+                  f" capture {_ns(capture.capture_s)} clock-to-q {_ns(capture.clock_to_q_s)}"
+                  f" slack {_ns(capture.slack_s)}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -36,5 +36,5 @@ def test_gmin_reader_refuses_the_default():
     assert gmin("gmin=1e-12") == pytest.approx(1e-12)
 
 
-def test_both_blocks_have_a_configuration():
-    assert {path.stem for path in CONFIGS} == {"sar_register", "sram8t"}
+def test_both_blocks_and_the_crossings_have_a_configuration():
+    assert {path.stem for path in CONFIGS} == {"sar_register", "sar_bit_crossings", "sram8t"}

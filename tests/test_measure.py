@@ -28,13 +28,17 @@ def steps(time, start, changes, edge=10e-9):
     return pwl(time, points)
 
 
-def synthetic(capture_delays=None, b_delays=None, final_levels=None, schedule=SCHEDULE):
-    """Waves of a correct slice: master rails ramp linearly for `capture_delays[k]` after the data change."""
+def synthetic(capture_delays=None, b_delays=None, final_levels=None, schedule=SCHEDULE, cell_bits=None):
+    """Waves of a correct slice: master rails ramp linearly for `capture_delays[k]` after the data change.
+
+    `cell_bits[k]` overrides the bit that the cell takes in period k, for a lost or wrong write.
+    """
     stop = 15.2e-6
     time = np.arange(0, stop + STEP / 2, STEP)
     capture_delays = capture_delays or {}
     b_delays = b_delays or {}
     final_levels = final_levels or {}
+    cell_bits = cell_bits or {}
 
     clock_points = [(0.0, 0.0)]
     for k in range(15):
@@ -58,6 +62,7 @@ def synthetic(capture_delays=None, b_delays=None, final_levels=None, schedule=SC
         else:
             nz_k, cmp_k, b_up_k = schedule[period]
             new = bit if not nz_k else (cmp_k if bit else b_up_k)
+            new = cell_bits.get(period, new)
         if new != bit:
             start = edge - 490e-9
             delay = capture_delays.get(period, 100e-9)
@@ -168,3 +173,112 @@ def test_cell_that_never_switches_has_no_clock_to_q():
     figures = measure.slice_figures(measure.slice_captures(waves))
     assert figures["capture_ok"] == 0
     assert "clock_to_q_ns" not in figures
+
+
+# CAPTURE SLACK
+
+def slack_ns(waves):
+    return measure.slice_figures(measure.slice_captures(waves))["slack_ns"]
+
+
+def ramp_for_slack(slack):
+    """Ramp time that brings the master into its 10 % band `slack` before the edge (ramp starts 490 ns before it)."""
+    return (490e-9 - slack) / 0.9
+
+
+def test_slack_on_linear_ramps_is_worked_by_hand():
+    # The 300 ns ramp of the first capture starts 490 ns before its edge and enters the band
+    # after 270 ns, so 220 ns before the edge. The 100 ns default ramps leave 400 ns, and the
+    # captures that change nothing leave about 490 ns.
+    waves = synthetic(capture_delays={0: 300e-9})
+    assert slack_ns(waves) == pytest.approx(220, abs=1.0)
+
+
+def test_slack_of_each_capture_is_worked_by_hand():
+    captures = measure.slice_captures(synthetic(capture_delays={0: 300e-9}))
+    slacks = {round(capture.edge * 1e9): capture.slack_s * 1e9 for capture in captures if capture.slack_s is not None}
+    assert slacks[2505] == pytest.approx(220, abs=1.0)       # shift 1, 300 ns ramp
+    assert slacks[3505] == pytest.approx(490, abs=1.0)       # cmp 1, master already at one
+    assert slacks[4505] == pytest.approx(400, abs=1.0)       # cmp 0, 100 ns ramp
+    assert all(capture.slack_s is None for capture in captures if capture.kind == "preset")
+
+
+def test_master_settling_just_before_the_edge_has_positive_slack():
+    waves = synthetic(capture_delays={4: ramp_for_slack(1.2e-9)})
+    figures = measure.slice_figures(measure.slice_captures(waves))
+    assert figures["slack_ns"] == pytest.approx(1, abs=0.5)
+    assert figures["slack_ns"] > 0
+    assert figures["capture_ok"] == 1
+
+
+def test_master_settling_just_after_the_edge_has_negative_slack():
+    waves = synthetic(capture_delays={4: ramp_for_slack(-0.8e-9)})
+    figures = measure.slice_figures(measure.slice_captures(waves))
+    assert figures["slack_ns"] == pytest.approx(-1, abs=0.5)
+    assert figures["capture_ok"] == 0
+
+
+def test_lost_write_gets_the_read_time_as_slack():
+    # shift 1 at 2.505 us is lost: the rails and b keep their old levels
+    waves = synthetic(cell_bits={0: 0})
+    captures = measure.slice_captures(waves)
+    assert captures[1].edge == pytest.approx(2.505e-6, abs=1e-9)
+    assert captures[1].slack_s == pytest.approx(-100e-9, abs=1e-12)
+    figures = measure.slice_figures(captures)
+    assert figures["slack_ns"] == pytest.approx(-100, abs=1e-3)
+    assert figures["capture_ok"] == 0
+
+
+def test_master_ending_on_the_wrong_value_gets_the_read_time_as_slack():
+    # cmp 1 at 3.505 us: the master falls to zero and stays there
+    waves = synthetic(cell_bits={1: 0})
+    captures = measure.slice_captures(waves)
+    assert captures[2].edge == pytest.approx(3.505e-6, abs=1e-9)
+    assert captures[2].slack_s == pytest.approx(-100e-9, abs=1e-12)
+    figures = measure.slice_figures(captures)
+    assert figures["slack_ns"] == pytest.approx(-100, abs=1e-3)
+    assert figures["capture_ok"] == 0
+
+
+def test_master_undone_after_the_edge_has_negative_slack():
+    # Rails inside the band at the edge that leave it again before the read time count as not settled.
+    waves = synthetic()
+    window = (waves["time"] > 2.52e-6) & (waves["time"] < 2.54e-6)
+    waves["mt"] = np.where(window, 0.5 * VDD, waves["mt"])
+    assert slack_ns(waves) == pytest.approx(-35, abs=0.6)
+
+
+@pytest.mark.parametrize("first, second", [(300e-9, 400e-9), (400e-9, 300e-9)])
+def test_least_slack_is_taken_in_either_order(first, second):
+    waves = synthetic(capture_delays={0: first, 2: second})
+    assert slack_ns(waves) == pytest.approx(490 - 0.9 * 400, abs=1.0)
+
+
+def test_gap_in_the_samples_after_an_edge_fails():
+    # no samples from 4.2 us to 4.6 us, so the edge at 4.505 us has none before its read time
+    waves = synthetic()
+    keep = (waves["time"] < 4.2e-6) | (waves["time"] > 4.6e-6)
+    waves = {name: wave[keep] for name, wave in waves.items()}
+    with pytest.raises(measure.MeasureError, match="no waveform samples"):
+        measure.slice_captures(waves)
+
+
+@pytest.mark.xfail(reason="a gap that hides both edges of a period drops that capture without an error", strict=True)
+def test_gap_over_a_whole_period_fails():
+    waves = synthetic()
+    keep = (waves["time"] < 4.0e-6) | (waves["time"] > 4.7e-6)
+    waves = {name: wave[keep] for name, wave in waves.items()}
+    with pytest.raises(measure.MeasureError):
+        measure.slice_captures(waves)
+
+
+def test_command_line_prints_the_slack(tmp_path, capsys):
+    waves = synthetic(capture_delays={0: 300e-9})
+    columns = []
+    for name in measure.SLICE_COLUMNS:
+        columns += [waves["time"], waves[name]]
+    np.savetxt(tmp_path / "slice.txt", np.column_stack(columns))
+    assert measure.main(["slice", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"capture_ok", "capture_ns", "clock_to_q_ns", "slack_ns"}
+    assert float(printed["slack_ns"]) == pytest.approx(220, abs=1.0)

@@ -31,14 +31,15 @@ BLOCKS = (
     ("MASTER GATE ENABLE", (
         (("xgn1", "mgb", "ckn", "g1", "nlvt", "gate_n"), ("xgn2", "g1", "preset_n", "vss", "nlvt", "gate_n")),
         (("xgp1", "mgb", "ckn", "vdd", "plvt", "gate_p"), ("xgp2", "mgb", "preset_n", "vdd", "plvt", "gate_p")),
-        (("xgn3", "mg", "mgb", "vss", "nlvt", "clock_n"), ("xgp3", "mg", "mgb", "vdd", "plvt", "clock_p")),
+        (("xgn3", "mg", "mgb", "vss", "nlvt", "gate_drive_n"), ("xgp3", "mg", "mgb", "vdd", "plvt", "gate_drive_p")),
     )),
     ("HEADER GATE", (
         (("xhn1", "hg", "ck", "h1", "nlvt", "gate_n"), ("xhn2", "h1", "preset_n", "vss", "nlvt", "gate_n")),
         (("xhp1", "hg", "ck", "vdd", "plvt", "gate_p"), ("xhp2", "hg", "preset_n", "vdd", "plvt", "gate_p")),
     )),
     ("PRESET", (
-        (("xpd1", "mt", "hg", "p1", "n", "preset_pull"), ("xpd2", "p1", "mgb", "vss", "n", "preset_pull")),
+        (("xpd1", "mt", "hg", "p1", "n", "preset_pull"), ("xpd2", "p1", "mgb", "p2", "n", "preset_pull")),
+        (("xpd3", "p2", "ckn", "vss", "n", "preset_pull"),),
     )),
     ("INPUT SELECT, TRUE RAIL", (
         (("xsct", "xt", "b", "cmp", "n", "select_n"), ("xscpt", "xt", "b_n", "cmp", "p", "select_p")),
@@ -63,11 +64,15 @@ BLOCKS = (
     )),
     ("MASTER SUPPLY", (
         (("xmht", "mvt", "ckn", "vdd", "plvt", "master_header"), ("xmhf", "mvf", "ckn", "vdd", "plvt", "master_header")),
-        (("xmct", "mvt", "st", "vdd", "plvt", "master_restore"), ("xmcf", "mvf", "sf", "vdd", "plvt", "master_restore")),
+        (("xmct", "mvt", "mtd", "vdd", "plvt", "master_restore"), ("xmcf", "mvf", "mfd", "vdd", "plvt", "master_restore")),
         (("xmwt1", "mvt", "vss", "wt1", "plvt", "master_weak"), ("xmwt2", "wt1", "vss", "wt2", "plvt", "master_weak")),
-        (("xmwt3", "wt2", "vss", "vdd", "plvt", "master_weak"),),
+        (("xmwt3", "wt2", "vss", "wt3", "plvt", "master_weak"), ("xmwt4", "wt3", "vss", "vdd", "plvt", "master_weak")),
         (("xmwf1", "mvf", "vss", "wf1", "plvt", "master_weak"), ("xmwf2", "wf1", "vss", "wf2", "plvt", "master_weak")),
-        (("xmwf3", "wf2", "vss", "vdd", "plvt", "master_weak"),),
+        (("xmwf3", "wf2", "vss", "wf3", "plvt", "master_weak"), ("xmwf4", "wf3", "vss", "vdd", "plvt", "master_weak")),
+    )),
+    ("RESTORE DELAY", (
+        (("xdtn", "mtd", "mfb", "vss", "nlvt", "master_delay_n"), ("xdtp", "mtd", "mfb", "vdd", "plvt", "master_delay_p")),
+        (("xdfn", "mfd", "mtb", "vss", "nlvt", "master_delay_n"), ("xdfp", "mfd", "mtb", "vdd", "plvt", "master_delay_p")),
     )),
     ("MASTER BUFFERS", (
         (("xbtn", "mtb", "mf", "vss", "nlvt", "master_buffer_n"), ("xbtp", "mtb", "mf", "vdd", "plvt", "master_buffer_p")),
@@ -89,12 +94,12 @@ BLOCKS = (
 )
 
 # PLACEMENT
-# Blocks sit five to a band; a device takes a cell of COLUMN by ROW units.
+# Blocks sit five to a band of six device rows; a device takes a cell of COLUMN by ROW units.
 BLOCKS_PER_BAND = 5
 COLUMN = 420
 ROW = 240
 BLOCK_WIDTH = 2 * COLUMN + 80
-BAND_HEIGHT = 4 * ROW + 160
+BAND_HEIGHT = 6 * ROW + 160
 ORIGIN_X = 200
 ORIGIN_Y = -1200
 STUB = 40

@@ -19,8 +19,8 @@ TABLE = (
     ("xgn2", "g1", "preset_n", "vss", "nlvt", "gate_n"),
     ("xgp1", "mgb", "ckn", "vdd", "plvt", "gate_p"),
     ("xgp2", "mgb", "preset_n", "vdd", "plvt", "gate_p"),
-    ("xgn3", "mg", "mgb", "vss", "nlvt", "clock_n"),
-    ("xgp3", "mg", "mgb", "vdd", "plvt", "clock_p"),
+    ("xgn3", "mg", "mgb", "vss", "nlvt", "gate_drive_n"),
+    ("xgp3", "mg", "mgb", "vdd", "plvt", "gate_drive_p"),
 
     # HEADER GATE
     ("xhn1", "hg", "ck", "h1", "nlvt", "gate_n"),
@@ -30,7 +30,8 @@ TABLE = (
 
     # PRESET
     ("xpd1", "mt", "hg", "p1", "n", "preset_pull"),
-    ("xpd2", "p1", "mgb", "vss", "n", "preset_pull"),
+    ("xpd2", "p1", "mgb", "p2", "n", "preset_pull"),
+    ("xpd3", "p2", "ckn", "vss", "n", "preset_pull"),
 
     # INPUT SELECT
     ("xsct", "xt", "b", "cmp", "n", "select_n"),
@@ -57,14 +58,22 @@ TABLE = (
     ("xmlp2", "mt", "mf", "mvt", "plvt", "master_latch_p"),
     ("xmht", "mvt", "ckn", "vdd", "plvt", "master_header"),
     ("xmhf", "mvf", "ckn", "vdd", "plvt", "master_header"),
-    ("xmct", "mvt", "st", "vdd", "plvt", "master_restore"),
-    ("xmcf", "mvf", "sf", "vdd", "plvt", "master_restore"),
+    ("xmct", "mvt", "mtd", "vdd", "plvt", "master_restore"),
+    ("xmcf", "mvf", "mfd", "vdd", "plvt", "master_restore"),
     ("xmwt1", "mvt", "vss", "wt1", "plvt", "master_weak"),
     ("xmwt2", "wt1", "vss", "wt2", "plvt", "master_weak"),
-    ("xmwt3", "wt2", "vss", "vdd", "plvt", "master_weak"),
+    ("xmwt3", "wt2", "vss", "wt3", "plvt", "master_weak"),
+    ("xmwt4", "wt3", "vss", "vdd", "plvt", "master_weak"),
     ("xmwf1", "mvf", "vss", "wf1", "plvt", "master_weak"),
     ("xmwf2", "wf1", "vss", "wf2", "plvt", "master_weak"),
-    ("xmwf3", "wf2", "vss", "vdd", "plvt", "master_weak"),
+    ("xmwf3", "wf2", "vss", "wf3", "plvt", "master_weak"),
+    ("xmwf4", "wf3", "vss", "vdd", "plvt", "master_weak"),
+
+    # RESTORE DELAY
+    ("xdtn", "mtd", "mfb", "vss", "nlvt", "master_delay_n"),
+    ("xdtp", "mtd", "mfb", "vdd", "plvt", "master_delay_p"),
+    ("xdfn", "mfd", "mtb", "vss", "nlvt", "master_delay_n"),
+    ("xdfp", "mfd", "mtb", "vdd", "plvt", "master_delay_p"),
 
     # MASTER BUFFERS
     ("xbtn", "mtb", "mf", "vss", "nlvt", "master_buffer_n"),
@@ -104,7 +113,7 @@ WIRE_WEIGHTS = {net: 1.0 for net in CRITICAL_NETS}
 
 # Four micron PMOS are drawn as two fingers, which keeps the PMOS row 2 um high;
 # LVS merges the fingers back into the schematic's one device.
-FOLD = {"p": 2.0}
+FOLD = {"p": 2.0, "n": 3.0}
 
 
 def devices(sizes, table=TABLE):

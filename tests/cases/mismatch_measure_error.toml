@@ -1,0 +1,10 @@
+# the post found no waveform file and printed no figure
+log = "slice_late tt_27c_0v55 vdd=0.55 mismatch: 1 of 2 runs failed: the post of bench slice_late exited with 1: measure: ./slice.txt: no waveform file; see build/mismatch/sim/spec/slice_late/tt_27c_0v55_vdd_0.55_sample_2/post.log"
+
+[[sample]]
+seed = 1
+post = "capture_ok = 1\ncapture_ns = 215.5\nclock_to_q_ns = 37.8\n"
+
+[[sample]]
+seed = 2
+post = "measure: ./slice.txt: no waveform file\n"
