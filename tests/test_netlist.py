@@ -31,14 +31,15 @@ xgn1 mgb ckn g1 nlvt gate_n
 xgn2 g1 preset_n vss nlvt gate_n
 xgp1 mgb ckn vdd plvt gate_p
 xgp2 mgb preset_n vdd plvt gate_p
-xgn3 mg mgb vss nlvt clock_n
-xgp3 mg mgb vdd plvt clock_p
+xgn3 mg mgb vss nlvt gate_drive_n
+xgp3 mg mgb vdd plvt gate_drive_p
 xhn1 hg ck h1 nlvt gate_n
 xhn2 h1 preset_n vss nlvt gate_n
 xhp1 hg ck vdd plvt gate_p
 xhp2 hg preset_n vdd plvt gate_p
 xpd1 mt hg p1 n preset_pull
-xpd2 p1 mgb vss n preset_pull
+xpd2 p1 mgb p2 n preset_pull
+xpd3 p2 ckn vss n preset_pull
 xsct xt b cmp n select_n
 xscpt xt b_n cmp p select_p
 xsst xt b_n b_up n select_n
@@ -59,14 +60,20 @@ xmln2 mt mf vss nlvt master_latch_n
 xmlp2 mt mf mvt plvt master_latch_p
 xmht mvt ckn vdd plvt master_header
 xmhf mvf ckn vdd plvt master_header
-xmct mvt st vdd plvt master_restore
-xmcf mvf sf vdd plvt master_restore
+xmct mvt mtd vdd plvt master_restore
+xmcf mvf mfd vdd plvt master_restore
 xmwt1 mvt vss wt1 plvt master_weak
 xmwt2 wt1 vss wt2 plvt master_weak
-xmwt3 wt2 vss vdd plvt master_weak
+xmwt3 wt2 vss wt3 plvt master_weak
+xmwt4 wt3 vss vdd plvt master_weak
 xmwf1 mvf vss wf1 plvt master_weak
 xmwf2 wf1 vss wf2 plvt master_weak
-xmwf3 wf2 vss vdd plvt master_weak
+xmwf3 wf2 vss wf3 plvt master_weak
+xmwf4 wf3 vss vdd plvt master_weak
+xdtn mtd mfb vss nlvt master_delay_n
+xdtp mtd mfb vdd plvt master_delay_p
+xdfn mfd mtb vss nlvt master_delay_n
+xdfp mfd mtb vdd plvt master_delay_p
 xbtn mtb mf vss nlvt master_buffer_n
 xbtp mtb mf vdd plvt master_buffer_p
 xbfn mfb mt vss nlvt master_buffer_n
@@ -129,7 +136,7 @@ def test_length_0345_refused(tmp_path, capsys):
 def test_length_035_taken(tmp_path, capsys):
     code, out, err = write(tmp_path, CASES / "sizes_l_035.toml", capsys)
     assert code == 0, err
-    assert "xcmp xf cmp cx vss sky130_fd_pr__nfet_01v8 w=4 l=0.35" in out.read_text().splitlines()
+    assert "xcmp xf cmp cx vss sky130_fd_pr__nfet_01v8 w=6 l=0.35" in out.read_text().splitlines()
 
 
 def test_width_0415_refused(tmp_path, capsys):
@@ -248,7 +255,7 @@ def test_devices_match_table_and_sizes(generated):
         groups = tomllib.load(handle)["sar_bit"]
     _, _, devices = read_netlist(generated)
 
-    assert len(devices) == len(EXPECTED) == 61
+    assert len(devices) == len(EXPECTED) == 68
     for line, (name, drain, gate, source, kind, group) in zip(devices, EXPECTED):
         body = "vss" if kind.startswith("n") else "vdd"
         assert line[:6] == [name, drain, gate, source, body, MODELS[kind]]

@@ -14,14 +14,22 @@ l = 0.35
 
 [sar_bit.gate_p]
 w = 2.0
-l = 0.5
+l = 0.75
+
+[sar_bit.gate_drive_n]
+w = 2.0
+l = 0.35
+
+[sar_bit.gate_drive_p]
+w = 4.0
+l = 0.75
 
 [sar_bit.preset_pull]
-w = 3.0
+w = 4.0
 l = 0.35
 
 [sar_bit.select_n]
-w = 4.0
+w = 6.0
 l = 0.35
 
 [sar_bit.select_p]
@@ -29,11 +37,11 @@ w = 0.42
 l = 0.35
 
 [sar_bit.cmp_pull]
-w = 4.0
+w = 6.0
 l = 0.35
 
 [sar_bit.master_gate_n]
-w = 4.0
+w = 6.0
 l = 0.35
 
 [sar_bit.master_gate_p]
@@ -41,11 +49,11 @@ w = 0.42
 l = 0.35
 
 [sar_bit.hold]
-w = 4.0
+w = 6.0
 l = 0.35
 
 [sar_bit.master_latch_n]
-w = 1.0
+w = 0.42
 l = 0.35
 
 [sar_bit.master_latch_p]
@@ -63,6 +71,16 @@ l = 0.5
 [sar_bit.master_weak]
 w = 0.42
 l = 1.0
+
+[sar_bit.master_delay_n]
+w = 0.42
+l = 1.0
+
+# Slow rise of the restore gate, so that the restore runs on until the rail is full.
+# Outside the swept lengths; the estimator reads it as four 1.0 um devices in series.
+[sar_bit.master_delay_p]
+w = 0.42
+l = 4.0
 
 [sar_bit.master_buffer_n]
 w = 1.5
@@ -91,7 +109,6 @@ l = 0.5
 [sar_bit.slave_footer]
 w = 0.42
 l = 0.35
-
 
 [sar_bit.driver_n]
 w = 1.5
