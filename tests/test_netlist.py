@@ -70,9 +70,9 @@ xmwf1 mvf vss wf1 plvt master_weak
 xmwf2 wf1 vss wf2 plvt master_weak
 xmwf3 wf2 vss wf3 plvt master_weak
 xmwf4 wf3 vss vdd plvt master_weak
-xdtn mtd mfb vss nlvt master_delay_n
+xdtn mtd mfb vss n restore_trigger
 xdtp mtd mfb vdd plvt master_delay_p
-xdfn mfd mtb vss nlvt master_delay_n
+xdfn mfd mtb vss n restore_trigger
 xdfp mfd mtb vdd plvt master_delay_p
 xbtn mtb mf vss nlvt master_buffer_n
 xbtp mtb mf vdd plvt master_buffer_p

@@ -71,8 +71,8 @@ BLOCKS = (
         (("xmwf3", "wf2", "vss", "wf3", "plvt", "master_weak"), ("xmwf4", "wf3", "vss", "vdd", "plvt", "master_weak")),
     )),
     ("RESTORE DELAY", (
-        (("xdtn", "mtd", "mfb", "vss", "nlvt", "master_delay_n"), ("xdtp", "mtd", "mfb", "vdd", "plvt", "master_delay_p")),
-        (("xdfn", "mfd", "mtb", "vss", "nlvt", "master_delay_n"), ("xdfp", "mfd", "mtb", "vdd", "plvt", "master_delay_p")),
+        (("xdtn", "mtd", "mfb", "vss", "n", "restore_trigger"), ("xdtp", "mtd", "mfb", "vdd", "plvt", "master_delay_p")),
+        (("xdfn", "mfd", "mtb", "vss", "n", "restore_trigger"), ("xdfp", "mfd", "mtb", "vdd", "plvt", "master_delay_p")),
     )),
     ("MASTER BUFFERS", (
         (("xbtn", "mtb", "mf", "vss", "nlvt", "master_buffer_n"), ("xbtp", "mtb", "mf", "vdd", "plvt", "master_buffer_p")),

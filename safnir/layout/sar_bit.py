@@ -70,9 +70,9 @@ TABLE = (
     ("xmwf4", "wf3", "vss", "vdd", "plvt", "master_weak"),
 
     # RESTORE DELAY
-    ("xdtn", "mtd", "mfb", "vss", "nlvt", "master_delay_n"),
+    ("xdtn", "mtd", "mfb", "vss", "n", "restore_trigger"),
     ("xdtp", "mtd", "mfb", "vdd", "plvt", "master_delay_p"),
-    ("xdfn", "mfd", "mtb", "vss", "nlvt", "master_delay_n"),
+    ("xdfn", "mfd", "mtb", "vss", "n", "restore_trigger"),
     ("xdfp", "mfd", "mtb", "vdd", "plvt", "master_delay_p"),
 
     # MASTER BUFFERS

@@ -69,12 +69,13 @@ w = 1.0
 l = 0.5
 
 [sar_bit.master_weak]
-w = 0.42
+w = 0.5
 l = 1.0
 
-[sar_bit.master_delay_n]
+# Standard threshold, so that the restore turns on only once the written rail is near ground.
+[sar_bit.restore_trigger]
 w = 0.42
-l = 1.0
+l = 0.35
 
 # Slow rise of the restore gate, so that the restore runs on until the rail is full.
 # Outside the swept lengths; the estimator reads it as four 1.0 um devices in series.
