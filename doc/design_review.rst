@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first review of the plan found ten faults, and the plan now carries their fixes. A second review of the plan raised three more cases, and the bit-slice work found seven of its own in simulation. Two reviewers who had no part in the slice then worked cases against its extracted netlist and found six more, all still open. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test comes with a later part of the work, the row names the part, and the part stands in ``signoff/pending``.
+The first review of the plan found ten faults, and the plan now carries their fixes. A second review of the plan raised three more cases, and the bit-slice work found seven of its own in simulation. Two reviewers who had no part in the slice then worked cases against its extracted netlist and found six more. The master rework closed three of them, and its own section below adds the nine findings of the review of the plan's section Master write and the cases that the rework found in simulation. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test comes with a later part of the work, the row names the part, and the part stands in ``signoff/pending``.
 
 The kit's corner sections are named as they load: the section ``fs`` of the combined model library gives slow NMOS and fast PMOS (nfet_01v8 at 1.3e-7 A/um against 3.3e-7 A/um at tt, pfet_01v8_lvt at L = 1 um at 2.5e-6 A/um against 1.0e-6 A/um), and ``sf`` the reverse.
 
@@ -136,25 +136,99 @@ The reviewers were given the statement of work, the plan, the bit-slice note, th
      - Covered by
    * - A comparator decision that arrives late is lost. With b set and the old cmp at 0, the master is written to 0 as soon as it opens; the restore device gated by the slave's copy then holds the new high rail, and cmp rising 70 ns after the falling edge cannot write it back. The latest arrival that still works is 25 ns at ff, 0.65 V and 60 ns at tt, 0.6 V. A cmp glitch of 30 ns at ff does the same.
      - High for the ADC: the comparator must settle within about 25 ns of the falling edge, and the bench's 10 ns convention hides it
-     - Still open. Without the restore devices the late decision is taken, but the capture at ss then takes 360 ns or more, over the 245 ns row; a restore device weak enough to lose a second write is too weak to restore. The master needs a write that does not fight a low-threshold PMOS.
-     - ``slice_late_capture_ok`` (benches/slice_late.sp), failing at tt and ff and listed in ``signoff/pending``.
+     - Fixed by the master rework. No restore device depends on the slave. Each restore turns on only after the written rail has fallen near ground and stays on while the other rail rises.
+     - ``slice_late_capture_ok`` at tt, ss and ff after extraction, and ``slice_vlate`` (stretch, 400 ns) at every corner.
    * - The same mechanism leaves the master half-written with a steady current: 471 nA per slice after power-up without preset (the slice bench starts in this state), 354 nA with the clock stopped low when cmp moves twice, and 476 nA with the clock stopped high and preset asserted.
      - Breaks the 30 nA standby budget in those states
-     - Still open, with the case above.
-     - The register's standby bench (not built); listed in ``signoff/pending``.
+     - Fixed by the master rework. The worst held state at tt is now 1.76 nA (power-up without preset, clock low).
+     - ``slice_standby`` at tt (eight held states), and the register's standby bench (not built).
    * - From the power-up state the first preset period does not clear the master, and b is high for one period during preset.
      - Low: a two-period preset still ends cleared
-     - Still open, with the case above.
-     - Listed in ``signoff/pending``.
+     - Fixed by the master rework. The preset stack acts while the clock is low, so the first low phase of a preset clears the master and the first edge clears b.
+     - ``slice_capture_ok`` and ``slice_set_capture_ok``, whose benches start from power-up.
    * - At fs and 0.6 V below about 18 °C no capture that sets the bit completes, because the standard NMOS lose to the weak stack.
      - The register returns all zeros on such a die inside the stated range
-     - Still open; the same as the second review's case on the ratioed write.
-     - Listed in ``signoff/pending``.
+     - Still open after the master rework. The write current at fs, 0 °C and 0.6 V is 0.9 times that of the keeper stack.
+     - The crossing rows ``fs_0c_0v6_*`` of ``sar_bit_crossings``, listed in ``signoff/pending``.
    * - At ss with 30 ns clock edges and the next slice's inputs on b, clock-to-bit reaches 51.7 ns.
      - Low: the row is stated at 10 ns edges, but the register's clock spine will be slower
-     - Not fixed; the register's delay bench must use the spine's own edges.
+     - Not fixed. After the master rework the same case gives 54.3 ns on the extracted slice. The register's delay bench must use the spine's own edges.
      - The register's delay bench (not built); listed in ``signoff/pending``.
    * - At sf, 0.55 V and 0 °C five of eleven captures read wrong 100 ns after the edge; b settles about 130 ns after the edge.
      - The slice rows fail at a point inside the stated range
-     - Not fixed; added to the crossings to run.
-     - The corner crossings study (not built).
+     - Not fixed by the master rework (see the section below).
+     - The crossing rows ``sf_0c_0v55_*`` of ``sar_bit_crossings``, listed in ``signoff/pending``.
+
+Master rework
+-------------
+
+The plan's section Master write was rewritten and reviewed before this work (findings 11 to 19 of the plan's review). The first nine rows give those findings as they stand in the project. The rest are cases that the rework found in its own simulations of the extracted slice, including the crossings that stay unmet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 32 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A slice standby row of 3 nA at every corner fails at ff, where the low-threshold PMOS leak about 14 times more than at tt.
+     - An own row that cannot pass and cannot protect the register's row
+     - ``slice_standby`` binds at tt only, at 2 nA. ``slice_standby_ff`` is printed and gates nothing (16.5 nA).
+     - ``slice_standby`` and ``slice_standby_ff`` in ``signoff run signoff/sar_register.toml``.
+   * - A two-period preset at ss, 0 °C and 0.55 V needs some hundreds of um of standard PMOS on each nz node.
+     - Costs the register's area for a point where the master fails anyway
+     - The preset path is held where the master is held. The least preset_n width at each crossing is a register measurement.
+     - The register's conversion bench and the crossings of the register (not built).
+   * - With the register at 1023 under preset, each nz pull-up fights its NOR, 234 nA with the clock stopped high.
+     - Breaks the standby and supply rows
+     - Each NOR gets a footer gated by preset_n (register, not built). The slice itself holds preset with the clock stopped high at 1.33 nA.
+     - ``slice_standby`` (state preset with the clock high), and the register's standby bench (not built).
+   * - Crossings of every bench would take CI past 60 minutes.
+     - Blocks every landing
+     - Crossings run on the slice benches only, as rows of ``signoff/sar_bit_crossings.toml``.
+     - The CI time table in ``doc/ci_budget.md``.
+   * - A fit moved from 27 °C to 0 °C by VT alone is 2 to 3 times optimistic for the standard PMOS at ss.
+     - Every constraint away from 27 °C is sized optimistically
+     - Every corner is to be swept and fitted at 0, 27 and 70 °C.
+     - The device sweeps and fits (not built).
+   * - A rule that would let the register take the static master broke the statement of work's route for an out-of-reach row.
+     - The register could end with no deliverable version
+     - The rule was dropped. Each unmet crossing stands in ``signoff/pending`` with its best figure, and the analysis and attempts are below.
+     - ``signoff/pending``. The static-master study is the next part of the work.
+   * - Capture slack measured to the rails' final levels reads a lost write as about 490 ns of slack.
+     - A failing master could pass a slack row
+     - ``slack_ns`` is measured to the expected levels, which must hold until the bit is read 100 ns after the edge, and a lost write gets negative slack.
+     - ``test_lost_write_gets_the_read_time_as_slack`` and the other slack tests in ``tests/test_measure.py``.
+   * - One failing sample in 40 on a slice gives a register that passes about 31 of 40.
+     - The mismatch yield would be found only on the laid-out register
+     - The slice is judged on 200 fixed seeds by the mean plus 4.5 sigma of its capture time against 480 ns.
+     - ``make slice-mismatch``, reported in ``doc/bit_slice.md``.
+   * - A 0.84/3 um keeper lies outside the swept lengths.
+     - A size that the estimator cannot model
+     - The keeper is a stack of four 0.5/1.0 um devices, and the 0.42/4.0 um delay PMOS is read as four 1.0 um devices in series.
+     - The sizes file and the estimator's stack model (not built).
+   * - The first extracted run of the reworked master lost ``slice_late`` at ss. The 70 ns of the old comparator value pulled the true rail to 0.41 V without flipping the latch, and the rail then recovered through the keeper alone, reaching 0.539 V at the edge (0.540 V needed).
+     - Fails a binding row at a locked corner
+     - Each keeper device was widened from 0.42 to 0.5 um. On the extracted netlist 0.42, 0.5 and 0.6 um gave ``slice_late`` at ss as failed, 293.5 ns and 209.5 ns, while 0.6 um lost ``slice_late`` at sf and 0.6 V (430 ns).
+     - ``slice_late_capture_ok`` at ss (317.5 ns after extraction).
+   * - The restore of the rising rail turned on when the written rail had fallen only to about 0.37 V, before the latch flipped. At fs and 0.6 V the set variant's capture then oscillated between write and restore and took 356 ns with the wider keeper.
+     - Fails a crossing row, and a premature restore fights every write
+     - The NMOS that turns each restore on is now standard threshold (0.42/0.35 um), so the restore waits until the written rail is near ground. The set variant's capture at fs and 0.6 V fell to 187.5 ns.
+     - ``fs_27c_0v6_slice_set_capture`` in ``sar_bit_crossings``.
+   * - At ss, 0 °C and 0.55 V, hg rises before mgb falls at the falling clock edge, so the preset stack conducts for a moment and pulls the true rail of ``sar_bit`` from 0.55 to about 0.49 V.
+     - Low: the write of the same low phase or the keeper recovers it
+     - Not fixed. No bench isolates it, and it is named here so that the register's preset logic is checked for it.
+     - ``slice_capture_ok`` at tt, ss and ff (indirectly).
+   * - After the rising edge, hg falling couples about 60 mV into the master rail of ``sar_bit_set`` at sf and 0.6 V, and ``slack_ns`` reads the dip as a master not yet settled (-23.5 ns) although b is correct.
+     - Low: a false low slack figure for the set variant
+     - Not fixed. Only ``slice_vlate_slack`` of ``sar_bit`` is a row, and it is a stretch row.
+     - Named in the closing note of the master rework.
+   * - At fs and 0.55 V no capture that changes the bit completes, and at fs, 0 °C and 0.6 V captures take 490 to 500 ns and some read wrong. A DC deck of three series 6/0.35 um standard NMOS against the four 0.5/1.0 um keeper devices, each at half the supply, gives a write-to-keeper ratio of 16.7 at ss and 0.6 V, 4.1 at tt and 0.55 V, 0.9 at fs, 0 °C and 0.6 V and 0.6 at fs and 0.55 V.
+     - Out of reach for a ratioed master within the flavour rule
+     - The ratio must exceed 1 with margin at fs and stay low enough at ss for an abandoned write to recover, and the two points are 28 times apart. Three recorded attempts on the extracted slice failed at both fs crossings: the keeper at 0.42, 0.5 and 0.6 um, the standard-threshold restore trigger, and a faster master gate (its PMOS at L = 0.5 um, then with 3 um clock and NAND devices). Earlier schematic attempts (keeper stacks of six and eight, a 4 um data path) failed at fs and 0.55 V too.
+     - ``fs_27c_0v55_*`` and ``fs_0c_0v6_slice*capture*`` in ``signoff/pending``.
+   * - At ss, 0 °C and 0.55 V and at sf, 0 °C and 0.55 V no capture that changes the bit settles within the half period. The master gate opens 150 to 200 ns after the falling edge, because the low-threshold PMOS of the clock inverter and of the mg driver are slow there. At ss the write then takes about 250 ns (82 nA against 507 nA at ss and 0.6 V), and at sf the rising rail takes about 400 ns.
+     - Out of reach for a ratioed master within the flavour rule
+     - The same three attempts failed at both points. The faster master gate brought the capture at ss and 0.6 V from 144.5 to 127.5 ns but left both cold points unsettled, because the write at ss and the low-threshold rise at sf each use most of the half period on their own.
+     - ``ss_0c_0v55_*`` and ``sf_0c_0v55_*`` in ``signoff/pending``.

@@ -7,7 +7,7 @@
 | clk | input | Conversion clock, rising edge captures |
 | preset_n | input | Asserted low: `sar_bit` clears and `sar_bit_set` sets, with the clock running |
 | nz | input | Low when any lower bit is set (z active low); low holds the bit |
-| cmp | input | Comparator decision for the bit under test; it must settle within 25 ns of the falling clock edge (see Open points) |
+| cmp | input | Comparator decision for the bit under test, settled at least 420 ns before the rising edge (70 ns after the falling edge at 1 MHz) |
 | b_up, b_up_n | input | Both rails of the next more significant bit |
 | b, b_n | output | The bit and its complement |
 | vdd, vss | supply | 0.6 V and ground |
@@ -20,19 +20,27 @@ The standard-threshold PMOS passes almost nothing at 0.6 V, so every capture is 
 
 ## Master and slave
 
-The master is a pair of cross-coupled low-threshold inverters. While it is transparent, the PMOS of each rail is fed by a weak stack (three 0.42/1.0 um devices) and by a restore device gated by the slave's copy of the same rail. A rail that held a one fights the write only through the weak stack, and a rail that held a zero is restored at full strength once the write trips the latch. While the master holds, a header gated by ckn feeds both rails.
+The master is a pair of cross-coupled low-threshold inverters. Each of its PMOS draws from its own supply node (mvt for the true rail, mvf for the false rail), and three sources feed each node:
+
+| Source | Device | On while |
+|---|---|---|
+| Header | 1/0.5 um low-threshold PMOS, gate ckn | the master holds (clock high) |
+| Keeper | four 0.5/1.0 um low-threshold PMOS in series, gates at vss | always |
+| Restore | 1/0.5 um low-threshold PMOS, gate mtd or mfd | the other rail has been high for a while |
+
+While the master is transparent, the rail that holds a one is fed only through its keeper, so a standard NMOS write pulls it down against a weak stack. The restore of the rail that holds a zero is on, so when a later write flips the latch that rail rises at full strength. Each restore is driven by a slow inverter from the master buffer of the other rail (mtd from mfb, mfd from mtb). Its pull-down is a standard 0.42/0.35 um NMOS, so the restore turns on only once the written rail is near ground, and its pull-up is a 0.42/4.0 um low-threshold PMOS, so the restore stays on while the rail rises. No source of a master rail depends on the slave, so the last comparator value before the edge wins, and no held state leaves a write fighting a restore.
 
 Two low-threshold inverters buffer the master rails, and the slave gates are fed from them. The slave therefore never disturbs the master, and both of its rails are driven at full strength when it opens. The slave latch has its PMOS tied to vdd and a clocked footer, which is off while the slave is transparent. Two low-threshold inverters drive b and b_n from the slave.
 
 ## Clocks and preset
 
-Two inverters make ckn and ck from clk. The master header is gated by ckn, so it turns on one gate delay after the rising edge, together with the PMOS of the slave gates and before the master gate closes. The master gate is enabled by mg, the inverse of mgb = NAND(ckn, preset_n).
+Two inverters make ckn and ck from clk. The master header is gated by ckn, so it turns on one gate delay after the rising edge, together with the PMOS of the slave gates and before the master gate closes. The master gate is enabled by mg, which an inverter makes from mgb = NAND(ckn, preset_n).
 
-The preset uses preset_n directly, because a standard-threshold inverter of it took more than 1 us to rise at ss. While preset_n is low, mgb holds the master gate closed, and hg = NAND(ck, preset_n) and mgb are both high. A stack of two standard NMOS gated by hg and mgb then pulls the master down (true rail in `sar_bit`, false rail in `sar_bit_set`). In normal operation hg and mgb overlap only for one gate delay after the rising edge, when the header is already on. During the high half of a preset period the stack fights the header and loses, and it writes the master in the low half.
+The preset uses preset_n directly, because a standard-threshold inverter of it took more than 1 us to rise at ss. While preset_n is low, mgb holds the master gate closed, and hg = NAND(ck, preset_n) and mgb are both high. A stack of three standard 4/0.35 um NMOS gated by hg, mgb and ckn then pulls the master down (true rail in `sar_bit`, false rail in `sar_bit_set`) while the clock is low. The header is off then, so the preset fights only the keeper, and the first low phase of a preset clears the master from any state, including power-up.
 
 ## Device flavours
 
-Low-threshold devices are used only on the clock-to-Q path: the clock inverters and gates, the master latch with its supply and buffers, the slave gates and latch, and the output drivers. The input select, the comparator pull-down, the master gate, the hold devices and the preset stack are standard. Every L is at least 0.35 um and every low-threshold PMOS has L of at least 0.5 um. `safnir.flavour` refuses a netlist that breaks these rules. The sizes are in `sizes/sar_register.toml`; they were chosen by simulation of this bench and will be replaced by the sizing search.
+Low-threshold devices are used only on the clock-to-Q path: the clock inverters and gates, the master latch with its supply and buffers, the slave gates and latch, and the output drivers. The input select, the comparator pull-down, the master gate, the hold devices, the preset stack and the two NMOS that turn the restores on are standard. Every L is at least 0.35 um and every low-threshold PMOS has L of at least 0.5 um. `safnir.flavour` refuses a netlist that breaks these rules. The sizes are in `sizes/sar_register.toml`. They were chosen by simulation of these benches and will be replaced by the sizing search.
 
 ## Results
 
