@@ -52,35 +52,64 @@ The slice bench (`benches/slice.sp`, and `benches/slice_set.sp` for the set vari
 | slice.capture_ns | Worst time from the later of the data change and the master opening (taken at the falling clock edge) to both master rails within 10% of their final levels | at most 245 ns |
 | slice.clock_to_q_ns | Worst rising clock edge to b crossing mid-supply, over captures that change b | at most 50 ns |
 
-The figures below are from the extracted netlists (Magic, wiring capacitance only). The rows at 0.6 V come from `signoff run signoff/sar_register.toml`; the row at 0.55 V comes from `signoff sim signoff/sar_register.toml slice --corner tt --at vdd=0.55` and the same for `slice_set`.
+The late-comparator bench (`benches/slice_late.sp`) is the slice bench with cmp changing 70 ns after each falling edge, so the master first sees the old decision and must take the new one. The very-late bench (`benches/slice_vlate.sp`) moves the change to 400 ns, 90 ns before the rising edge, and adds the setup margin (`slice_vlate.slack_ns`, the capturing edge less the time the master settles on the expected bit). The standby bench (`benches/slice_standby.sp`, read by `python3 -m safnir.standby`) ramps vdd over 8 us and holds eight states with the clock stopped: power-up without preset, each stored bit with the clock low and high, cmp moved twice with the clock low, and preset with the clock high. It prints the mean supply current of each state over its last microseconds and the worst of them.
+
+All figures below are from the extracted netlists (Magic, wiring capacitance only) of the reworked master, 68 devices a cell. The rows at 0.6 V come from `signoff run signoff/sar_register.toml`, and the row at 0.55 V from `signoff sim signoff/sar_bit_crossings.toml slice slice_set --corner tt_27c_0v55 --at vdd=0.55`.
 
 | Corner | sar_bit capture_ok | capture (ns) | clock-to-q (ns) | sar_bit_set capture_ok | capture (ns) | clock-to-q (ns) |
 |---|---|---|---|---|---|---|
-| tt, 0.6 V, 27 °C | 1 | 83.5 | 22.1 | 1 | 80.5 | 21.2 |
-| ss, 0.6 V, 27 °C | 1 | 141.5 | 39.7 | 1 | 143.5 | 38.0 |
-| ff, 0.6 V, 27 °C | 1 | 58.5 | 14.8 | 1 | 57.5 | 14.2 |
-| tt, 0.55 V, 27 °C | 1 | 212.5 | 39.4 | 1 | 198.5 | 36.7 |
+| tt, 0.6 V, 27 °C | 1 | 79.5 | 23.5 | 1 | 83.5 | 22.0 |
+| ss, 0.6 V, 27 °C | 1 | 144.5 | 41.7 | 1 | 156.5 | 39.7 |
+| ff, 0.6 V, 27 °C | 1 | 51.5 | 15.5 | 1 | 55.5 | 14.7 |
+| tt, 0.55 V, 27 °C | 1 | 181.5 | 42.9 | 1 | 186.5 | 39.9 |
 
-The crossings were run once, outside CI, with ngspice on the same extracted netlists. The deck was the one that `signoff sim` wrote for tt at 0.55 V, with the corner section, supply and temperature changed.
+| Corner | slice_late capture_ok | capture (ns) | slice_vlate capture_ok | slack (ns) | slice_standby (nA) |
+|---|---|---|---|---|---|
+| tt, 0.6 V, 27 °C | 1 | 148.5 | 1 | 23.5 | 1.76 |
+| ss, 0.6 V, 27 °C | 1 | 317.5 | 0 | -29.5 | |
+| ff, 0.6 V, 27 °C | 1 | 51.5 | 1 | 47.5 | 16.5 (printed only) |
 
-| Crossing | sar_bit capture_ok | capture (ns) | clock-to-q (ns) | sar_bit_set capture_ok | capture (ns) | clock-to-q (ns) |
-|---|---|---|---|---|---|---|
-| ss, 0.55 V, 0 °C | 0 | not settled | | 0 | not settled | |
-| ff, 0.55 V, 70 °C | 1 | 75.5 | 17.3 | 1 | 76.5 | 16.5 |
-| sf, 0.6 V, 27 °C | 1 | 148.5 | 35.8 | 1 | 147.5 | 34.2 |
-| fs, 0.6 V, 27 °C | 1 | 296.5 | 29.3 | 1 | 322.5 | 27.5 |
-| fs, 0.55 V, 27 °C | 0 | not settled | | 0 | not settled | |
+The late capture at ss takes 317.5 ns because the 70 ns of the old value pull the true rail part of the way down without flipping the latch, and the rail then returns through its keeper alone. At 400 ns the same happens at ss with too little time left, so `slice_vlate` fails there. It is a stretch row. The master is sized for a comparator change up to 70 ns after the falling edge. The worst standby state at tt is power-up without preset with the clock low (1.76 nA). The other seven lie between 1.31 and 1.42 nA, and none shows a write fighting a restore.
 
-A mismatch run of `sar_bit` was also made once outside CI: 40 samples with seeds 1 to 40, in the kit's tt_mm section at 0.55 V and 27 °C, on the same extracted netlist. Every sample captured correctly. The capture time reached 243.5 ns at worst (mean 210.3 ns, standard deviation 14.2 ns), and the clock-to-q delay 45.3 ns (mean 39.9 ns). The capture margin at 0.55 V is therefore thin against the 245 ns row, although that row binds only at 0.6 V.
+The crossings run in CI as rows of `signoff/sar_bit_crossings.toml`, on the same extracted netlists. The figures come from `signoff run signoff/sar_bit_crossings.toml`. A capture that does not settle within the half period is printed as the 500 ns window (490 ns where the data change 10 ns after the edge).
 
-Neither cell contains a kit resistor or capacitor, so the passive corners do not apply. The layout of each cell is 39.7 by 15.05 um, 597.5 um2, with 61 devices.
+| Crossing | sar_bit capture_ok | capture (ns) | clock-to-q (ns) | sar_bit_set capture_ok | capture (ns) | clock-to-q (ns) | slice_late capture_ok |
+|---|---|---|---|---|---|---|---|
+| ss, 0.55 V, 0 °C | 0 | 500 | | 0 | 500 | | 0 |
+| ff, 0.55 V, 70 °C | 1 | 63.5 | 18.7 | 1 | 71.5 | 17.7 | 1 |
+| sf, 0.55 V, 0 °C | 0 | 500 | | 0 | 500 | | 0 |
+| fs, 0.55 V, 27 °C | 0 | 500 | | 0 | 500 | | 0 |
+| fs, 0.6 V, 0 °C | 0 | 490 | 44.4 | 0 | 500 | 41.4 | 0 |
+| sf, 0.6 V, 27 °C | 1 | 175.5 | 40.4 | 1 | 209.5 | 39.7 | 1 |
+| fs, 0.6 V, 27 °C | 1 | 166.5 | 33.1 | 1 | 187.5 | 31.1 | 1 |
+
+Against the first slice, the rework meets the crossings at fs and sf at 0.6 V (the first slice took 297 and 323 ns at fs) and the late comparator at every locked corner. The four crossings that fail stand in `signoff/pending`, and the design review gives the analysis and the attempts behind each.
+
+## Mismatch
+
+`make slice-mismatch SEEDS=200 JOBS=6` runs `slice_late` on the extracted `sar_bit` at tt, 0.55 V and 27 °C with 200 mismatch samples (sample k has seed k), outside CI, and `python3 -m safnir.mismatch` writes `build/mismatch/report.md`. The run on the reworked master gave:
+
+| Item | Value |
+|---|---|
+| Samples | 200, seeds 1 to 200 |
+| Failing samples | none |
+| Capture time, mean | 180.7 ns |
+| Capture time, standard deviation | 6.7 ns |
+| Mean plus 4.5 sigma | 210.7 ns, within the 480 ns before the edge |
+| Worst sample | seed 155, 201.5 ns |
+| Clock-to-q | 37.7 to 53.6 ns |
+
+The clock-to-q range is printed by `signoff sim` for the same run. It is not a row at 0.55 V.
+
+## Layout
+
+Neither cell contains a kit resistor or capacitor, so the passive corners do not apply. `sar_bit` is 55.3 by 14.51 um (802.4 um2) and `sar_bit_set` 54.9 by 14.51 um (796.6 um2), both with 68 devices, from `make layouts`. The first slice was 597.5 um2 with 61 devices. The rework added the restore triggers, a fourth keeper device on each rail, the third preset device and the 6 um data path.
 
 ## Open points
 
-- The master write is ratioed against the weak stack. In the kit's fs section (slow NMOS, fast PMOS) the capture takes longer than the 245 ns row at 0.6 V, and at 0.55 V no capture that changes the stored bit completes.
-- At ss, 0 °C and 0.55 V the master has not settled at the capturing edge. The edge completes the write, but b takes its new value more than 100 ns after the edge, so the slice rows are not met there.
-- Ten slices at 597.5 um2 leave no room for the rings and routing within the register's 6000 um2. Two trials did not pay: narrowing the 4 um standard NMOS of the data path to 3 um saved 7% of the area but raised the capture time at tt and 0.55 V from 212.5 ns to 315.5 ns, and folding them into 2 um fingers saved 11% but raised the capture time at ss from 141.5 ns to 159.5 ns. The channel of the current layout is already at its density of 14 tracks, so the next saving has to come from routing single-row nets over their own row.
+- Four crossings fail: ss, 0 °C, 0.55 V and sf, 0 °C, 0.55 V, where no capture that changes the bit settles in the half period, and fs at 0.55 V and at 0 °C and 0.6 V, where the standard NMOS write is weaker than the keeper. They are out of reach for a ratioed master within the flavour rule, as the design review shows.
+- At ss with 30 ns clock edges and a second slice on b, clock-to-bit is 54.3 ns (one run outside CI, the slice deck of `signoff run` at ss with the clock edges changed and a second `sar_bit` loading b and b_n).
+- Ten slices at about 800 um2 leave no room for the register's rings and routing within 6000 um2. The area work that follows lays the slice out again.
+- `slack_ns` reads a coupling dip of about 60 mV on a master rail of `sar_bit_set` after the edge (sf, 0.6 V) as a master not yet settled, and prints -23.5 ns although the capture is correct.
 
-- The master takes only the first value it sees in a low phase. If cmp still holds the previous decision when the master opens and the new decision arrives later than about 25 ns after the falling edge at ff and 0.65 V (60 ns at tt, 0.6 V), the new decision is lost, and the master stays half-written with a steady current of about 350 nA. The same state follows power-up without preset. This was found by an independent review of the slice; `benches/slice_late.sp` shows it at tt and ff. Until it is fixed, the capture figure above holds only for data that changes within that time.
-
-All of these stand in `signoff/pending`.
+All of these stand in `signoff/pending` or in the design review.
