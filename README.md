@@ -11,6 +11,12 @@ Two commands set up a fresh machine and run everything:
 
 Both install the Python packages first (`pip install ".[test]"`), so they need no other preparation.
 
+The configurations are `signoff/sar_register.toml` (the register's locked rows and the bit-slice rows at tt, ss and ff), `signoff/sar_bit_crossings.toml` (the bit-slice benches at the corner crossings) and `signoff/sram8t.toml`. One target runs outside CI:
+
+    make slice-mismatch SEEDS=200 JOBS=2    # slice_late on the extracted bit slice at tt and 0.55 V, one seed a sample
+
+It writes `build/mismatch/report.md` with the failing samples and their seeds, the mean and sigma of the capture time, and whether the mean plus 4.5 sigma stays within the 480 ns before the capturing edge.
+
 ## Tools
 
 | Tool | Used for |
