@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := signoff/sar_register.toml signoff/sar_bit_crossings.toml signoff/sram8t.toml
 CELLS := sar_bit sar_bit_set
 
-.PHONY: all setup netlists layouts signoff slice-mismatch test check lock clean
+.PHONY: all setup netlists layouts signoff slice-mismatch write-ratio test check lock clean
 
 all: netlists layouts signoff
 
@@ -36,6 +36,24 @@ slice-mismatch: netlists layouts
 	rm -rf $(MISMATCH) && mkdir -p $(MISMATCH)
 	signoff sim signoff/sar_bit_crossings.toml slice_late --corner tt_27c_0v55 --at vdd=0.55 --samples $(SEEDS) -j $(JOBS) --out $(MISMATCH)/sim > $(MISMATCH)/sim.log 2>&1; cat $(MISMATCH)/sim.log
 	$(PYTHON) -m safnir.mismatch $(MISMATCH)/sim --samples $(SEEDS) --log $(MISMATCH)/sim.log --report $(MISMATCH)/report.md
+
+# WRITE AGAINST KEEPER
+# Outside CI. DC currents of the master write path and of one keeper stack at each locked
+# corner and crossing, from the kit's combined corner sections.
+PDK ?= sky130A
+RATIO := build/write_ratio
+RATIO_POINTS := tt:0.6:27 ss:0.6:27 ff:0.6:27 tt:0.55:27 ss:0.55:0 ff:0.55:70 sf:0.55:0 fs:0.55:27 fs:0.6:0 sf:0.6:27 fs:0.6:27
+
+write-ratio:
+	rm -rf $(RATIO) && mkdir -p $(RATIO)
+	for point in $(RATIO_POINTS); do \
+	  corner=$${point%%:*}; rest=$${point#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
+	  deck=$(RATIO)/$${corner}_$${vdd}_$${temp}.sp; \
+	  sed -e "s|@LIB@|$(PDK_ROOT)/$(PDK)/libs.tech/combined|g" -e "s|@CORNER@|$$corner|g" \
+	      -e "s|@VDD@|$$vdd|" -e "s|@TEMP@|$$temp|" benches/studies/write_ratio.sp > $$deck; \
+	  ngspice -b $$deck > $${deck%.sp}.out 2>&1 || exit 1; \
+	  printf '%s %s V %s C: ' $$corner $$vdd $$temp; grep -E '^(write_na|keeper_na|ratio) =' $${deck%.sp}.out | tr '\n' ' '; echo; \
+	done | tee $(RATIO)/table.txt
 
 # TESTS
 test: build/.setup

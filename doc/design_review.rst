@@ -224,7 +224,7 @@ The plan's section Master write was rewritten and reviewed before this work (fin
      - Low: a false low slack figure for the set variant
      - Not fixed. Only ``slice_vlate_slack`` of ``sar_bit`` is a row, and it is a stretch row.
      - Named in the closing note of the master rework.
-   * - At fs and 0.55 V no capture that changes the bit completes, and at fs, 0 °C and 0.6 V captures take 490 to 500 ns and some read wrong. A DC deck of three series 6/0.35 um standard NMOS against the four 0.5/1.0 um keeper devices, each at half the supply, gives a write-to-keeper ratio of 16.7 at ss and 0.6 V, 4.1 at tt and 0.55 V, 0.9 at fs, 0 °C and 0.6 V and 0.6 at fs and 0.55 V.
+   * - At fs and 0.55 V no capture that changes the bit completes, and at fs, 0 °C and 0.6 V captures take 490 to 500 ns and some read wrong. A DC deck of three series 6/0.35 um standard NMOS against the four 0.5/1.0 um keeper devices, each at half the supply (``make write-ratio``, outside CI), gives a write-to-keeper ratio of 16.7 at ss and 0.6 V, 4.1 at tt and 0.55 V, 0.9 at fs, 0 °C and 0.6 V and 0.6 at fs and 0.55 V. A hand estimate from the plan's device survey (3.3e-7 A/um for the NMOS and 1.0e-6 A/um for the low-threshold PMOS at L = 1 um, tt, full supply across each path) gives about 660 and 125 nA at tt and 0.6 V, against 744 and 98 nA from the deck.
      - Out of reach for a ratioed master within the flavour rule
      - The ratio must exceed 1 with margin at fs and stay low enough at ss for an abandoned write to recover, and the two points are 28 times apart. Three recorded attempts on the extracted slice failed at both fs crossings: the keeper at 0.42, 0.5 and 0.6 um, the standard-threshold restore trigger, and a faster master gate (its PMOS at L = 0.5 um, then with 3 um clock and NAND devices). Earlier schematic attempts (keeper stacks of six and eight, a 4 um data path) failed at fs and 0.55 V too.
      - ``fs_27c_0v55_*`` and ``fs_0c_0v6_slice*capture*`` in ``signoff/pending``.

@@ -11,11 +11,12 @@ Two commands set up a fresh machine and run everything:
 
 Both install the Python packages first (`pip install ".[test]"`), so they need no other preparation.
 
-The configurations are `signoff/sar_register.toml` (the register's locked rows and the bit-slice rows at tt, ss and ff), `signoff/sar_bit_crossings.toml` (the bit-slice benches at the corner crossings) and `signoff/sram8t.toml`. One target runs outside CI:
+The configurations are `signoff/sar_register.toml` (the register's locked rows and the bit-slice rows at tt, ss and ff), `signoff/sar_bit_crossings.toml` (the bit-slice benches at the corner crossings) and `signoff/sram8t.toml`. Two targets run outside CI:
 
     make slice-mismatch SEEDS=200 JOBS=2    # slice_late on the extracted bit slice at tt and 0.55 V, one seed a sample
+    make write-ratio                        # DC write and keeper currents of the master at each corner and crossing
 
-It writes `build/mismatch/report.md` with the failing samples and their seeds, the mean and sigma of the capture time, and whether the mean plus 4.5 sigma stays within the 480 ns before the capturing edge.
+The first writes `build/mismatch/report.md` with the failing samples and their seeds, the mean and sigma of the capture time, and whether the mean plus 4.5 sigma stays within the 480 ns before the capturing edge.
 
 ## Tools
 
@@ -40,7 +41,7 @@ Python packages: numpy, scipy, pandas, jinja2, klayout and pytest. All are serve
 | `sizes/` | device sizes of every cell |
 | `cells/` | SPICE netlists written by `python3 -m safnir.netlist`, the LVS references |
 | `safnir/layout/` | own primitives (MOS, contacts, taps, guard ring) and cell generators |
-| `benches/` | ngspice testbenches run by signoff |
+| `benches/` | ngspice testbenches run by signoff, and in `benches/studies/` decks that make targets run outside CI |
 | `signoff/` | signoff configurations, the locked limits and the open list |
 | `doc/` | design notes, the design review table and the CI budget |
 | `tests/` | unit tests, with inputs in `tests/cases/` |
