@@ -69,7 +69,7 @@ All figures below are from the extracted netlists (Magic, wiring capacitance onl
 | ss, 0.6 V, 27 °C | 1 | 317.5 | 0 | -29.5 | |
 | ff, 0.6 V, 27 °C | 1 | 51.5 | 1 | 47.5 | 16.5 (printed only) |
 
-The late capture at ss takes 317.5 ns because the 70 ns of the old value pull the true rail part of the way down without flipping the latch, and the rail then returns through its keeper alone. At 400 ns the same happens at ss with too little time left, so `slice_vlate` fails there. It is a stretch row. The master is sized for a comparator change up to 70 ns after the falling edge. The worst standby state at tt is power-up without preset with the clock low (1.76 nA). The other seven lie between 1.31 and 1.42 nA, and none shows a write fighting a restore. As a second simulation, an operating point of the same extracted cell at tt with the inputs of the stored-zero, clock-low state and the master and slave set to zero gives 1.309 nA against the bench's 1.308 nA, and with the slave left at one (the power-up state) 1.728 nA against 1.764 nA (one run outside CI).
+The late capture at ss takes 317.5 ns because the 70 ns of the old value pull the true rail part of the way down without flipping the latch, and the rail then returns through its keeper alone. With the change at 400 ns, the old value has already flipped the master at ss, and the write back (about 140 ns there) cannot settle in the 90 ns left, so both comparator captures of `slice_vlate` fail at ss. It is a stretch row. The master is sized for a comparator change up to 70 ns after the falling edge. The worst standby state at tt is power-up without preset with the clock low (1.76 nA). The other seven lie between 1.31 and 1.42 nA, and none shows a write fighting a restore. As a second simulation, an operating point of the same extracted cell at tt with the inputs of the stored-zero, clock-low state and the master and slave set to zero gives 1.309 nA against the bench's 1.308 nA, and with the slave left at one (the power-up state) 1.728 nA against 1.764 nA (one run outside CI).
 
 The crossings run in CI as rows of `signoff/sar_bit_crossings.toml`, on the same extracted netlists. The figures come from `signoff run signoff/sar_bit_crossings.toml`. A capture that does not settle within the half period is printed as the 500 ns window (490 ns where the data change 10 ns after the edge).
 
