@@ -42,6 +42,7 @@ slice-mismatch: netlists layouts
 # corner and crossing, from the kit's combined corner sections.
 PDK ?= sky130A
 RATIO := build/write_ratio
+size = $(shell $(PYTHON) -c 'import sys, tomllib; group = tomllib.load(open("sizes/sar_register.toml", "rb"))["sar_bit"][sys.argv[1]]; print("w=%g l=%g" % (group["w"], group["l"]))' $(1))
 RATIO_POINTS := tt:0.6:27 ss:0.6:27 ff:0.6:27 tt:0.55:27 ss:0.55:0 ff:0.55:70 sf:0.55:0 fs:0.55:27 fs:0.6:0 sf:0.6:27 fs:0.6:27
 
 write-ratio:
@@ -50,10 +51,13 @@ write-ratio:
 	  corner=$${point%%:*}; rest=$${point#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
 	  deck=$(RATIO)/$${corner}_$${vdd}_$${temp}.sp; \
 	  sed -e "s|@LIB@|$(PDK_ROOT)/$(PDK)/libs.tech/combined|g" -e "s|@CORNER@|$$corner|g" \
-	      -e "s|@VDD@|$$vdd|" -e "s|@TEMP@|$$temp|" benches/studies/write_ratio.sp > $$deck; \
+	      -e "s|@VDD@|$$vdd|" -e "s|@TEMP@|$$temp|" -e "s|@SELECT_N@|$(call size,select_n)|" \
+	      -e "s|@MASTER_GATE_N@|$(call size,master_gate_n)|" -e "s|@HOLD@|$(call size,hold)|" \
+	      -e "s|@MASTER_WEAK@|$(call size,master_weak)|" benches/studies/write_ratio.sp > $$deck; \
+	  test $$(grep -c ' w=[0-9.]* l=[0-9.]*$$' $$deck) -eq 7 || { echo "$$deck: device sizes missing" >&2; exit 1; }; \
 	  ngspice -b $$deck > $${deck%.sp}.out 2>&1 || exit 1; \
 	  printf '%s %s V %s C: ' $$corner $$vdd $$temp; grep -E '^(write_na|keeper_na|ratio) =' $${deck%.sp}.out | tr '\n' ' '; echo; \
-	done | tee $(RATIO)/table.txt
+	done > $(RATIO)/table.txt; status=$$?; cat $(RATIO)/table.txt; exit $$status
 
 # TESTS
 test: build/.setup

@@ -162,7 +162,7 @@ The reviewers were given the statement of work, the plan, the bit-slice note, th
 Master rework
 -------------
 
-The plan's section Master write was rewritten and reviewed before this work (findings 11 to 19 of the plan's review). The first nine rows give those findings as they stand in the project. The rest are cases that the rework found in its own simulations of the extracted slice, including the crossings that stay unmet.
+The plan's section Master write was rewritten before this work, and the plan's design review records findings 11 to 19 against it. The first nine rows give those findings as they stand in the project. The rest are cases that the rework found in its own simulations of the extracted slice, including the crossings that stay unmet.
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +199,7 @@ The plan's section Master write was rewritten and reviewed before this work (fin
    * - Capture slack measured to the rails' final levels reads a lost write as about 490 ns of slack.
      - A failing master could pass a slack row
      - ``slack_ns`` is measured to the expected levels, which must hold until the bit is read 100 ns after the edge, and a lost write gets negative slack.
-     - ``test_lost_write_gets_the_read_time_as_slack`` and the other slack tests in ``tests/test_measure.py``.
+     - ``test_failed_capture_gets_the_read_time_as_slack`` (a lost write, and a master that ends on the wrong value) and the other slack tests in ``tests/test_measure.py``.
    * - One failing sample in 40 on a slice gives a register that passes about 31 of 40.
      - The mismatch yield would be found only on the laid-out register
      - The slice is judged on 200 fixed seeds by the mean plus 4.5 sigma of its capture time against 480 ns.

@@ -6,8 +6,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = sorted((ROOT / "signoff").glob("*.toml"))
-CONFIGS = [path for path in CONFIGS if not path.name.endswith(".limits.toml")]
-DECKS = sorted((ROOT / "benches").glob("*.sp"))
+CONFIGS = [path for path in CONFIGS if not path.name.endswith((".limits.toml", ".common.toml"))]
+DECKS = sorted((ROOT / "benches").rglob("*.sp"))
 
 
 def gmin(options):
@@ -18,7 +18,11 @@ def gmin(options):
 @pytest.mark.parametrize("path", CONFIGS, ids=lambda path: path.name)
 def test_every_simulation_sets_gmin(path):
     config = tomllib.loads(path.read_text())
-    assert gmin(config.get("spice", {}).get("options", "")) == pytest.approx(1e-15)
+    included = config.get("include", [])
+    parts = [config] + [tomllib.loads((ROOT / name).read_text()) for name in ([included] if isinstance(included, str) else included)]
+    options = [part["spice"]["options"] for part in parts if "options" in part.get("spice", {})]
+    assert len(options) == 1
+    assert gmin(options[0]) == pytest.approx(1e-15)
 
 
 @pytest.mark.parametrize("path", DECKS, ids=lambda path: path.name)

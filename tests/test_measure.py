@@ -218,23 +218,14 @@ def test_master_settling_just_after_the_edge_has_negative_slack():
     assert figures["capture_ok"] == 0
 
 
-def test_lost_write_gets_the_read_time_as_slack():
-    # shift 1 at 2.505 us is lost: the rails and b keep their old levels
-    waves = synthetic(cell_bits={0: 0})
-    captures = measure.slice_captures(waves)
-    assert captures[1].edge == pytest.approx(2.505e-6, abs=1e-9)
-    assert captures[1].slack_s == pytest.approx(-100e-9, abs=1e-12)
-    figures = measure.slice_figures(captures)
-    assert figures["slack_ns"] == pytest.approx(-100, abs=1e-3)
-    assert figures["capture_ok"] == 0
-
-
-def test_master_ending_on_the_wrong_value_gets_the_read_time_as_slack():
-    # cmp 1 at 3.505 us: the master falls to zero and stays there
-    waves = synthetic(cell_bits={1: 0})
-    captures = measure.slice_captures(waves)
-    assert captures[2].edge == pytest.approx(3.505e-6, abs=1e-9)
-    assert captures[2].slack_s == pytest.approx(-100e-9, abs=1e-12)
+# shift 1 at 2.505 us is lost (rails and b keep their old levels), and at cmp 1 at 3.505 us the
+# master falls to zero and stays there
+@pytest.mark.parametrize("cell_bits, index, edge", [({0: 0}, 1, 2.505e-6), ({1: 0}, 2, 3.505e-6)],
+                         ids=["lost_write", "wrong_value"])
+def test_failed_capture_gets_the_read_time_as_slack(cell_bits, index, edge):
+    captures = measure.slice_captures(synthetic(cell_bits=cell_bits))
+    assert captures[index].edge == pytest.approx(edge, abs=1e-9)
+    assert captures[index].slack_s == pytest.approx(-100e-9, abs=1e-12)
     figures = measure.slice_figures(captures)
     assert figures["slack_ns"] == pytest.approx(-100, abs=1e-3)
     assert figures["capture_ok"] == 0

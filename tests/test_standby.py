@@ -144,29 +144,23 @@ def test_bench_files_give_the_figures(capsys):
     assert len(lines) == 1 + len(standby.STANDBY_STATES)
 
 
-def test_missing_waveform_file_fails():
-    with pytest.raises(measure.MeasureError, match="no waveform file"):
-        measure.read_wrdata(CASES / "standby_absent.txt", standby.STANDBY_COLUMNS)
+@pytest.mark.parametrize("name, message", [
+    ("standby_absent.txt", "no waveform file"),
+    ("standby_garbled.txt", "unreadable"),
+    ("standby_nan.txt", "non-finite"),
+])
+def test_bad_waveform_file_fails(name, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_wrdata(CASES / name, standby.STANDBY_COLUMNS)
 
 
-def test_missing_window_file_fails():
-    with pytest.raises(measure.MeasureError, match="no read-window file"):
-        standby.read_windows(CASES / "standby_windows_absent.txt")
-
-
-def test_garbled_waveform_file_fails():
-    with pytest.raises(measure.MeasureError, match="unreadable"):
-        measure.read_wrdata(CASES / "standby_garbled.txt", standby.STANDBY_COLUMNS)
-
-
-def test_non_finite_waveform_file_fails():
-    with pytest.raises(measure.MeasureError, match="non-finite"):
-        measure.read_wrdata(CASES / "standby_nan.txt", standby.STANDBY_COLUMNS)
-
-
-def test_garbled_window_file_fails():
-    with pytest.raises(measure.MeasureError, match=":4:"):
-        standby.read_windows(CASES / "standby_windows_garbled.txt")
+@pytest.mark.parametrize("name, message", [
+    ("standby_windows_absent.txt", "no read-window file"),
+    ("standby_windows_garbled.txt", ":4:"),
+])
+def test_bad_window_file_fails(name, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        standby.read_windows(CASES / name)
 
 
 def test_window_file_without_a_state_fails():

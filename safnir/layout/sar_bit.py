@@ -111,8 +111,8 @@ TABLES = {CELL: TABLE, CELL_SET: TABLE_SET}
 CRITICAL_NETS = ("mt", "mf", "mtb", "mfb", "st", "sf", "ck", "ckn", "mg", "b", "b_n", "mvt", "mvf", "xt", "xf", "yt", "yf")
 WIRE_WEIGHTS = {net: 1.0 for net in CRITICAL_NETS}
 
-# Four micron PMOS are drawn as two fingers, which keeps the PMOS row 2 um high;
-# LVS merges the fingers back into the schematic's one device.
+# PMOS wider than 2 um and NMOS wider than 3 um (the 6 um data path) are drawn as fingers,
+# which keeps the rows 2 and 3 um high. LVS merges the fingers back into the schematic's device.
 FOLD = {"p": 2.0, "n": 3.0}
 
 

@@ -11,7 +11,7 @@ Two commands set up a fresh machine and run everything:
 
 Both install the Python packages first (`pip install ".[test]"`), so they need no other preparation.
 
-The configurations are `signoff/sar_register.toml` (the register's locked rows and the bit-slice rows at tt, ss and ff), `signoff/sar_bit_crossings.toml` (the bit-slice benches at the corner crossings) and `signoff/sram8t.toml`. Two targets run outside CI:
+The configurations are `signoff/sar_register.toml` (the register's locked rows and the bit-slice rows at tt, ss and ff), `signoff/sar_bit_crossings.toml` (the bit-slice benches at the corner crossings) and `signoff/sram8t.toml`. The first two include `signoff/sar_bit.common.toml`, which holds the slice cells and the benches that both run. Two targets run outside CI:
 
     make slice-mismatch SEEDS=200 JOBS=2    # slice_late on the extracted bit slice at tt and 0.55 V, one seed a sample
     make write-ratio                        # DC write and keeper currents of the master at each corner and crossing
