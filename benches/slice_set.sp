@@ -41,6 +41,7 @@ cbn b_n 0 20f
 .control
 set num_threads=1
 tran 1n 16.2u
-wrdata slice.txt v(vdd) v(clk) v(preset_n) v(nz) v(cmp) v(b_up) v(b) v(b_n) v(xdut.mt) v(xdut.mf)
+* The flip-flop is wired with its rails crossed, so its false rail holds b.
+wrdata slice.txt v(vdd) v(clk) v(preset_n) v(nz) v(cmp) v(b_up) v(b) v(b_n) v(xdut.xff.mf) v(xdut.xff.mt)
 .endc
 .end

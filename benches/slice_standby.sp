@@ -72,6 +72,6 @@ echo one_clock_high 161e-6 163e-6 >> standby_windows.txt
 echo cmp_moved_clock_low 190e-6 192e-6 >> standby_windows.txt
 echo preset_clock_high 218e-6 220e-6 >> standby_windows.txt
 
-wrdata slice_standby.txt v(vdd) i(vdd) v(clk) v(preset_n) v(nz) v(cmp) v(b_up) v(b) v(b_n) v(xdut.mt) v(xdut.mf)
+wrdata slice_standby.txt v(vdd) i(vdd) v(clk) v(preset_n) v(nz) v(cmp) v(b_up) v(b) v(b_n) v(xdut.xff.mt) v(xdut.xff.mf)
 .endc
 .end

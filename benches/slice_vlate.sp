@@ -41,6 +41,6 @@ cbn b_n 0 20f
 .control
 set num_threads=1
 tran 1n 15.2u
-wrdata slice.txt v(vdd) v(clk) v(preset_n) v(nz) v(cmp) v(b_up) v(b) v(b_n) v(xdut.mt) v(xdut.mf)
+wrdata slice.txt v(vdd) v(clk) v(preset_n) v(nz) v(cmp) v(b_up) v(b) v(b_n) v(xdut.xff.mt) v(xdut.xff.mf)
 .endc
 .end

@@ -50,6 +50,9 @@ def to_nm(value, where):
 
 
 def load(path, cell):
+    """Size groups of table `cell`; a list of paths adds the groups of each file, none given twice."""
+    if isinstance(path, (list, tuple)):
+        return load_many(path, cell)
     path = Path(path)
     try:
         with path.open("rb") as handle:
@@ -79,3 +82,14 @@ def load(path, cell):
             raise SizesError(f"{where} l = {um_text(l_nm)} um is under the minimum length {um_text(L_MIN_NM)} um")
         sizes[group] = Size(w_nm, l_nm)
     return Sizes(path, cell, sizes)
+
+
+def load_many(paths, cell):
+    merged = {}
+    for path in paths:
+        sizes = load(path, cell)
+        for group, size in sizes.groups.items():
+            if group in merged:
+                raise SizesError(f"{path}: group [{cell}.{group}] is given in {merged[group][0]} already")
+            merged[group] = (sizes.path, size)
+    return Sizes(Path(paths[0]), cell, {group: size for group, (_, size) in merged.items()})

@@ -1,3 +1,4 @@
+import shutil
 import tomllib
 from pathlib import Path
 
@@ -11,6 +12,7 @@ from safnir.sizes import SizesError, load, um_text
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 LEAD_SIZES = ROOT / "sizes" / "sar_register.toml"
+STUDY_SIZES = ROOT / "sizes" / "studies" / "sar_bit_static.toml"
 PORTS = "clk preset_n nz cmp b_up b_up_n b b_n vdd vss".split()
 MODELS = {
     "n": "sky130_fd_pr__nfet_01v8",
@@ -20,7 +22,8 @@ MODELS = {
 }
 
 
-# The device table of the cell, written out apart from the schematic script.
+# The flat device table of sar_bit, written out apart from the schematics; inner names of the
+# hierarchy are given without their instance path.
 # name: drain gate source, flavour, size group
 CELL = """
 xc1n ckn clk vss nlvt clock_n
@@ -101,17 +104,37 @@ def write(tmp_path, sizes, capsys):
     return code, out, capsys.readouterr().err
 
 
-def read_netlist(text):
-    lines = text.splitlines()
-    header = lines[1].split()
-    devices = [line.split() for line in lines[2:] if line != ".ends"]
-    return lines[0], header, devices
+def leaf(name):
+    return name.rsplit(".", 1)[-1]
+
+
+def flat_rows(devices):
+    return [[leaf(device.name), leaf(device.drain), leaf(device.gate), leaf(device.source), device.body,
+             device.model, device.w_nm, device.l_nm] for device in devices]
+
+
+# The set variant is the same flip-flop with its rails crossed, so its inner true and false names trade places.
+SWAP_DEVICES = dict(pair for a, b in [
+    ("xmgt", "xmgf"), ("xmgpt", "xmgpf"), ("xht", "xhf"), ("xmln1", "xmln2"), ("xmlp1", "xmlp2"),
+    ("xmht", "xmhf"), ("xmct", "xmcf"), ("xmwt1", "xmwf1"), ("xmwt2", "xmwf2"), ("xmwt3", "xmwf3"),
+    ("xmwt4", "xmwf4"), ("xdtn", "xdfn"), ("xdtp", "xdfp"), ("xbtn", "xbfn"), ("xbtp", "xbfp"),
+    ("xsgnt", "xsgnf"), ("xsgpt", "xsgpf"), ("xsln1", "xsln2"), ("xslp1", "xslp2"), ("xdbn", "xdnn"),
+    ("xdbp", "xdnp")] for pair in ((a, b), (b, a)))
+SWAP_NETS = dict(pair for a, b in [
+    ("mt", "mf"), ("yt", "yf"), ("mvt", "mvf"), ("mtd", "mfd"), ("mtb", "mfb"), ("st", "sf"),
+    ("wt1", "wf1"), ("wt2", "wf2"), ("wt3", "wf3")] for pair in ((a, b), (b, a)))
 
 
 @pytest.fixture(scope="module")
 def generated(tmp_path_factory):
-    out, _ = netlist.build("sar_bit", out=tmp_path_factory.mktemp("netlist") / "sar_bit.spice")
-    return out.read_text()
+    out, devices = netlist.build("sar_bit", out=tmp_path_factory.mktemp("netlist") / "sar_bit.spice")
+    return out.read_text(), devices
+
+
+@pytest.fixture(scope="module")
+def generated_set(tmp_path_factory):
+    out, devices = netlist.build("sar_bit_set", out=tmp_path_factory.mktemp("netlist") / "sar_bit_set.spice")
+    return out.read_text(), devices
 
 
 # SIZES FILE REFUSALS
@@ -136,7 +159,7 @@ def test_length_0345_refused(tmp_path, capsys):
 def test_length_035_taken(tmp_path, capsys):
     code, out, err = write(tmp_path, CASES / "sizes_l_035.toml", capsys)
     assert code == 0, err
-    assert "xcmp xf cmp cx vss sky130_fd_pr__nfet_01v8 w=6 l=0.35" in out.read_text().splitlines()
+    assert "xcmp d_n cmp cx vss sky130_fd_pr__nfet_01v8 w=6 l=0.35" in out.read_text().splitlines()
 
 
 def test_width_0415_refused(tmp_path, capsys):
@@ -212,9 +235,9 @@ xn1 y a vss vss sky130_fd_pr__nfet_01v8 L=l_hold
 
 
 def test_parse_joins_continuation_lines():
-    ports, devices = netlist.parse(GOOD, "sar_bit")
-    assert ports == ["a", "vdd", "vss"]
-    assert [(device.name, device.group) for device in devices] == [("xn1", "hold")]
+    circuit = netlist.parse(GOOD, "sar_bit")["sar_bit"]
+    assert circuit.ports == ["a", "vdd", "vss"]
+    assert [(device.name, device.group) for device in circuit.devices] == [("xn1", "hold")]
 
 
 @pytest.mark.parametrize("old, new, words", [
@@ -225,7 +248,9 @@ def test_parse_joins_continuation_lines():
     ("W=w_hold", "W=4", "one size group"),
     ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_g5v0d10v5", "none of"),
     (".ends\n", "", "no complete"),
-    (".subckt sar_bit", ".subckt other", "expected .subckt sar_bit"),
+    (".subckt sar_bit", ".subckt other", "no complete .subckt sar_bit"),
+    ("xn1 y a vss vss", "c1 y vss 2p\nxn1 y a vss vss", "not a wiring capacitance"),
+    ("xn1 y a vss vss", "c1 y vss 10x\nxn1 y a vss vss", "cannot read the value"),
 ])
 def test_parse_refuses(old, new, words):
     with pytest.raises(NetlistError, match=words):
@@ -233,36 +258,144 @@ def test_parse_refuses(old, new, words):
 
 
 def test_xschem_failure_refused(tmp_path):
-    drawn = (ROOT / "xschem" / "sar_bit.sch").read_text().splitlines()
+    folder = tmp_path / "xschem"
+    shutil.copytree(ROOT / "xschem", folder)
+    assert netlist.parse(netlist.run_xschem(folder / "sar_bit.sch", kit("sky130")), "sar_bit")
+
+    drawn = (folder / "sar_bit.sch").read_text().splitlines()
     gate_label = next(line for line in drawn if "lab_pin" in line and "lab=nz}" in line)
-    broken = tmp_path / "sar_bit.sch"
-    broken.write_text("\n".join(line for line in drawn if line != gate_label) + "\n")
+    (folder / "sar_bit.sch").write_text("\n".join(line for line in drawn if line != gate_label) + "\n")
     with pytest.raises(NetlistError, match="xschem exited"):
-        netlist.run_xschem(broken, kit("sky130"))
+        netlist.run_xschem(folder / "sar_bit.sch", kit("sky130"))
+
+
+# HIERARCHY
+CHILD = """.subckt inner a y vdd vss
+xn1 y a vss vss sky130_fd_pr__nfet_01v8 W=w_hold L=l_hold
+.ends
+"""
+TOP = """.subckt outer a y vdd vss
+x1 a mid vdd vss inner
+x2 mid y vdd vss inner
+.ends
+"""
+
+
+def symbols(tmp_path, **pins):
+    for cell, names in pins.items():
+        lines = [f"B 5 0 0 1 1 {{name={name} dir=inout}}" for name in names.split()]
+        (tmp_path / f"{cell}.sym").write_text("\n".join(lines) + "\n")
+    return tmp_path
+
+
+def test_flatten_names_inner_nets_by_instance():
+    circuits = netlist.parse(TOP + CHILD, "outer")
+    flat = netlist.flatten(circuits, "outer")
+    assert [(device.name, device.drain, device.gate, device.source) for device in flat] == [
+        ("x1.xn1", "mid", "a", "vss"), ("x2.xn1", "y", "mid", "vss")]
+
+
+def test_hierarchy_checked(tmp_path):
+    circuits = netlist.parse(TOP + CHILD, "outer")
+    netlist.check_cell(circuits, "outer", symbols(tmp_path, outer="a y vdd vss", inner="a y vdd vss"))
+    assert netlist.used(circuits, "outer") == ["inner", "outer"]
+
+
+@pytest.mark.parametrize("text, pins, words", [
+    (TOP.replace("x2 mid y", "x2 mid"), "a y vdd vss", "gives 3 nets"),
+    (TOP.replace("vss inner\n.ends", "vss other\n.ends"), "a y vdd vss", "does not define"),
+    (TOP, "a vdd vss y", "differ from the pins"),
+    (TOP + CHILD.replace("xn1 y a vss vss", "xn1 y a vss vdd"), "a y vdd vss", "bodies"),
+    (TOP.replace("x2 mid", "x1 mid"), "a y vdd vss", "used twice"),
+    (TOP.replace("x2 mid y vdd vss inner", "x2 mid y vdd vss outer"), "a y vdd vss", "instantiates itself"),
+    (TOP.replace(".ends", "cw mid vss 10f\n.ends"), "a y vdd vss", "ideal capacitors"),
+])
+def test_hierarchy_refused(tmp_path, text, pins, words):
+    full = text if "subckt inner" in text else text + CHILD
+    circuits = netlist.parse(full, "outer")
+    with pytest.raises(NetlistError, match=words):
+        netlist.check_cell(circuits, "outer", symbols(tmp_path, outer="a y vdd vss", inner=pins))
+
+
+def test_subcircuit_defined_twice_refused():
+    with pytest.raises(NetlistError, match="defined twice"):
+        netlist.parse(TOP + CHILD + CHILD, "outer")
+
+
+def test_capacitor_taken_in_study(tmp_path):
+    circuits = netlist.parse(TOP.replace(".ends", "cw mid vss 16f\n.ends") + CHILD, "outer")
+    netlist.check_cell(circuits, "outer", symbols(tmp_path, outer="a y vdd vss", inner="a y vdd vss"), study=True)
+    assert circuits["outer"].capacitors[0].farads == pytest.approx(16e-15)
+
+
+# STUDY CELLS
+def test_study_cell_needs_study_flag(tmp_path, capsys):
+    out = tmp_path / "sar_bit_static.spice"
+    assert netlist.main(["sar_bit_static", "--out", str(out)]) == 2
+    assert "study cell" in capsys.readouterr().err and not out.exists()
+
+
+def test_study_flag_refused_for_signed_off_cell(tmp_path, capsys):
+    out = tmp_path / "sar_bit.spice"
+    assert netlist.main(["sar_bit", "--study", "--out", str(out)]) == 2
+    assert "signed off" in capsys.readouterr().err and not out.exists()
+
+
+def test_study_cell_never_written_into_cells(capsys):
+    code = netlist.main(["sar_bit_static", "--study", "--sizes", str(LEAD_SIZES), "--sizes", str(STUDY_SIZES),
+                         "--out", str(ROOT / "cells" / "sar_bit_static.spice")])
+    assert code == 2 and "never written into cells" in capsys.readouterr().err
+    assert not (ROOT / "cells" / "sar_bit_static.spice").exists()
+
+
+def test_sizes_group_given_twice_refused(tmp_path):
+    first, second = tmp_path / "a.toml", tmp_path / "b.toml"
+    first.write_text("[sar_bit.hold]\nw = 1\nl = 0.35\n")
+    second.write_text("[sar_bit.hold]\nw = 2\nl = 0.35\n")
+    with pytest.raises(SizesError, match="given in .*a.toml already"):
+        load([first, second], "sar_bit")
 
 
 # GENERATED NETLIST
 def test_header_and_ports(generated):
-    first, header, _ = read_netlist(generated)
-    assert first == ("* generated by python3 -m safnir.netlist from xschem/sar_bit.sch "
-                     "and sizes/sar_register.toml")
-    assert header == [".subckt", "sar_bit", *PORTS]
-    assert generated.splitlines()[-1] == ".ends"
+    text, _ = generated
+    lines = text.splitlines()
+    assert lines[0] == ("* generated by python3 -m safnir.netlist from xschem/sar_bit.sch "
+                        "and sizes/sar_register.toml")
+    tops = [line.split() for line in lines if line.startswith(".subckt")]
+    assert [words[1] for words in tops] == ["sar_select", "sar_slave", "sar_dff", "sar_bit"]
+    assert tops[-1][2:] == PORTS
+    assert lines[-1] == ".ends"
 
 
 def test_devices_match_table_and_sizes(generated):
     with LEAD_SIZES.open("rb") as handle:
         groups = tomllib.load(handle)["sar_bit"]
-    _, _, devices = read_netlist(generated)
+    _, devices = generated
+    rows = {row[0]: row for row in flat_rows(devices)}
 
-    assert len(devices) == len(EXPECTED) == 68
-    for line, (name, drain, gate, source, kind, group) in zip(devices, EXPECTED):
+    assert len(devices) == len(rows) == len(EXPECTED) == 68
+    for name, drain, gate, source, kind, group in EXPECTED:
         body = "vss" if kind.startswith("n") else "vdd"
-        assert line[:6] == [name, drain, gate, source, body, MODELS[kind]]
-        assert len(line) == 8
-        assert float(line[6].removeprefix("w=")) == pytest.approx(groups[group]["w"], abs=1e-9)
-        assert float(line[7].removeprefix("l=")) == pytest.approx(groups[group]["l"], abs=1e-9)
+        assert rows[name][1:6] == [drain, gate, source, body, MODELS[kind]], name
+        assert rows[name][6] == round(groups[group]["w"] * 1000)
+        assert rows[name][7] == round(groups[group]["l"] * 1000)
 
 
-def test_committed_netlist_is_current(generated):
-    assert (ROOT / "cells" / "sar_bit.spice").read_text() == generated
+def test_set_variant_is_the_flip_flop_with_crossed_rails(generated_set):
+    _, devices = generated_set
+    expected = {row[0]: row[1:4] for row in EXPECTED}
+    expected["xpd1"] = ["mf", "hg", "p1"]
+    for device in devices:
+        inner = device.name.startswith("xff.")
+        name = SWAP_DEVICES.get(leaf(device.name), leaf(device.name)) if inner else leaf(device.name)
+        nets = [leaf(net) for net in (device.drain, device.gate, device.source)]
+        if inner:
+            nets = [SWAP_NETS.get(net, net) if net not in PORTS else net for net in nets]
+        assert nets == expected.pop(name), device.name
+    assert expected == {}
+
+
+def test_committed_netlists_are_current(generated, generated_set):
+    assert (ROOT / "cells" / "sar_bit.spice").read_text() == generated[0]
+    assert (ROOT / "cells" / "sar_bit_set.spice").read_text() == generated_set[0]
