@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PDK ?= sky130A
 CONFIGS := signoff/sar_register.toml signoff/sar_bit_crossings.toml signoff/sram8t.toml
 CELLS := sar_bit sar_bit_set
 
-.PHONY: all setup netlists layouts signoff slice-mismatch write-ratio test check lock clean
+.PHONY: all setup netlists layouts signoff slice-mismatch write-ratio study-static pictures test check lock clean
 
 all: netlists layouts signoff
 
@@ -21,8 +22,24 @@ netlists: build/.setup
 layouts: build/.setup
 	for cell in $(CELLS); do $(PYTHON) -m safnir.layout $$cell --sizes sizes/sar_register.toml --out build/gds/$$cell.gds || exit 1; done
 
+# SCHEMATIC PICTURES
+# xschem exports each schematic in batch into build/figures; CI compares them with the copies in
+# doc/figures, which are renewed by hand with cp build/figures/*.svg doc/figures/ after a change.
+SCHEMATICS := sar_select sar_slave sar_dff sar_bit sar_bit_set sar_select_static sar_dff_static sar_bit_static
+XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+pictures:
+	rm -rf build/figures && mkdir -p build/figures/home/.xschem
+	for name in $(SCHEMATICS); do \
+	  (cd xschem && HOME=$(CURDIR)/build/figures/home xschem -q -x --rcfile $(XSCHEMRC) --tcl "set dark_colorscheme 0" \
+	    --svg --plotfile $(CURDIR)/build/figures/$$name.svg $$name.sch < /dev/null) || exit 1; \
+	  test -s build/figures/$$name.svg || { echo "xschem wrote no picture of $$name" >&2; exit 1; }; \
+	  sed -i "1i <!-- exported from xschem/$$name.sch by make pictures -->" build/figures/$$name.svg; \
+	done
+	rm -rf build/figures/home
+
 # SIGN-OFF
-signoff: netlists layouts
+signoff: netlists layouts pictures
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # SLICE MISMATCH
@@ -40,7 +57,6 @@ slice-mismatch: netlists layouts
 # WRITE AGAINST KEEPER
 # Outside CI. DC currents of the master write path and of one keeper stack at each locked
 # corner and crossing, from the kit's combined corner sections.
-PDK ?= sky130A
 RATIO := build/write_ratio
 size = $(shell $(PYTHON) -c 'import sys, tomllib; group = tomllib.load(open("sizes/sar_register.toml", "rb"))["sar_bit"][sys.argv[1]]; print("w=%g l=%g" % (group["w"], group["l"]))' $(1))
 RATIO_POINTS := tt:0.6:27 ss:0.6:27 ff:0.6:27 tt:0.55:27 ss:0.55:0 ff:0.55:70 sf:0.55:0 fs:0.55:27 fs:0.6:0 sf:0.6:27 fs:0.6:27
@@ -58,6 +74,31 @@ write-ratio:
 	  ngspice -b $$deck > $${deck%.sp}.out 2>&1 || exit 1; \
 	  printf '%s %s V %s C: ' $$corner $$vdd $$temp; grep -E '^(write_na|keeper_na|ratio) =' $${deck%.sp}.out | tr '\n' ' '; echo; \
 	done > $(RATIO)/table.txt; status=$$?; cat $(RATIO)/table.txt; exit $$status
+
+# STATIC-MASTER STUDY
+# Outside CI and never signed off, because the study cells break the flavour rule. The slice
+# benches run on the schematics at every corner of the study's configuration, the standby bench
+# at tt and ff, and slice_late with mismatch at tt and 0.55 V (sample k with seed k).
+STUDY := build/study
+STUDY_CONFIG := signoff/studies/sar_bit_static.toml
+STUDY_SIZES := --sizes sizes/sar_register.toml --sizes sizes/studies/sar_bit_static.toml
+STUDY_CORNERS := tt,ss,ff,tt_27c_0v55,ss_0c_0v55,ff_70c_0v55,sf_0c_0v55,fs_27c_0v55,fs_0c_0v6,sf_27c_0v6,fs_27c_0v6
+STUDY_SAMPLES ?= 40
+
+study-static: build/.setup
+	rm -rf $(STUDY) && mkdir -p $(STUDY)/benches
+	for cell in sar_bit_static sar_bit_static_set; do $(PYTHON) -m safnir.netlist $$cell --study $(STUDY_SIZES) --out $(STUDY)/$$cell.spice || exit 1; done
+	for bench in slice slice_late slice_standby; do \
+	  sed -e 's/ sar_bit$$/ sar_bit_static/' -e 's/v(xdut\.xff\.mt) v(xdut\.xff\.mf)/v(xdut.mt) v(xdut.mf)/' benches/$$bench.sp > $(STUDY)/benches/$$bench.sp; \
+	done
+	sed -e 's/ sar_bit_set$$/ sar_bit_static_set/' -e 's/v(xdut\.xff\.mf) v(xdut\.xff\.mt)/v(xdut.mt) v(xdut.mf)/' benches/slice_set.sp > $(STUDY)/benches/slice_set.sp
+	for deck in $(STUDY)/benches/*.sp; do \
+	  grep -q ' sar_bit_static' $$deck && grep -q 'v(xdut.mt) v(xdut.mf)' $$deck || { echo "$$deck: cell or probes not replaced" >&2; exit 1; }; \
+	done
+	signoff sim $(STUDY_CONFIG) slice slice_set slice_late --schematic --corner $(STUDY_CORNERS) -j $(JOBS) --out $(STUDY)/slices > $(STUDY)/slices.log 2>&1; cat $(STUDY)/slices.log
+	signoff sim $(STUDY_CONFIG) slice_standby --schematic --corner tt,ff -j $(JOBS) --out $(STUDY)/standby > $(STUDY)/standby.log 2>&1; cat $(STUDY)/standby.log
+	signoff sim $(STUDY_CONFIG) slice_late --schematic --corner tt_27c_0v55 --at vdd=0.55 --samples $(STUDY_SAMPLES) -j $(JOBS) --out $(STUDY)/mismatch > $(STUDY)/mismatch.log 2>&1; cat $(STUDY)/mismatch.log
+	$(PYTHON) -m safnir.mismatch $(STUDY)/mismatch --samples $(STUDY_SAMPLES) --log $(STUDY)/mismatch.log --report $(STUDY)/mismatch.md
 
 # TESTS
 test: build/.setup

@@ -147,8 +147,11 @@ def parse_device(words, where):
 
 
 def parse_capacitor(words, where):
+    # xschem's capacitor symbol ends the line with m=1, which is the only multiplier taken.
+    if words[4:] == ["m=1"]:
+        words = words[:4]
     if len(words) != 4 or any("=" in word for word in words):
-        raise NetlistError(f"{where}: not a capacitor line 'name node node value'")
+        raise NetlistError(f"{where}: not a capacitor line 'name node node value' with at most m=1")
     name, first, second, value = words
     farads = spice_number(value, where)
     if not 0 < farads < 1e-12:

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = sorted((ROOT / "signoff").glob("*.toml"))
+CONFIGS = sorted((ROOT / "signoff").rglob("*.toml"))
 CONFIGS = [path for path in CONFIGS if not path.name.endswith((".limits.toml", ".common.toml"))]
 DECKS = sorted((ROOT / "benches").rglob("*.sp"))
 
@@ -41,4 +41,11 @@ def test_gmin_reader_refuses_the_default():
 
 
 def test_both_blocks_and_the_crossings_have_a_configuration():
-    assert {path.stem for path in CONFIGS} == {"sar_register", "sar_bit_crossings", "sram8t"}
+    assert {path.stem for path in CONFIGS if path.parent.name == "signoff"} == {"sar_register", "sar_bit_crossings", "sram8t"}
+
+
+def test_studies_are_outside_ci():
+    studies = {str(path.relative_to(ROOT)) for path in CONFIGS if path.parent.name == "studies"}
+    configs = re.search(r"^CONFIGS := (.*)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
+    assert studies == {"signoff/studies/sar_bit_static.toml"}
+    assert not studies & set(configs)

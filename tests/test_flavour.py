@@ -1,6 +1,13 @@
+from pathlib import Path
+
 import pytest
 
+from safnir import netlist
 from safnir.flavour import FlavourError, check, on_clock_to_q
+
+ROOT = Path(__file__).resolve().parents[1]
+LEAD_SIZES = ROOT / "sizes" / "sar_register.toml"
+STUDY_SIZES = ROOT / "sizes" / "studies" / "sar_bit_static.toml"
 
 N = "sky130_fd_pr__nfet_01v8"
 NLVT = "sky130_fd_pr__nfet_01v8_lvt"
@@ -75,3 +82,19 @@ def test_every_fault_reported():
     with pytest.raises(FlavourError) as caught:
         check([("xsct", NLVT, "select_n", 0.35), ("xc1n", N, "clock_n", 0.35)])
     assert "xsct" in str(caught.value) and "xc1n" in str(caught.value)
+
+
+# STATIC-MASTER STUDY
+STATIC_PULL_UP = ["xsel.xpbf", "xsel.xpcf", "xsel.xpct", "xsel.xpsf", "xsel.xpst", "xsel.xsef", "xsel.xset"]
+
+
+@pytest.mark.parametrize("cell", ["sar_bit_static", "sar_bit_static_set"])
+def test_static_master_study_refused(tmp_path, cell):
+    out, devices = netlist.build(cell, (LEAD_SIZES, STUDY_SIZES), out=tmp_path / f"{cell}.spice", study=True)
+    with pytest.raises(FlavourError) as caught:
+        check([(device.name, device.model, device.group, device.l_nm / 1000) for device in devices])
+
+    faults = str(caught.value).removeprefix("flavour rule broken: ").split("; ")
+    assert sorted(fault.split(":")[0] for fault in faults) == STATIC_PULL_UP
+    assert all("low-threshold but group static_pull_up is off the clock-to-Q path" in fault for fault in faults)
+    assert out.read_text().splitlines()[1].startswith("* study cell, never signed off: flavour rule broken")

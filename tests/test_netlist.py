@@ -251,6 +251,7 @@ def test_parse_joins_continuation_lines():
     (".subckt sar_bit", ".subckt other", "no complete .subckt sar_bit"),
     ("xn1 y a vss vss", "c1 y vss 2p\nxn1 y a vss vss", "not a wiring capacitance"),
     ("xn1 y a vss vss", "c1 y vss 10x\nxn1 y a vss vss", "cannot read the value"),
+    ("xn1 y a vss vss", "c1 y vss 10f m=2\nxn1 y a vss vss", "at most m=1"),
 ])
 def test_parse_refuses(old, new, words):
     with pytest.raises(NetlistError, match=words):
@@ -323,7 +324,7 @@ def test_subcircuit_defined_twice_refused():
 
 
 def test_capacitor_taken_in_study(tmp_path):
-    circuits = netlist.parse(TOP.replace(".ends", "cw mid vss 16f\n.ends") + CHILD, "outer")
+    circuits = netlist.parse(TOP.replace(".ends", "cw mid vss 16f m=1\n.ends") + CHILD, "outer")
     netlist.check_cell(circuits, "outer", symbols(tmp_path, outer="a y vdd vss", inner="a y vdd vss"), study=True)
     assert circuits["outer"].capacitors[0].farads == pytest.approx(16e-15)
 

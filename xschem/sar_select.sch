@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Input select} -300 -580 0 0 0.6 0.6 {}
-T {True rail d: cmp while b is high, b_up while b is low} -300 -520 0 0 0.3 0.3 {}
+T {Input select} -300 -450 0 0 0.5 0.5 {}
+T {True rail d: cmp while b is high, b_up while b is low} -300 -290 0 0 0.3 0.3 {}
 T {False rail d_n: pulled down through cmp while b is high, b_up_n while b is low} -300 20 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -350 0 0 {name=p1 lab=cmp}
 C {devices/ipin.sym} -300 -100 0 0 {name=p2 lab=b_up}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Slave latch: transparent while clk is high} -400 -480 0 0 0.4 0.4 {}
+T {Slave latch: transparent while clk is high} -400 -440 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -400 -250 0 0 {name=p1 lab=d_n}
 C {devices/ipin.sym} -400 500 0 0 {name=p2 lab=d}
 C {devices/ipin.sym} -400 620 0 0 {name=p3 lab=ck}
@@ -22,7 +22,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=""
 }
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 60 -300 2 0 {name=xsgpf
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 -300 2 0 {name=xsgpf
 W=w_slave_gate_p
 L=l_slave_gate_p
 body=vdd
@@ -32,17 +32,17 @@ model=pfet_01v8_lvt
 spiceprefix=""
 }
 N -180 -270 -180 -250 {}
-N 40 -270 40 -250 {}
-N -180 -250 40 -250 {}
+N 160 -270 160 -250 {}
+N -180 -250 160 -250 {}
 N -180 -330 -180 -350 {}
-N 40 -330 40 -350 {}
-N -180 -350 40 -350 {}
+N 160 -330 160 -350 {}
+N -180 -350 160 -350 {}
 N -220 -300 -240 -300 {}
 C {devices/lab_pin.sym} -240 -300 0 0 {name=l1 lab=ck}
-N 80 -300 100 -300 {}
-C {devices/lab_pin.sym} 100 -300 0 1 {name=l2 lab=ckn}
+N 200 -300 220 -300 {}
+C {devices/lab_pin.sym} 220 -300 0 1 {name=l2 lab=ckn}
 N -400 -250 -180 -250 {}
-N 40 -350 520 -350 {}
+N 160 -350 520 -350 {}
 C {devices/lab_wire.sym} 300 -350 0 0 {name=l3 lab=sf}
 N 520 -350 760 -350 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 400 -200 0 0 {name=xslp1
@@ -86,7 +86,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=""
 }
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 60 450 2 0 {name=xsgpt
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 450 2 0 {name=xsgpt
 W=w_slave_gate_p
 L=l_slave_gate_p
 body=vdd
@@ -96,17 +96,17 @@ model=pfet_01v8_lvt
 spiceprefix=""
 }
 N -180 480 -180 500 {}
-N 40 480 40 500 {}
-N -180 500 40 500 {}
+N 160 480 160 500 {}
+N -180 500 160 500 {}
 N -180 420 -180 400 {}
-N 40 420 40 400 {}
-N -180 400 40 400 {}
+N 160 420 160 400 {}
+N -180 400 160 400 {}
 N -220 450 -240 450 {}
 C {devices/lab_pin.sym} -240 450 0 0 {name=l7 lab=ck}
-N 80 450 100 450 {}
-C {devices/lab_pin.sym} 100 450 0 1 {name=l8 lab=ckn}
+N 200 450 220 450 {}
+C {devices/lab_pin.sym} 220 450 0 1 {name=l8 lab=ckn}
 N -400 500 -180 500 {}
-N 40 400 520 400 {}
+N 160 400 520 400 {}
 C {devices/lab_wire.sym} 300 400 0 0 {name=l9 lab=st}
 N 520 400 760 400 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 400 150 0 0 {name=xslp2
