@@ -1,4 +1,6 @@
 import shutil
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -400,3 +402,12 @@ def test_set_variant_is_the_flip_flop_with_crossed_rails(generated_set):
 def test_committed_netlists_are_current(generated, generated_set):
     assert (ROOT / "cells" / "sar_bit.spice").read_text() == generated[0]
     assert (ROOT / "cells" / "sar_bit_set.spice").read_text() == generated_set[0]
+
+
+# SCHEMATIC LAYOUT SCRIPT
+def test_laid_out_schematics_are_current(tmp_path):
+    subprocess.run([sys.executable, str(ROOT / "xschem" / "compose.py"), str(tmp_path)], check=True)
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert len(written) == 16
+    for name in written:
+        assert (tmp_path / name).read_text() == (ROOT / "xschem" / name).read_text(), name

@@ -50,3 +50,4 @@ N 0 130 0 150 {}
 C {devices/lab_pin.sym} 0 150 1 0 {name=l8 lab=vss}
 N 400 170 400 190 {}
 C {devices/lab_pin.sym} 400 190 1 0 {name=l9 lab=vss}
+T {Laid out by xschem/compose.py; change the script and run it again rather than editing this file.} -300 -370 0 0 0.25 0.25 {}

@@ -77,3 +77,4 @@ N 0 170 0 190 {}
 C {devices/lab_pin.sym} 0 190 1 0 {name=l16 lab=vss}
 N 500 150 500 170 {}
 C {devices/lab_pin.sym} 500 170 1 0 {name=l17 lab=vss}
+T {Laid out by xschem/compose.py; change the script and run it again rather than editing this file.} -300 -370 0 0 0.25 0.25 {}

@@ -43,3 +43,4 @@ B 5 -2.5 147.5 2.5 152.5 {name=vss dir=inout}
 T {vss} 4 112 0 0 0.2 0.2 {}
 T {@symname} -70 134 0 0 0.25 0.25 {}
 T {@name} -70 -154 0 0 0.25 0.25 {}
+T {laid out by xschem/compose.py} -70 170 0 0 0.15 0.15 {hide=true}

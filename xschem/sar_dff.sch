@@ -728,3 +728,4 @@ C {devices/ipin.sym} -900 1300 0 0 {name=p6 lab=preset_n}
 C {devices/ipin.sym} -900 1340 0 0 {name=p7 lab=en}
 C {devices/iopin.sym} -900 1400 0 1 {name=p8 lab=vdd}
 C {devices/iopin.sym} -900 1440 0 1 {name=p9 lab=vss}
+T {Laid out by xschem/compose.py; change the script and run it again rather than editing this file.} -900 -960 0 0 0.25 0.25 {}

@@ -588,3 +588,4 @@ C {devices/opin.sym} -800 1400 0 0 {name=p8 lab=we}
 C {devices/opin.sym} -800 1440 0 0 {name=p9 lab=we_n}
 C {devices/iopin.sym} -900 1500 0 1 {name=p10 lab=vdd}
 C {devices/iopin.sym} -900 1540 0 1 {name=p11 lab=vss}
+T {Laid out by xschem/compose.py; change the script and run it again rather than editing this file.} -900 -760 0 0 0.25 0.25 {}

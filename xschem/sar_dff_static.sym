@@ -46,3 +46,4 @@ B 5 -2.5 167.5 2.5 172.5 {name=vss dir=inout}
 T {vss} 4 132 0 0 0.2 0.2 {}
 T {@symname} -70 154 0 0 0.25 0.25 {}
 T {@name} -70 -134 0 0 0.25 0.25 {}
+T {laid out by xschem/compose.py} -70 190 0 0 0.15 0.15 {hide=true}

@@ -223,3 +223,4 @@ N 200 570 200 600 {}
 N 200 600 200 630 {}
 N 200 600 600 600 {}
 C {devices/opin.sym} 600 600 0 0 {name=p11 lab=d_n}
+T {Laid out by xschem/compose.py; change the script and run it again rather than editing this file.} -300 -370 0 0 0.25 0.25 {}

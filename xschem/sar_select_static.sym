@@ -46,3 +46,4 @@ B 5 -2.5 187.5 2.5 192.5 {name=vss dir=inout}
 T {vss} 4 152 0 0 0.2 0.2 {}
 T {@symname} -70 174 0 0 0.25 0.25 {}
 T {@name} -70 -154 0 0 0.25 0.25 {}
+T {laid out by xschem/compose.py} -70 210 0 0 0.15 0.15 {hide=true}

@@ -214,3 +214,4 @@ C {devices/lab_pin.sym} 820 300 3 0 {name=l18 lab=vdd}
 N 820 480 820 500 {}
 C {devices/lab_pin.sym} 820 500 1 0 {name=l19 lab=vss}
 N 820 400 1000 400 {}
+T {Laid out by xschem/compose.py; change the script and run it again rather than editing this file.} -400 -400 0 0 0.25 0.25 {}

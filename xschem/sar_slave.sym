@@ -37,3 +37,4 @@ B 5 -2.5 127.5 2.5 132.5 {name=vss dir=inout}
 T {vss} 4 92 0 0 0.2 0.2 {}
 T {@symname} -70 114 0 0 0.25 0.25 {}
 T {@name} -70 -134 0 0 0.25 0.25 {}
+T {laid out by xschem/compose.py} -70 150 0 0 0.15 0.15 {hide=true}
