@@ -195,7 +195,7 @@ The plan's section Master write was rewritten before this work, and the plan's d
    * - A rule that would let the register take the static master broke the statement of work's route for an out-of-reach row.
      - The register could end with no deliverable version
      - The rule was dropped. Each unmet crossing stands in ``signoff/pending`` with its best figure, and the analysis and attempts are below.
-     - ``signoff/pending``. The static-master study is the next part of the work.
+     - ``signoff/pending``. The static-master study (``make study-static``, outside CI) gives the static master's figure for each of these rows, in the bit-slice note's section Static-master study.
    * - Capture slack measured to the rails' final levels reads a lost write as about 490 ns of slack.
      - A failing master could pass a slack row
      - ``slack_ns`` is measured to the expected levels, which must hold until the bit is read 100 ns after the edge, and a lost write gets negative slack.

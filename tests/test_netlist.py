@@ -325,6 +325,24 @@ def test_subcircuit_defined_twice_refused():
         netlist.parse(TOP + CHILD + CHILD, "outer")
 
 
+@pytest.mark.parametrize("value, taken", [("999f", True), ("1p", False), ("0f", False), ("0.5f", True)])
+def test_capacitor_value_bounds(value, taken):
+    line = f"cw mid vss {value} m=1"
+    if taken:
+        assert netlist.parse_capacitor(line.split(), "case").farads > 0
+    else:
+        with pytest.raises(NetlistError, match="not a wiring capacitance"):
+            netlist.parse_capacitor(line.split(), "case")
+
+
+def test_sizes_from_two_files_merged(tmp_path):
+    first, second = tmp_path / "a.toml", tmp_path / "b.toml"
+    first.write_text("[sar_bit.hold]\nw = 1\nl = 0.35\n")
+    second.write_text("[sar_bit.static_pull_up]\nw = 2\nl = 0.5\n")
+    sizes = load([first, second], "sar_bit")
+    assert (sizes["hold"].w_nm, sizes["static_pull_up"].l_nm) == (1000, 500)
+
+
 def test_capacitor_taken_in_study(tmp_path):
     circuits = netlist.parse(TOP.replace(".ends", "cw mid vss 16f m=1\n.ends") + CHILD, "outer")
     netlist.check_cell(circuits, "outer", symbols(tmp_path, outer="a y vdd vss", inner="a y vdd vss"), study=True)

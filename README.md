@@ -11,12 +11,13 @@ Two commands set up a fresh machine and run everything:
 
 Both install the Python packages first (`pip install ".[test]"`), so they need no other preparation.
 
-The configurations are `signoff/sar_register.toml` (the register's locked rows and the bit-slice rows at tt, ss and ff), `signoff/sar_bit_crossings.toml` (the bit-slice benches at the corner crossings) and `signoff/sram8t.toml`. The first two include `signoff/sar_bit.common.toml`, which holds the slice cells and the benches that both run. Two targets run outside CI:
+The configurations are `signoff/sar_register.toml` (the register's locked rows and the bit-slice rows at tt, ss and ff), `signoff/sar_bit_crossings.toml` (the bit-slice benches at the corner crossings) and `signoff/sram8t.toml`. The first two include `signoff/sar_bit.common.toml`, which holds the slice cells and the benches that both run, and the crossings also include `signoff/crossings.common.toml`, their corners. `make pictures` exports the schematics to `build/figures`, and the register's run compares them with the copies in `doc/figures`. Three targets run outside CI:
 
     make slice-mismatch SEEDS=200 JOBS=2    # slice_late on the extracted bit slice at tt and 0.55 V, one seed a sample
     make write-ratio                        # DC write and keeper currents of the master at each corner and crossing
+    make study-static JOBS=2                # the static-master study cells on their schematics (signoff/studies)
 
-The first writes `build/mismatch/report.md` with the failing samples and their seeds, the mean and sigma of the capture time, and whether the mean plus 4.5 sigma stays within the 480 ns before the capturing edge.
+The first writes `build/mismatch/report.md` with the failing samples and their seeds, the mean and sigma of the capture time, and whether the mean plus 4.5 sigma stays within the 480 ns before the capturing edge. The study cells break the flavour rule, so they are never signed off. `doc/bit_slice.md` gives their figures beside the slice's.
 
 ## Tools
 
@@ -37,13 +38,13 @@ Python packages: numpy, scipy, pandas, jinja2, klayout and pytest. All are serve
 
 | Path | Contents |
 |---|---|
-| `xschem/` | schematics and symbols, and the script that types out the regular ones |
-| `sizes/` | device sizes of every cell |
+| `xschem/` | schematics and symbols, and `compose.py`, which lays out all of them but the input select |
+| `sizes/` | device sizes of every cell, and in `sizes/studies/` the groups that study cells add |
 | `cells/` | SPICE netlists written by `python3 -m safnir.netlist`, the LVS references |
 | `safnir/layout/` | own primitives (MOS, contacts, taps, guard ring) and cell generators |
 | `benches/` | ngspice testbenches run by signoff, and in `benches/studies/` decks that make targets run outside CI |
-| `signoff/` | signoff configurations, the locked limits and the open list |
-| `doc/` | design notes, the design review table and the CI budget |
+| `signoff/` | signoff configurations, the locked limits and the open list, and in `signoff/studies/` configurations that only make targets use |
+| `doc/` | design notes, the design review table, the CI budget, and schematic pictures in `doc/figures/` |
 | `tests/` | unit tests, with inputs in `tests/cases/` |
 
 Built files (GDS, extracted netlists, waveforms, logs) go to `build/` and are never committed.

@@ -1,6 +1,6 @@
 # Bit slice of the SAR register
 
-`sar_bit` is one bit of the non-redundant SAR register: a master-slave flip-flop with a dual-rail data path and a shift, comparator and hold input select. `sar_bit_set` is the same cell with the preset acting on the other master rail, for bit 9. Both run from 0.6 V and capture on the rising clock edge.
+`sar_bit` is one bit of the non-redundant SAR register: a master-slave flip-flop with a dual-rail data path and a shift, comparator and hold input select. `sar_bit_set` is the same select and flip-flop with the flip-flop's rails crossed, so that its preset sets the bit, for bit 9. Both run from 0.6 V and capture on the rising clock edge.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -41,6 +41,35 @@ The preset uses preset_n directly, because a standard-threshold inverter of it t
 ## Device flavours
 
 Low-threshold devices are used only on the clock-to-Q path: the clock inverters and gates, the master latch with its supply and buffers, the slave gates and latch, and the output drivers. The input select, the comparator pull-down, the master gate, the hold devices, the preset stack and the two NMOS that turn the restores on are standard. Every L is at least 0.35 um and every low-threshold PMOS has L of at least 0.5 um. `safnir.flavour` refuses a netlist that breaks these rules. The sizes are in `sizes/sar_register.toml`. They were chosen by simulation of these benches and will be replaced by the sizing search.
+
+## Schematics
+
+The slice is drawn in xschem as a hierarchy. The input select (`sar_select`) and the D flip-flop (`sar_dff`) each have a schematic and a symbol. The flip-flop holds its slave latch as a cell of its own (`sar_slave`), so the master and the slave are drawn apart. `sar_bit` is the select wired to the flip-flop, with b and b_n fed back to the select. `sar_bit_set` wires the same two cells with the data rails and the outputs crossed (the select's d to the flip-flop's d_n, and the flip-flop's q to b_n). The flip-flop's preset pulls its own true master rail low, which then is the slice's false rail, so the preset sets b. Signals flow from left to right in every sheet.
+
+| Cell | Devices | Ports | Source |
+|---|---|---|---|
+| sar_select | 8 | cmp, b_up, b_up_n, b, b_n in, d and d_n out | written by hand as xschem text |
+| sar_slave | 13 | ck, ckn, d, d_n in, q and q_n out | laid out by `python3 xschem/compose.py` |
+| sar_dff | 47 and the slave | clk, preset_n, en (low holds), d, d_n in, q and q_n out | laid out by `python3 xschem/compose.py` |
+| sar_bit, sar_bit_set | the select and the flip-flop | as in the port table above | laid out by `python3 xschem/compose.py` |
+
+`xschem/compose.py` places every device, wire and label by coordinate and writes the schematics and symbols of all cells but the select. Each file it writes says so, and a unit test checks that the committed files are what it writes, so a change is made in the script. The sizes stay symbolic in the schematics (W=w_GROUP, L=l_GROUP). `python3 -m safnir.netlist` writes the LVS netlists in `cells/` from the schematics and `sizes/sar_register.toml`. These keep the hierarchy: the select, the slave and the flip-flop are subcircuits, each checked against the pins of its symbol, and the slice instantiates them. signoff's LVS takes the subcircuits from the same file and matches the flat Magic extraction of the layout, with no cell left as a black box. Extracted nets keep the hierarchy's names (`xff_mt` for the flip-flop's true master rail), and the benches probe them as `xdut.xff.mt`.
+
+The pictures are exported by xschem in batch with `make pictures`, which runs this command in `xschem/` for each sheet, with a HOME of its own:
+
+    xschem -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc --tcl "set dark_colorscheme 0" --svg --plotfile ../build/figures/NAME.svg NAME.sch
+
+The copies in `doc/figures` are compared with a fresh export on every `signoff run signoff/sar_register.toml` (its rebuilt check), and are renewed with `cp build/figures/*.svg doc/figures/` after a change.
+
+![Input select, sar_select](figures/sar_select.svg)
+
+![D flip-flop, sar_dff](figures/sar_dff.svg)
+
+![Slave latch, sar_slave](figures/sar_slave.svg)
+
+![Bit slice, sar_bit](figures/sar_bit.svg)
+
+![Bit slice preset to one, sar_bit_set](figures/sar_bit_set.svg)
 
 ## Results
 
@@ -100,6 +129,63 @@ Against the first slice, the rework meets the crossings at fs and sf at 0.6 V (t
 | Clock-to-q | 37.7 to 53.6 ns |
 
 The clock-to-q range is printed by `signoff sim` for the same run. It is not a row at 0.55 V.
+
+## Static-master study
+
+`sar_bit_static` and `sar_bit_static_set` measure what the flavour rule costs. They break the flavour rule of the statement of work, because the pull-up of each master rail is a network of low-threshold PMOS in the select. They are study cells only. The register does not use them, `safnir.flavour` refuses them (shown by a test in `tests/test_flavour.py`), `python3 -m safnir.netlist` writes them only with `--study` and only into `build/`, and they are simulated on their schematics outside CI. They are never signed off and add no row to `signoff/pending`.
+
+The study keeps the slice's select NMOS, slave, master latch, buffers, clock inverters and preset stack, with the same sizes. It changes the master write:
+
+- Each master rail is a complementary gate (`sar_select_static`). The pull-down is the slice's standard NMOS select path in series with one standard 6/0.35 um NMOS gated by the write enable we, which takes the place of both the master gate and the hold device. The pull-up is the exact complement of the select path, 2.0/0.5 um low-threshold PMOS gated by the same data, in series with one more gated by we_n (group static_pull_up in `sizes/studies/sar_bit_static.toml`).
+- we is high while the clock is low and preset_n and nz are high (a NAND3 and an inverter).
+- The master latch keeps its two headers and loses the keeper stacks and the restore devices. Both headers are off while we is high, so no write is ratioed. The header of the true rail is also off during preset, so the preset stack pulls that rail down against nothing. The middle device of the preset stack is gated by NAND(ckn, preset_n), because we_n is also high during a hold.
+- The schematic holds 16 fF on each master rail for the wiring. The extracted `sar_bit` has 15.8 fF of wiring on its true master rail and 14.2 fF on its false one (`build/signoff/sar_register/netlists/sar_bit.spice`, from `signoff run signoff/sar_register.toml` at commit 2b9cb08). The schematic netlist carries no junction areas, so the study sees less device capacitance than an extracted cell would.
+
+The cell has 64 devices and the two capacitors. `make study-static JOBS=6` writes the netlists, puts the study cells into copies of the slice benches and runs `signoff sim --schematic` with `signoff/studies/sar_bit_static.toml`. All study figures below are from that run at commit 2b9cb08. The slice's figures are those of the Results section, from the extracted netlists. A failed capture (capture_ok 0) is written as fail.
+
+| Corner | sar_bit capture (ns) | sar_bit_static capture (ns) | sar_bit_set capture (ns) | sar_bit_static_set capture (ns) | slice_late, sar_bit | slice_late, sar_bit_static (ns) |
+|---|---|---|---|---|---|---|
+| tt, 0.6 V, 27 °C | 79.5 | 39.5 | 83.5 | 41.5 | 148.5 ns | 39.5 |
+| ss, 0.6 V, 27 °C | 144.5 | 67.5 | 156.5 | 72.5 | 317.5 ns | 67.5 |
+| ff, 0.6 V, 27 °C | 51.5 | 30.5 | 55.5 | 30.5 | 51.5 ns | 30.5 |
+| tt, 0.55 V, 27 °C | 181.5 | 66.5 | 186.5 | 66.5 | not run | 66.5 |
+| ss, 0.55 V, 0 °C | fail | 215.5 | fail | 219.5 | fail | 215.5 |
+| ff, 0.55 V, 70 °C | 63.5 | 33.5 | 71.5 | 33.5 | captured | 33.5 |
+| sf, 0.55 V, 0 °C | fail | 489.5 | fail | fail | fail | 489.5 |
+| fs, 0.55 V, 27 °C | fail | 100.5 | fail | 97.5 | fail | 100.5 |
+| fs, 0.6 V, 0 °C | fail | 67.5 | fail | 66.5 | fail | 67.5 |
+| sf, 0.6 V, 27 °C | 175.5 | 105.5 | 209.5 | 115.5 | captured | 105.5 |
+| fs, 0.6 V, 27 °C | 166.5 | 51.5 | 187.5 | 51.5 | captured | 51.5 |
+
+| Corner | sar_bit clock-to-q (ns) | sar_bit_static clock-to-q (ns) | sar_bit_set clock-to-q (ns) | sar_bit_static_set clock-to-q (ns) |
+|---|---|---|---|---|
+| tt, 0.6 V, 27 °C | 23.5 | 15.0 | 22.0 | 15.1 |
+| ss, 0.6 V, 27 °C | 41.7 | 24.6 | 39.7 | 24.4 |
+| ff, 0.6 V, 27 °C | 15.5 | 10.9 | 14.7 | 10.9 |
+| tt, 0.55 V, 27 °C | 42.9 | 26.4 | 39.9 | 26.4 |
+| ss, 0.55 V, 0 °C | | 77.8 | | 76.6 |
+| ff, 0.55 V, 70 °C | 18.7 | 13.1 | 17.7 | 13.2 |
+| sf, 0.55 V, 0 °C | | 92.4 | | 91.9 |
+| fs, 0.55 V, 27 °C | | 45.9 | | 46.1 |
+| fs, 0.6 V, 0 °C | 44.4 | 28.9 | 41.4 | 29.0 |
+| sf, 0.6 V, 27 °C | 40.4 | 25.5 | 39.7 | 25.4 |
+| fs, 0.6 V, 27 °C | 33.1 | 22.3 | 31.1 | 22.4 |
+
+| Figure | sar_bit (extracted) | sar_bit_static (schematic) |
+|---|---|---|
+| slice_standby at tt, worst state | 1.76 nA (power-up, clock low) | 1.30 nA (stored one, clock low) |
+| slice_standby at ff, worst state | 16.5 nA | 14.95 nA (stored one, clock high) |
+| Mismatch samples of slice_late at tt, 0.55 V | 200, none failing | 40, none failing |
+| Capture time, mean and standard deviation | 180.7 ns, 6.7 ns | 66.3 ns, 2.0 ns |
+| Worst sample | seed 155, 201.5 ns | seed 25, 70.5 ns |
+| Mean plus 4.5 sigma | 210.7 ns | 75.6 ns |
+
+Against the limits of the slice rows (capture at most 245 ns, clock-to-q at most 50 ns), the static master meets every row at the three locked corners, at tt and 0.55 V, and at five of the seven crossings (ff at 70 °C and 0.55 V, fs at 0.55 V, fs at 0 °C and 0.6 V, and sf and fs at 27 °C and 0.6 V). The ratioed slice fails two of these five (fs at 0.55 V, and fs at 0 °C and 0.6 V). The static master does not reach two crossings:
+
+- At ss, 0 °C, 0.55 V every capture is correct within 220 ns, but clock-to-q is 77.8 ns. The clock-to-q path (clock inverters, slave and drivers) is the same as the slice's, which never gets to change b at this point.
+- At sf, 0 °C, 0.55 V the captures of `sar_bit_static` take up to 489.5 ns and clock-to-q is 92.4 ns, and `sar_bit_static_set` loses the two captures of cmp 0 from a stored one (at 8.505 and 13.505 us), whose master does not settle in the half period. The pull-down of a rail is two or three standard NMOS in series, which at the slow NMOS section, 0 °C and 0.55 V is too weak to discharge the rail in the half period.
+
+The plan's table of master designs quotes, for an earlier schematic study with 10 fF on each rail, every capture correct with 222 ns at ss, 0 °C, 0.55 V and 334 ns at sf, 0 °C, 0.55 V, and 40 of 40 mismatch samples with a worst capture of 84.5 ns. This cell, with 16 fF, gives 215.5 ns at ss, 0 °C, 0.55 V, 40 of 40 samples with a worst of 70.5 ns, and the failures at sf, 0 °C, 0.55 V above. The earlier study's sizes are not in the tree, so the difference at sf was not traced. Without the flavour rule the master would still need wider standard NMOS in its pull-down to hold sf at 0 °C and 0.55 V. No such variant was run.
 
 ## Layout
 
