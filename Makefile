@@ -24,7 +24,7 @@ layouts: build/.setup
 
 # SCHEMATIC PICTURES
 # xschem exports each schematic in batch into build/figures; CI compares them with the copies in
-# doc/figures, which are renewed by hand with cp build/figures/*.svg doc/figures/ after a change.
+# doc/figures, which are renewed with cp build/figures/*.svg doc/figures/ after a change.
 SCHEMATICS := sar_select sar_slave sar_dff sar_bit sar_bit_set sar_select_static sar_dff_static sar_bit_static
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 

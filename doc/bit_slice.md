@@ -48,7 +48,7 @@ The slice is drawn in xschem as a hierarchy. The input select (`sar_select`) and
 
 | Cell | Devices | Ports | Source |
 |---|---|---|---|
-| sar_select | 8 | cmp, b_up, b_up_n, b, b_n in, d and d_n out | written by hand as xschem text |
+| sar_select | 8 | cmp, b_up, b_up_n, b, b_n in, d and d_n out | written directly as xschem text; no script in the tree writes it |
 | sar_slave | 13 | ck, ckn, d, d_n in, q and q_n out | laid out by `python3 xschem/compose.py` |
 | sar_dff | 47 and the slave | clk, preset_n, en (low holds), d, d_n in, q and q_n out | laid out by `python3 xschem/compose.py` |
 | sar_bit, sar_bit_set | the select and the flip-flop | as in the port table above | laid out by `python3 xschem/compose.py` |
