@@ -136,56 +136,58 @@ The clock-to-q range is printed by `signoff sim` for the same run. It is not a r
 
 The study keeps the slice's select NMOS, slave, master latch, buffers, clock inverters and preset stack, with the same sizes. It changes the master write:
 
-- Each master rail is a complementary gate (`sar_select_static`). The pull-down is the slice's standard NMOS select path in series with one standard 6/0.35 um NMOS gated by the write enable we, which takes the place of both the master gate and the hold device. The pull-up is the exact complement of the select path, 2.0/0.5 um low-threshold PMOS gated by the same data, in series with one more gated by we_n (group static_pull_up in `sizes/studies/sar_bit_static.toml`).
+- Each master rail is a complementary gate (`sar_select_static`). The pull-down is the slice's standard NMOS select path in series with one standard 6/0.35 um NMOS gated by the write enable we, which takes the place of both the master gate and the hold device. The pull-up is the exact complement of the select path, 4.0/0.5 um low-threshold PMOS gated by the same data, in series with one more gated by we_n (group static_pull_up in `sizes/studies/sar_bit_static.toml`).
 - we is high while the clock is low and preset_n and nz are high (a NAND3 and an inverter).
 - The master latch keeps its two headers and loses the keeper stacks and the restore devices. Both headers are off while we is high, so no write is ratioed. The header of the true rail is also off during preset, so the preset stack pulls that rail down against nothing. The middle device of the preset stack is gated by NAND(ckn, preset_n), because we_n is also high during a hold.
-- The schematic holds 16 fF on each master rail for the wiring. The extracted `sar_bit` has 15.8 fF of wiring on its true master rail and 14.2 fF on its false one (`build/signoff/sar_register/netlists/sar_bit.spice`, from `signoff run signoff/sar_register.toml` at commit 2b9cb08). The schematic netlist carries no junction areas, so the study sees less device capacitance than an extracted cell would.
+- The schematic holds 16 fF on each master rail for the wiring. The extracted `sar_bit` has 15.8 fF of wiring on its true master rail and 14.2 fF on its false one (`build/signoff/sar_register/netlists/sar_bit.spice`, from `signoff run signoff/sar_register.toml` at commit 2b9cb08, summed once in Python and once with awk). The schematic netlist carries no junction areas, so the study sees less device capacitance than an extracted cell would.
 
-The cell has 64 devices and the two capacitors. `make study-static JOBS=6` writes the netlists, puts the study cells into copies of the slice benches and runs `signoff sim --schematic` with `signoff/studies/sar_bit_static.toml`. All study figures below are from that run at commit 2b9cb08. The slice's figures are those of the Results section, from the extracted netlists. A failed capture (capture_ok 0) is written as fail.
+The cell has 64 devices and the two capacitors. `make study-static JOBS=5` writes the netlists, puts the study cells into copies of the slice benches and runs `signoff sim --schematic` with `signoff/studies/sar_bit_static.toml`. All study figures below are from that run at commit 5da43dd. The slice's figures are those of the Results section, from the extracted netlists. A failed capture (capture_ok 0) is written as fail.
 
 | Corner | sar_bit capture (ns) | sar_bit_static capture (ns) | sar_bit_set capture (ns) | sar_bit_static_set capture (ns) | slice_late, sar_bit | slice_late, sar_bit_static (ns) |
 |---|---|---|---|---|---|---|
-| tt, 0.6 V, 27 °C | 79.5 | 39.5 | 83.5 | 41.5 | 148.5 ns | 39.5 |
-| ss, 0.6 V, 27 °C | 144.5 | 67.5 | 156.5 | 72.5 | 317.5 ns | 67.5 |
-| ff, 0.6 V, 27 °C | 51.5 | 30.5 | 55.5 | 30.5 | 51.5 ns | 30.5 |
-| tt, 0.55 V, 27 °C | 181.5 | 66.5 | 186.5 | 66.5 | not run | 66.5 |
-| ss, 0.55 V, 0 °C | fail | 215.5 | fail | 219.5 | fail | 215.5 |
-| ff, 0.55 V, 70 °C | 63.5 | 33.5 | 71.5 | 33.5 | captured | 33.5 |
-| sf, 0.55 V, 0 °C | fail | 489.5 | fail | fail | fail | 489.5 |
-| fs, 0.55 V, 27 °C | fail | 100.5 | fail | 97.5 | fail | 100.5 |
-| fs, 0.6 V, 0 °C | fail | 67.5 | fail | 66.5 | fail | 67.5 |
-| sf, 0.6 V, 27 °C | 175.5 | 105.5 | 209.5 | 115.5 | captured | 105.5 |
-| fs, 0.6 V, 27 °C | 166.5 | 51.5 | 187.5 | 51.5 | captured | 51.5 |
+| tt, 0.6 V, 27 °C | 79.5 | 38.5 | 83.5 | 38.5 | 148.5 ns | 38.5 |
+| ss, 0.6 V, 27 °C | 144.5 | 59.5 | 156.5 | 59.5 | 317.5 ns | 59.5 |
+| ff, 0.6 V, 27 °C | 51.5 | 28.5 | 55.5 | 28.5 | 51.5 ns | 28.5 |
+| tt, 0.55 V, 27 °C | 181.5 | 64.5 | 186.5 | 64.5 | not run | 64.5 |
+| ss, 0.55 V, 0 °C | fail | 207.5 | fail | 208.5 | fail | 207.5 |
+| ff, 0.55 V, 70 °C | 63.5 | 32.5 | 71.5 | 32.5 | captured | 32.5 |
+| sf, 0.55 V, 0 °C | fail | 399.5 | fail | 429.5 | fail | 399.5 |
+| fs, 0.55 V, 27 °C | fail | 103.5 | fail | 101.5 | fail | 103.5 |
+| fs, 0.6 V, 0 °C | fail | 69.5 | fail | 68.5 | fail | 69.5 |
+| sf, 0.6 V, 27 °C | 175.5 | 80.5 | 209.5 | 85.5 | captured | 80.5 |
+| fs, 0.6 V, 27 °C | 166.5 | 52.5 | 187.5 | 51.5 | captured | 52.5 |
 
 | Corner | sar_bit clock-to-q (ns) | sar_bit_static clock-to-q (ns) | sar_bit_set clock-to-q (ns) | sar_bit_static_set clock-to-q (ns) |
 |---|---|---|---|---|
-| tt, 0.6 V, 27 °C | 23.5 | 15.0 | 22.0 | 15.1 |
-| ss, 0.6 V, 27 °C | 41.7 | 24.6 | 39.7 | 24.4 |
-| ff, 0.6 V, 27 °C | 15.5 | 10.9 | 14.7 | 10.9 |
-| tt, 0.55 V, 27 °C | 42.9 | 26.4 | 39.9 | 26.4 |
-| ss, 0.55 V, 0 °C | | 77.8 | | 76.6 |
-| ff, 0.55 V, 70 °C | 18.7 | 13.1 | 17.7 | 13.2 |
-| sf, 0.55 V, 0 °C | | 92.4 | | 91.9 |
-| fs, 0.55 V, 27 °C | | 45.9 | | 46.1 |
-| fs, 0.6 V, 0 °C | 44.4 | 28.9 | 41.4 | 29.0 |
-| sf, 0.6 V, 27 °C | 40.4 | 25.5 | 39.7 | 25.4 |
-| fs, 0.6 V, 27 °C | 33.1 | 22.3 | 31.1 | 22.4 |
+| tt, 0.6 V, 27 °C | 23.5 | 15.4 | 22.0 | 15.4 |
+| ss, 0.6 V, 27 °C | 41.7 | 25.4 | 39.7 | 25.1 |
+| ff, 0.6 V, 27 °C | 15.5 | 11.1 | 14.7 | 11.1 |
+| tt, 0.55 V, 27 °C | 42.9 | 27.2 | 39.9 | 27.3 |
+| ss, 0.55 V, 0 °C | | 79.9 | | 79.3 |
+| ff, 0.55 V, 70 °C | 18.7 | 13.4 | 17.7 | 13.5 |
+| sf, 0.55 V, 0 °C | | 98.1 | | 97.6 |
+| fs, 0.55 V, 27 °C | | 48.1 | | 48.4 |
+| fs, 0.6 V, 0 °C | 44.4 | 30.0 | 41.4 | 30.1 |
+| sf, 0.6 V, 27 °C | 40.4 | 26.9 | 39.7 | 26.8 |
+| fs, 0.6 V, 27 °C | 33.1 | 23.2 | 31.1 | 23.3 |
 
 | Figure | sar_bit (extracted) | sar_bit_static (schematic) |
 |---|---|---|
-| slice_standby at tt, worst state | 1.76 nA (power-up, clock low) | 1.30 nA (stored one, clock low) |
-| slice_standby at ff, worst state | 16.5 nA | 14.95 nA (stored one, clock high) |
+| slice_standby at tt, worst state | 1.76 nA (power-up, clock low) | 1.27 nA (stored one, clock low) |
+| slice_standby at ff, worst state | 16.5 nA | 14.85 nA (stored one, clock high) |
 | Mismatch samples of slice_late at tt, 0.55 V | 200, none failing | 40, none failing |
-| Capture time, mean and standard deviation | 180.7 ns, 6.7 ns | 66.3 ns, 2.0 ns |
-| Worst sample | seed 155, 201.5 ns | seed 25, 70.5 ns |
-| Mean plus 4.5 sigma | 210.7 ns | 75.6 ns |
+| Capture time, mean and standard deviation | 180.7 ns, 6.7 ns | 64.2 ns, 2.3 ns |
+| Worst sample | seed 155, 201.5 ns | seed 38, 69.5 ns |
+| Mean plus 4.5 sigma | 210.7 ns | 74.5 ns |
 
-Against the limits of the slice rows (capture at most 245 ns, clock-to-q at most 50 ns), the static master meets every row at the three locked corners, at tt and 0.55 V, and at five of the seven crossings (ff at 70 °C and 0.55 V, fs at 0.55 V, fs at 0 °C and 0.6 V, and sf and fs at 27 °C and 0.6 V). The ratioed slice fails two of these five (fs at 0.55 V, and fs at 0 °C and 0.6 V). The static master does not reach two crossings:
+Every capture of the static master is correct at every corner and crossing, and it meets every slice row (capture at most 245 ns, clock-to-q at most 50 ns) at the three locked corners, at tt and 0.55 V, and at five of the seven crossings (ff at 70 °C and 0.55 V, fs at 0.55 V, fs at 0 °C and 0.6 V, and sf and fs at 27 °C and 0.6 V). The ratioed slice fails two of these five (fs at 0.55 V, and fs at 0 °C and 0.6 V). The static master misses two crossings:
 
-- At ss, 0 °C, 0.55 V every capture is correct within 220 ns, but clock-to-q is 77.8 ns. The clock-to-q path (clock inverters, slave and drivers) is the same as the slice's, which never gets to change b at this point.
-- At sf, 0 °C, 0.55 V the captures of `sar_bit_static` take up to 489.5 ns and clock-to-q is 92.4 ns, and `sar_bit_static_set` loses the two captures of cmp 0 from a stored one (at 8.505 and 13.505 us), whose master does not settle in the half period. The pull-down of a rail is two or three standard NMOS in series, which at the slow NMOS section, 0 °C and 0.55 V is too weak to discharge the rail in the half period.
+- At ss, 0 °C, 0.55 V the captures take at most 208.5 ns, but clock-to-q is 79.9 ns. The clock-to-q path (clock inverters, slave and drivers) is the slice's, which never gets to change b at this point.
+- At sf, 0 °C, 0.55 V the captures take up to 429.5 ns and clock-to-q is 98.1 ns. After the written rail falls, the other rail rises through two or three low-threshold PMOS in series, which are slow at 0 °C and 0.55 V.
 
-The plan's table of master designs quotes, for an earlier schematic study with 10 fF on each rail, every capture correct with 222 ns at ss, 0 °C, 0.55 V and 334 ns at sf, 0 °C, 0.55 V, and 40 of 40 mismatch samples with a worst capture of 84.5 ns. This cell, with 16 fF, gives 215.5 ns at ss, 0 °C, 0.55 V, 40 of 40 samples with a worst of 70.5 ns, and the failures at sf, 0 °C, 0.55 V above. The earlier study's sizes are not in the tree, so the difference at sf was not traced. Without the flavour rule the master would still need wider standard NMOS in its pull-down to hold sf at 0 °C and 0.55 V. No such variant was run.
+Two other sizes were tried on the same benches. The first sizing, with 2.0/0.5 um pull-up devices (`make study-static` at commit 2b9cb08), lost the two captures of cmp 0 from a stored one in `sar_bit_static_set` at sf, 0 °C, 0.55 V (at 8.505 and 13.505 us) and took 489.5 ns in `sar_bit_static` there. Doubling the standard NMOS of the pull-down to 12 um on that first sizing (an edited copy of the study netlists, slice and slice_set at sf and ss at 0 °C and 0.55 V and at tt, outside the tree) lost every change at sf, 0 °C, 0.55 V and raised clock-to-q at ss, 0 °C, 0.55 V to 87 ns, because the wider gates load b and b_n.
+
+The plan's table of master designs quotes, for an earlier schematic study with 10 fF on each rail, every capture correct with 222 ns at ss, 0 °C, 0.55 V and 334 ns at sf, 0 °C, 0.55 V, and 40 of 40 mismatch samples with a worst capture of 84.5 ns. This cell, with 16 fF, gives 207.5 ns and 429.5 ns at those points, and 40 of 40 samples with a worst of 69.5 ns. The earlier study's sizes are not in the tree, so the difference at sf was not traced.
 
 ## Layout
 
