@@ -86,6 +86,57 @@ class Sheet:
             self.label(x + 20, y + 150, ground, 1, 0)
         return (x - 40, y + 50), (x + 20, y + 50)
 
+    def nand_preset(self, p1, p2, n1, n2, inner, gate_a, x):
+        """NAND of gate_a and preset_n, PMOS in parallel above two series NMOS; the output is at (x + 220, 1060)."""
+        self.mos(p1, "plvt", "gate_p", x, 1000); self.gate(x, 1000, gate_a)
+        self.mos(p2, "plvt", "gate_p", x + 200, 1000); self.gate(x + 200, 1000, "preset_n")
+        self.mos(n1, "nlvt", "gate_n", x, 1120); self.gate(x, 1120, gate_a)
+        self.mos(n2, "nlvt", "gate_n", x, 1210); self.gate(x, 1210, "preset_n")
+        self.wire((x + 20, 970), (x + 20, 950)); self.label(x + 20, 950, "vdd", 3, 0)
+        self.wire((x + 220, 970), (x + 220, 950)); self.label(x + 220, 950, "vdd", 3, 0)
+        self.wire((x + 20, 1030), (x + 20, 1060)); self.wire((x + 220, 1030), (x + 220, 1060))
+        self.wire((x + 20, 1060), (x + 220, 1060)); self.wire((x + 20, 1060), (x + 20, 1090))
+        self.wire((x + 20, 1150), (x + 20, 1180)); self.wlabel(x + 20, 1165, inner, 0, 1)
+        self.wire((x + 20, 1240), (x + 20, 1260)); self.label(x + 20, 1260, "vss", 1, 0)
+
+    def slave_and_clock(self):
+        """The master buffers' buses into the slave, the outputs, and the two clock inverters."""
+        self.wire((1160, -450), (1600, -450)); self.wire((1600, -450), (1600, -60)); self.wire((1600, -60), (1710, -60))
+        self.wire((1160, 450), (1640, 450)); self.wire((1640, 450), (1640, 60)); self.wire((1640, 60), (1710, 60))
+        self.inst("sar_slave.sym", "xslave", 1800, 0)
+        self.wire((1710, -20), (1690, -20)); self.label(1690, -20, "ck")
+        self.wire((1710, 20), (1690, 20)); self.label(1690, 20, "ckn")
+        self.wire((1800, -130), (1800, -150)); self.label(1800, -150, "vdd", 3, 0)
+        self.wire((1800, 130), (1800, 150)); self.label(1800, 150, "vss", 1, 0)
+        self.wire((1890, -60), (2000, -60)); self.pin("opin", 2000, -60, "q")
+        self.wire((1890, 60), (2000, 60)); self.pin("opin", 2000, 60, "q_n")
+        self.pin("ipin", -900, 1050, "clk")
+        inp, out = self.inverter("xc1p", "plvt", "clock_p", "xc1n", "nlvt", "clock_n", -700, 1000)
+        self.wire((-900, 1050), inp)
+        inp2, out2 = self.inverter("xc2p", "plvt", "clock_p", "xc2n", "nlvt", "clock_n", -460, 1000)
+        self.wire(out, inp2); self.wlabel(-600, 1050, "ckn")
+        self.wire(out2, (-380, 1050)); self.label(-380, 1050, "ck", 0, 1)
+
+    def master_rail(self, latp, latn, rail, other, dy, preset_gate):
+        """The latch inverter that drives a master rail, the rail out to its buffer, and on the true rail
+        the preset stack with its middle device gated by preset_gate."""
+        inp, out = self.inverter(latp, "plvt", "master_latch_p", latn, "nlvt", "master_latch_n", 200, -500 + dy, supply=None)
+        self.wire(inp, (140, -450 + dy)); self.label(140, -450 + dy, other)
+        self.wire(out, (400, -450 + dy))
+        self.wlabel(300, -450 + dy, rail)
+        if preset_gate is None:
+            self.wire((400, -450 + dy), (960, -450 + dy))
+            return
+        self.wire((400, -450 + dy), (720, -450 + dy))
+        self.wire((720, -450 + dy), (960, -450 + dy))
+        self.mos("xpd1", "n", "preset_pull", 700, -380 + dy); self.gate(700, -380 + dy, "hg")
+        self.mos("xpd2", "n", "preset_pull", 700, -290 + dy); self.gate(700, -290 + dy, preset_gate)
+        self.mos("xpd3", "n", "preset_pull", 700, -200 + dy); self.gate(700, -200 + dy, "ckn")
+        self.wire((720, -410 + dy), (720, -450 + dy))
+        self.wire((720, -350 + dy), (720, -320 + dy)); self.wlabel(720, -335 + dy, "p1", 0, 1)
+        self.wire((720, -260 + dy), (720, -230 + dy)); self.wlabel(720, -245 + dy, "p2", 0, 1)
+        self.wire((720, -170 + dy), (720, -150 + dy)); self.label(720, -150 + dy, "vss", 1, 0)
+
     def write(self, name, note_at):
         self.text(*note_at, NOTE, 0.25)
         (folder / name).write_text("\n".join(self.lines) + "\n")
@@ -200,24 +251,7 @@ def flip_flop():
         f.gate(380, -300 + dy, "en")
         f.wire((400, -250 + dy), (400, -270 + dy))
         f.wire((400, -330 + dy), (400, -450 + dy))
-        # latch inverter driving this rail
-        inp, out = f.inverter(latp, "plvt", "master_latch_p", latn, "nlvt", "master_latch_n", 200, -500 + dy, supply=None)
-        f.wire(inp, (140, -450 + dy)); f.label(140, -450 + dy, other)
-        f.wire(out, (400, -450 + dy))
-        f.wlabel(300, -450 + dy, rail)
-        if row == 0:
-            f.wire((400, -450 + dy), (720, -450 + dy))
-            f.wire((720, -450 + dy), (960, -450 + dy))
-            # preset stack
-            f.mos("xpd1", "n", "preset_pull", 700, -380 + dy); f.gate(700, -380 + dy, "hg")
-            f.mos("xpd2", "n", "preset_pull", 700, -290 + dy); f.gate(700, -290 + dy, "mgb")
-            f.mos("xpd3", "n", "preset_pull", 700, -200 + dy); f.gate(700, -200 + dy, "ckn")
-            f.wire((720, -410 + dy), (720, -450 + dy))
-            f.wire((720, -350 + dy), (720, -320 + dy)); f.wlabel(720, -335 + dy, "p1", 0, 1)
-            f.wire((720, -260 + dy), (720, -230 + dy)); f.wlabel(720, -245 + dy, "p2", 0, 1)
-            f.wire((720, -170 + dy), (720, -150 + dy)); f.label(720, -150 + dy, "vss", 1, 0)
-        else:
-            f.wire((400, -450 + dy), (960, -450 + dy))
+        f.master_rail(latp, latn, rail, other, dy, "mgb" if row == 0 else None)
         # supply of the latch PMOS: header, restore and keeper stack
         f.wire((220, -530 + dy), (220, -600 + dy))
         f.wire((-80, -600 + dy), (220, -600 + dy)); f.wire((220, -600 + dy), (520, -600 + dy))
@@ -246,35 +280,10 @@ def flip_flop():
         f.wire((1160, -450 + dy), (1160, -750 + dy)); f.wire((1160, -750 + dy), inp)
         f.wire(out, (1320, -750 + dy)); f.label(1320, -750 + dy, dnet, 0, 1)
         f.wlabel(1400, -450 + dy, bnet)
-    # buses into the slave
-    f.wire((1160, -450), (1600, -450)); f.wire((1600, -450), (1600, -60)); f.wire((1600, -60), (1710, -60))
-    f.wire((1160, 450), (1640, 450)); f.wire((1640, 450), (1640, 60)); f.wire((1640, 60), (1710, 60))
-    f.inst("sar_slave.sym", "xslave", 1800, 0)
-    f.wire((1710, -20), (1690, -20)); f.label(1690, -20, "ck")
-    f.wire((1710, 20), (1690, 20)); f.label(1690, 20, "ckn")
-    f.wire((1800, -130), (1800, -150)); f.label(1800, -150, "vdd", 3, 0)
-    f.wire((1800, 130), (1800, 150)); f.label(1800, 150, "vss", 1, 0)
-    f.wire((1890, -60), (2000, -60)); f.pin("opin", 2000, -60, "q")
-    f.wire((1890, 60), (2000, 60)); f.pin("opin", 2000, 60, "q_n")
-    # control
-    f.pin("ipin", -900, 1050, "clk")
-    inp, out = f.inverter("xc1p", "plvt", "clock_p", "xc1n", "nlvt", "clock_n", -700, 1000)
-    f.wire((-900, 1050), inp)
-    inp2, out2 = f.inverter("xc2p", "plvt", "clock_p", "xc2n", "nlvt", "clock_n", -460, 1000)
-    f.wire(out, inp2); f.wlabel(-600, 1050, "ckn")
-    f.wire(out2, (-380, 1050)); f.label(-380, 1050, "ck", 0, 1)
+    f.slave_and_clock()
     for (p1, p2, n1, n2, inner, out_net, gate_a, x) in (("xgp1", "xgp2", "xgn1", "xgn2", "g1", "mgb", "ckn", -100),
                                                         ("xhp1", "xhp2", "xhn1", "xhn2", "h1", "hg", "ck", 600)):
-        f.mos(p1, "plvt", "gate_p", x, 1000); f.gate(x, 1000, gate_a)
-        f.mos(p2, "plvt", "gate_p", x + 200, 1000); f.gate(x + 200, 1000, "preset_n")
-        f.mos(n1, "nlvt", "gate_n", x, 1120); f.gate(x, 1120, gate_a)
-        f.mos(n2, "nlvt", "gate_n", x, 1210); f.gate(x, 1210, "preset_n")
-        f.wire((x + 20, 970), (x + 20, 950)); f.label(x + 20, 950, "vdd", 3, 0)
-        f.wire((x + 220, 970), (x + 220, 950)); f.label(x + 220, 950, "vdd", 3, 0)
-        f.wire((x + 20, 1030), (x + 20, 1060)); f.wire((x + 220, 1030), (x + 220, 1060))
-        f.wire((x + 20, 1060), (x + 220, 1060)); f.wire((x + 20, 1060), (x + 20, 1090))
-        f.wire((x + 20, 1150), (x + 20, 1180)); f.wlabel(x + 20, 1165, inner, 0, 1)
-        f.wire((x + 20, 1240), (x + 20, 1260)); f.label(x + 20, 1260, "vss", 1, 0)
+        f.nand_preset(p1, p2, n1, n2, inner, gate_a, x)
     f.wire((120, 1060), (300, 1060)); f.wlabel(200, 1060, "mgb")
     inp, out = f.inverter("xgp3", "plvt", "gate_drive_p", "xgn3", "nlvt", "gate_drive_n", 340, 1010)
     f.wire(out, (420, 1060)); f.label(420, 1060, "mg", 0, 1)
@@ -390,22 +399,7 @@ def static_flip_flop():
         dy = 900 * row
         f.pin("ipin", -100, -250 + dy, pin)
         f.wire((-100, -250 + dy), (400, -250 + dy)); f.wire((400, -250 + dy), (400, -450 + dy))
-        inp, out = f.inverter(latp, "plvt", "master_latch_p", latn, "nlvt", "master_latch_n", 200, -500 + dy, supply=None)
-        f.wire(inp, (140, -450 + dy)); f.label(140, -450 + dy, other)
-        f.wire(out, (400, -450 + dy))
-        f.wlabel(300, -450 + dy, rail)
-        if row == 0:
-            f.wire((400, -450 + dy), (720, -450 + dy))
-            f.wire((720, -450 + dy), (960, -450 + dy))
-            f.mos("xpd1", "n", "preset_pull", 700, -380 + dy); f.gate(700, -380 + dy, "hg")
-            f.mos("xpd2", "n", "preset_pull", 700, -290 + dy); f.gate(700, -290 + dy, "pg")
-            f.mos("xpd3", "n", "preset_pull", 700, -200 + dy); f.gate(700, -200 + dy, "ckn")
-            f.wire((720, -410 + dy), (720, -450 + dy))
-            f.wire((720, -350 + dy), (720, -320 + dy)); f.wlabel(720, -335 + dy, "p1", 0, 1)
-            f.wire((720, -260 + dy), (720, -230 + dy)); f.wlabel(720, -245 + dy, "p2", 0, 1)
-            f.wire((720, -170 + dy), (720, -150 + dy)); f.label(720, -150 + dy, "vss", 1, 0)
-        else:
-            f.wire((400, -450 + dy), (960, -450 + dy))
+        f.master_rail(latp, latn, rail, other, dy, "pg" if row == 0 else None)
         f.wire((220, -530 + dy), (220, -600 + dy)); f.wlabel(220, -570 + dy, sup, 0, 1)
         f.wire((-80, -600 + dy), (220, -600 + dy))
         f.mos(header, "plvt", "master_header", -100, -680 + dy); f.gate(-100, -680 + dy, hgate)
@@ -413,22 +407,7 @@ def static_flip_flop():
         inp, out = f.inverter(bufp, "plvt", "master_buffer_p", bufn, "nlvt", "master_buffer_n", 1000, -500 + dy)
         f.wire(out, (1160, -450 + dy))
         f.wlabel(1400, -450 + dy, bnet)
-    f.wire((1160, -450), (1600, -450)); f.wire((1600, -450), (1600, -60)); f.wire((1600, -60), (1710, -60))
-    f.wire((1160, 450), (1640, 450)); f.wire((1640, 450), (1640, 60)); f.wire((1640, 60), (1710, 60))
-    f.inst("sar_slave.sym", "xslave", 1800, 0)
-    f.wire((1710, -20), (1690, -20)); f.label(1690, -20, "ck")
-    f.wire((1710, 20), (1690, 20)); f.label(1690, 20, "ckn")
-    f.wire((1800, -130), (1800, -150)); f.label(1800, -150, "vdd", 3, 0)
-    f.wire((1800, 130), (1800, 150)); f.label(1800, 150, "vss", 1, 0)
-    f.wire((1890, -60), (2000, -60)); f.pin("opin", 2000, -60, "q")
-    f.wire((1890, 60), (2000, 60)); f.pin("opin", 2000, 60, "q_n")
-    # control
-    f.pin("ipin", -900, 1050, "clk")
-    inp, out = f.inverter("xc1p", "plvt", "clock_p", "xc1n", "nlvt", "clock_n", -700, 1000)
-    f.wire((-900, 1050), inp)
-    inp2, out2 = f.inverter("xc2p", "plvt", "clock_p", "xc2n", "nlvt", "clock_n", -460, 1000)
-    f.wire(out, inp2); f.wlabel(-600, 1050, "ckn")
-    f.wire(out2, (-380, 1050)); f.label(-380, 1050, "ck", 0, 1)
+    f.slave_and_clock()
     # we_n = NAND3(ckn, preset_n, en)
     x = -100
     for k, (name, net) in enumerate((("xgp1", "ckn"), ("xgp2", "preset_n"), ("xgp4", "en"))):
@@ -449,16 +428,7 @@ def static_flip_flop():
     for (p1, p2, n1, n2, inner, out_net, gate_a, x) in (("xhp1", "xhp2", "xhn1", "xhn2", "h1", "hg", "ck", 800),
                                                         ("xkp1", "xkp2", "xkn1", "xkn2", "k1", "htb", "we_n", 1300),
                                                         ("xqp1", "xqp2", "xqn1", "xqn2", "q1", "pg", "ckn", 1800)):
-        f.mos(p1, "plvt", "gate_p", x, 1000); f.gate(x, 1000, gate_a)
-        f.mos(p2, "plvt", "gate_p", x + 200, 1000); f.gate(x + 200, 1000, "preset_n")
-        f.mos(n1, "nlvt", "gate_n", x, 1120); f.gate(x, 1120, gate_a)
-        f.mos(n2, "nlvt", "gate_n", x, 1210); f.gate(x, 1210, "preset_n")
-        f.wire((x + 20, 970), (x + 20, 950)); f.label(x + 20, 950, "vdd", 3, 0)
-        f.wire((x + 220, 970), (x + 220, 950)); f.label(x + 220, 950, "vdd", 3, 0)
-        f.wire((x + 20, 1030), (x + 20, 1060)); f.wire((x + 220, 1030), (x + 220, 1060))
-        f.wire((x + 20, 1060), (x + 220, 1060)); f.wire((x + 20, 1060), (x + 20, 1090))
-        f.wire((x + 20, 1150), (x + 20, 1180)); f.wlabel(x + 20, 1165, inner, 0, 1)
-        f.wire((x + 20, 1240), (x + 20, 1260)); f.label(x + 20, 1260, "vss", 1, 0)
+        f.nand_preset(p1, p2, n1, n2, inner, gate_a, x)
         f.wire((x + 220, 1060), (x + 300, 1060)); f.label(x + 300, 1060, out_net, 0, 1)
     f.pin("ipin", -900, 1300, "preset_n")
     f.pin("ipin", -900, 1340, "en")
