@@ -78,7 +78,8 @@ write-ratio:
 # STATIC-MASTER STUDY
 # Outside CI and never signed off, because the study cells break the flavour rule. The slice
 # benches run on the schematics at every corner of the study's configuration, the standby bench
-# at tt and ff, and slice_late with mismatch at tt and 0.55 V (sample k with seed k).
+# at tt and ff, and slice_late with mismatch at tt and 0.55 V (sample k with seed k). As in
+# slice-mismatch, the mismatch sim's exit status is ignored so that a failed sample reaches the report.
 STUDY := build/study
 STUDY_CONFIG := signoff/studies/sar_bit_static.toml
 STUDY_SIZES := --sizes sizes/sar_register.toml --sizes sizes/studies/sar_bit_static.toml
@@ -95,8 +96,10 @@ study-static: build/.setup
 	for deck in $(STUDY)/benches/*.sp; do \
 	  grep -q ' sar_bit_static' $$deck && grep -q 'v(xdut.mt) v(xdut.mf)' $$deck || { echo "$$deck: cell or probes not replaced" >&2; exit 1; }; \
 	done
-	signoff sim $(STUDY_CONFIG) slice slice_set slice_late --schematic --corner $(STUDY_CORNERS) -j $(JOBS) --out $(STUDY)/slices > $(STUDY)/slices.log 2>&1; cat $(STUDY)/slices.log
-	signoff sim $(STUDY_CONFIG) slice_standby --schematic --corner tt,ff -j $(JOBS) --out $(STUDY)/standby > $(STUDY)/standby.log 2>&1; cat $(STUDY)/standby.log
+	signoff sim $(STUDY_CONFIG) slice slice_set slice_late --schematic --corner $(STUDY_CORNERS) -j $(JOBS) --out $(STUDY)/slices > $(STUDY)/slices.log 2>&1; \
+	  status=$$?; cat $(STUDY)/slices.log; exit $$status
+	signoff sim $(STUDY_CONFIG) slice_standby --schematic --corner tt,ff -j $(JOBS) --out $(STUDY)/standby > $(STUDY)/standby.log 2>&1; \
+	  status=$$?; cat $(STUDY)/standby.log; exit $$status
 	signoff sim $(STUDY_CONFIG) slice_late --schematic --corner tt_27c_0v55 --at vdd=0.55 --samples $(STUDY_SAMPLES) -j $(JOBS) --out $(STUDY)/mismatch > $(STUDY)/mismatch.log 2>&1; cat $(STUDY)/mismatch.log
 	$(PYTHON) -m safnir.mismatch $(STUDY)/mismatch --samples $(STUDY_SAMPLES) --log $(STUDY)/mismatch.log --report $(STUDY)/mismatch.md
 

@@ -12,7 +12,7 @@ from pathlib import Path
 from . import flavour
 from .flavour import FlavourError
 from .kit import KitError, kit as find_kit
-from .sizes import SizesError, load as load_sizes, um_text
+from .sizes import SizesError, load_many as load_sizes, um_text
 
 ROOT = Path(__file__).resolve().parents[1]
 # cell: the table of the sizes files that it takes its sizes from
@@ -313,8 +313,6 @@ def write_whole(path, text):
 
 def build(cell, sizes_paths=(DEFAULT_SIZES,), kit_name="sky130", out=None, study=False):
     """Write the netlist of `cell`; a study cell is written only with study=True, never into cells/."""
-    if isinstance(sizes_paths, (str, Path)):
-        sizes_paths = (sizes_paths,)
     kit = find_kit(kit_name)
     if cell in STUDY_CELLS and not study:
         raise NetlistError(f"{cell} is a study cell; write it with --study into build/")
@@ -322,6 +320,7 @@ def build(cell, sizes_paths=(DEFAULT_SIZES,), kit_name="sky130", out=None, study
         raise NetlistError(f"{cell} is signed off, so --study does not apply to it")
     table = STUDY_CELLS[cell] if study else CELLS[cell]
     sizes = load_sizes(sizes_paths, table)
+    sizes_paths = sizes.paths
     schematic = ROOT / "xschem" / f"{cell}.sch"
     out = Path(out) if out else ROOT / "cells" / f"{cell}.spice"
     if study and out.resolve().is_relative_to(ROOT / "cells"):

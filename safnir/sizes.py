@@ -23,14 +23,14 @@ class Size:
 
 
 class Sizes:
-    def __init__(self, path, cell, groups):
-        self.path = Path(path)
+    def __init__(self, paths, cell, groups):
+        self.paths = tuple(Path(path) for path in paths)
         self.cell = cell
         self.groups = groups
 
     def __getitem__(self, group):
         if group not in self.groups:
-            raise SizesError(f"{self.path}: group [{self.cell}.{group}] is missing")
+            raise SizesError(f"{' and '.join(map(str, self.paths))}: group [{self.cell}.{group}] is missing")
         return self.groups[group]
 
 
@@ -50,9 +50,6 @@ def to_nm(value, where):
 
 
 def load(path, cell):
-    """Size groups of table `cell`; a list of paths adds the groups of each file, none given twice."""
-    if isinstance(path, (list, tuple)):
-        return load_many(path, cell)
     path = Path(path)
     try:
         with path.open("rb") as handle:
@@ -81,15 +78,16 @@ def load(path, cell):
         if l_nm < L_MIN_NM:
             raise SizesError(f"{where} l = {um_text(l_nm)} um is under the minimum length {um_text(L_MIN_NM)} um")
         sizes[group] = Size(w_nm, l_nm)
-    return Sizes(path, cell, sizes)
+    return Sizes((path,), cell, sizes)
 
 
 def load_many(paths, cell):
-    merged = {}
+    """Groups of table `cell` from one sizes file or several, none given in two of them."""
+    paths = (paths,) if isinstance(paths, (str, Path)) else tuple(paths)
+    merged, origin = {}, {}
     for path in paths:
-        sizes = load(path, cell)
-        for group, size in sizes.groups.items():
+        for group, size in load(path, cell).groups.items():
             if group in merged:
-                raise SizesError(f"{path}: group [{cell}.{group}] is given in {merged[group][0]} already")
-            merged[group] = (sizes.path, size)
-    return Sizes(Path(paths[0]), cell, {group: size for group, (_, size) in merged.items()})
+                raise SizesError(f"{path}: group [{cell}.{group}] is given in {origin[group]} already")
+            merged[group], origin[group] = size, path
+    return Sizes(paths, cell, merged)

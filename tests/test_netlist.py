@@ -9,7 +9,7 @@ import pytest
 from safnir import netlist
 from safnir.kit import kit
 from safnir.netlist import NetlistError
-from safnir.sizes import SizesError, load, um_text
+from safnir.sizes import SizesError, load, load_many, um_text
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -339,8 +339,10 @@ def test_sizes_from_two_files_merged(tmp_path):
     first, second = tmp_path / "a.toml", tmp_path / "b.toml"
     first.write_text("[sar_bit.hold]\nw = 1\nl = 0.35\n")
     second.write_text("[sar_bit.static_pull_up]\nw = 2\nl = 0.5\n")
-    sizes = load([first, second], "sar_bit")
+    sizes = load_many([first, second], "sar_bit")
     assert (sizes["hold"].w_nm, sizes["static_pull_up"].l_nm) == (1000, 500)
+    with pytest.raises(SizesError, match=r"a\.toml and .*b\.toml: group \[sar_bit.no_such_group\] is missing"):
+        sizes["no_such_group"]
 
 
 def test_capacitor_taken_in_study(tmp_path):
@@ -374,7 +376,7 @@ def test_sizes_group_given_twice_refused(tmp_path):
     first.write_text("[sar_bit.hold]\nw = 1\nl = 0.35\n")
     second.write_text("[sar_bit.hold]\nw = 2\nl = 0.35\n")
     with pytest.raises(SizesError, match="given in .*a.toml already"):
-        load([first, second], "sar_bit")
+        load_many([first, second], "sar_bit")
 
 
 # GENERATED NETLIST
