@@ -3,7 +3,7 @@ PDK ?= sky130A
 CONFIGS := signoff/sar_register.toml signoff/sar_bit_crossings.toml signoff/sram8t.toml
 CELLS := sar_bit sar_bit_set
 
-.PHONY: all setup netlists layouts signoff slice-mismatch write-ratio study-static pictures test check lock clean
+.PHONY: all setup netlists layouts FORCE signoff slice-mismatch write-ratio study-static pictures test check lock clean
 
 all: netlists layouts signoff
 
@@ -19,8 +19,18 @@ build/.setup: pyproject.toml
 netlists: build/.setup
 	for cell in $(CELLS); do $(PYTHON) -m safnir.netlist $$cell --sizes sizes/sar_register.toml --out cells/$$cell.spice || exit 1; done
 
+# The two slices are searched at once, one on each core. The tiling test then puts them into
+# two abutting rows and writes its netlist, cells/sar_bit_tiles.spice, next to its layout.
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
 layouts: build/.setup
-	for cell in $(CELLS); do $(PYTHON) -m safnir.layout $$cell --sizes sizes/sar_register.toml --out build/gds/$$cell.gds || exit 1; done
+	$(MAKE) --no-print-directory -j2 $(LAYOUTS)
+	$(PYTHON) -m safnir.layout.tiles $(LAYOUTS) --out build/gds/sar_bit_tiles.gds --spice cells/sar_bit_tiles.spice
+
+build/gds/%.gds: FORCE
+	$(PYTHON) -m safnir.layout $* --sizes sizes/sar_register.toml --out $@
+
+FORCE:
 
 # SCHEMATIC PICTURES
 # xschem exports each schematic in batch into build/figures; CI compares them with the copies in

@@ -24,12 +24,13 @@ def connectivity(layout):
     canvas = layout.canvas
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(canvas.layout, canvas.cell, []))
     regions = {key: l2n.make_layer(canvas.layers[key], key)
-               for key in ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2")}
+               for key in ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3",
+                           "via3", "met4")}
     regions["sd"] = regions.pop("diff") - regions["poly"]
     l2n.register(regions["sd"], "sd")
     for region in regions.values():
         l2n.connect(region)
-    stack = ("licon", "li", "mcon", "met1", "via", "met2")
+    stack = ("licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4")
     for lower in ("sd", "tap", "poly"):
         l2n.connect(regions[lower], regions["licon"])
     for lower, upper in zip(stack, stack[1:]):
@@ -125,6 +126,38 @@ def test_bulk_off_rail_refused(tmp_path):
     assert not (tmp_path / "cell.gds").exists()
 
 
+# One grid step below each minimum is refused with the rule's value; at the minimum the
+# drawn gate is the request.
+LEAST_L = {"nfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8": 0.15, "pfet_01v8_lvt": 0.35}
+
+
+@pytest.mark.parametrize("model", sorted(tech.MODELS))
+def test_mos_at_its_minimum(model):
+    canvas = primitives.new_canvas("one")
+    primitives.mos(canvas, model, 0.42, LEAST_L[model])
+    assert gates(canvas) == [(420, tech.dbu(LEAST_L[model]))]
+
+
+@pytest.mark.parametrize("model", sorted(tech.MODELS))
+def test_mos_a_step_below_its_minimum(model):
+    canvas = primitives.new_canvas("one")
+    with pytest.raises(LayoutError, match=r"W=0\.415 um is below 0\.42 um"):
+        primitives.mos(canvas, model, 0.415, LEAST_L[model])
+    short = round(LEAST_L[model] - 0.005, 3)
+    with pytest.raises(LayoutError, match=f"L={short} um is below {LEAST_L[model]:g} um"):
+        primitives.mos(canvas, model, 0.42, short)
+
+
+def test_tap_strip_at_and_below_one_contact():
+    least = tech.LICON + 2 * tech.TAP_ENCLOSE_LICON
+    canvas = primitives.new_canvas("one")
+    primitives.tap_strip(canvas, "ptap", 0, least, 0)
+    licon = kdb.Region(canvas.cell.begin_shapes_rec(canvas.layers["licon"]))
+    assert licon.count() == 1
+    with pytest.raises(LayoutError, match="too short for a contact"):
+        primitives.tap_strip(canvas, "ptap", 0, least - tech.GRID, 2000)
+
+
 @pytest.mark.parametrize("w, l", [(0.4, 0.35), (0.42, 0.1), (0.4201, 0.35)])
 def test_bad_sizes_refused(w, l):
     devices = [Device("MN", "nfet_01v8", "y", "a", "vss", "vss", w, l)]
@@ -147,14 +180,16 @@ def test_gate_tied_to_rail(model, supply):
                                                         rail_net(layout, l2n, regions, "vdd"))
 
 
-def test_gate_on_supply_without_rail_contact_refused(tmp_path):
+def test_gate_on_far_supply_strapped_to_its_rail():
+    # No PMOS has a source on vdd, so the NMOS gate reaches the vdd rail by a met3 strap
     devices = [
         Device("MN", "nfet_01v8", "y", "vdd", "vss", "vss", 0.42, 0.15),
         Device("MP", "pfet_01v8", "y", "a", "z", "vdd", 0.42, 0.15),
     ]
-    with pytest.raises(LayoutError, match="gate on supply vdd"):
-        write_gds("cell", devices, ["a", "y", "z"], tmp_path / "cell.gds")
-    assert not (tmp_path / "cell.gds").exists()
+    layout = build_cell("cell", devices, ["a", "y", "z"])
+    l2n, regions = connectivity(layout)
+    assert gate_net(layout, l2n, regions, "MN") == rail_net(layout, l2n, regions, "vdd")
+    assert [strap.net for strap in layout.routing.straps if strap.rail] == ["vdd"]
 
 
 # LAYERS

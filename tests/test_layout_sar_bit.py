@@ -13,11 +13,14 @@ SIZES = ROOT / "sizes" / "sar_register.toml"
 
 @pytest.fixture(scope="module", params=sorted(sar_bit.TABLES))
 def cell(request):
-    # One annealing run is enough for checks of what is drawn
+    # A short annealing run from one seed is enough for checks of what is drawn; the height is
+    # left free, since the fixed one may need the full search
     patch = pytest.MonkeyPatch()
     patch.setattr(rows, "SEARCH_SEEDS", rows.SEARCH_SEEDS[:1])
+    patch.setattr(rows, "SEARCH_STEPS_PER_DEVICE", 20)
     devices = sar_bit.devices(sizes.load(SIZES, sar_bit.CELL), sar_bit.TABLES[request.param])
-    layout = build_cell(request.param, devices, sar_bit.PORTS, weights=sar_bit.WIRE_WEIGHTS, fold=sar_bit.FOLD)
+    layout = build_cell(request.param, devices, sar_bit.PORTS, weights=sar_bit.WIRE_WEIGHTS, fold=sar_bit.FOLD,
+                        through=sar_bit.THROUGH)
     patch.undo()
     return devices, layout
 
@@ -66,7 +69,7 @@ def test_fingers_no_wider_than_the_fold(cell):
 def test_every_port_labelled_on_metal(cell):
     _, layout = cell
     found = set()
-    for metal in ("met1", "met2"):
+    for metal in ("met1", "met2", "met4"):
         shapes = region(layout, metal)
         pins = region(layout, f"{metal}_pin")
         labels = layout.cell.shapes(layout.canvas.layers[f"{metal}_label"])
@@ -84,6 +87,20 @@ def test_rails_span_the_cell(cell):
     for y0 in (0, layout.height - tech.RAIL_HEIGHT):
         rail = kdb.Region(kdb.Box(0, y0, layout.width, y0 + tech.RAIL_HEIGHT))
         assert (rail - met1).is_empty()
+
+
+def test_clock_and_preset_run_through(cell):
+    _, layout = cell
+    met4 = region(layout, "met4")
+    for net in sar_bit.THROUGH:
+        y = layout.levels["lines"][net]
+        line = kdb.Region(kdb.Box(0, y - tech.LINE // 2, layout.width, y + tech.LINE // 2))
+        assert (line - met4).is_empty()
+
+
+def test_nothing_drawn_outside_the_cell(cell):
+    _, layout = cell
+    assert layout.cell.bbox() == kdb.Box(0, 0, layout.width, layout.height)
 
 
 def test_preset_pull_on_its_rail(cell):

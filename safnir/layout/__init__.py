@@ -1,4 +1,4 @@
-"""Own SKY130 layout primitives and a row-and-channel cell generator."""
+"""Own SKY130 layout primitives and a cell generator with device rows and tracks over them."""
 
 from .primitives import LayoutError
 from .rows import Device, build_cell, write_gds

@@ -32,13 +32,16 @@ def main(argv=None):
             name, devices, ports = case["cell"], case["devices"], case["ports"]
             supplies = tuple(case.get("supplies", ("vdd", "vss")))
             weights = fold = None
+            through, between = (), None
         else:
             # Sizes come from the family's tables, so sar_bit_set takes those of sar_bit
             module = CELLS[args.cell]
             name, ports, supplies = args.cell, module.PORTS, ("vdd", "vss")
             devices = module.devices(load_sizes(args.sizes, module.CELL), module.TABLES[args.cell])
             weights, fold = module.WIRE_WEIGHTS, module.FOLD
-        layout = write_gds(name, devices, ports, args.out, supplies, args.kit, weights=weights, fold=fold)
+            through, between = module.THROUGH, module.BETWEEN
+        layout = write_gds(name, devices, ports, args.out, supplies, args.kit, weights=weights, fold=fold,
+                           through=through, between=between)
     except (KitError, LayoutError, SizesError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

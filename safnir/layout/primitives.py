@@ -76,18 +76,25 @@ def contact_span(count):
     return (count - 1) * t.LICON_PITCH + t.LICON
 
 
-def diff_contacts(canvas, x, y0, y1):
-    """Licon and mcon stacks in a column over diffusion y0..y1; returns the met1 extent."""
-    start, span = contact_column(canvas, x, y0, y1, t.CONTACT_DIFF_ENCLOSURE)
-    half = t.LICON // 2
-    canvas.box("li", x - half - t.LI_SIDE, start - t.LI_ENCLOSE_LICON,
-               x + half + t.LI_SIDE, start + span + t.LI_ENCLOSE_LICON)
+def contact_met1(y0, y1):
+    """Met1 extent of the contact column over diffusion y0..y1."""
+    start, span = contact_place(y0, y1, t.CONTACT_DIFF_ENCLOSURE)
     m1_bottom = start - t.MET1_ENCLOSE_MCON_END
     m1_top = start + span + t.MET1_ENCLOSE_MCON_END
     short = t.MET1_PAD_LENGTH - (m1_top - m1_bottom)
     if short > 0:
         m1_bottom -= t.snap_up(short // 2)
         m1_top += t.snap_up(short // 2)
+    return m1_bottom, m1_top
+
+
+def diff_contacts(canvas, x, y0, y1):
+    """Licon and mcon stacks in a column over diffusion y0..y1; returns the met1 extent."""
+    start, span = contact_column(canvas, x, y0, y1, t.CONTACT_DIFF_ENCLOSURE)
+    half = t.LICON // 2
+    canvas.box("li", x - half - t.LI_SIDE, start - t.LI_ENCLOSE_LICON,
+               x + half + t.LI_SIDE, start + span + t.LI_ENCLOSE_LICON)
+    m1_bottom, m1_top = contact_met1(y0, y1)
     canvas.box("met1", x - t.MET_COLUMN // 2, m1_bottom, x + t.MET_COLUMN // 2, m1_top)
     return m1_bottom, m1_top
 
@@ -120,8 +127,34 @@ def met1_column(canvas, x, y0, y1):
     canvas.box("met1", x - t.MET_COLUMN // 2, min(y0, y1), x + t.MET_COLUMN // 2, max(y0, y1))
 
 
-def met2_track(canvas, x0, x1, y):
-    canvas.box("met2", x0 - t.VIA_PAD_END, y - t.MET_COLUMN // 2, x1 + t.VIA_PAD_END, y + t.MET_COLUMN // 2)
+def met2_track(canvas, x0, x1, y, end=t.VIA_PAD_END):
+    canvas.box("met2", x0 - end, y - t.TRACK_WIDTH // 2, x1 + end, y + t.TRACK_WIDTH // 2)
+
+
+def via2(canvas, x, y):
+    """Via2 with a met2 pad long along x and a met3 pad."""
+    half = t.VIA2 // 2
+    canvas.box("via2", x - half, y - half, x + half, y + half)
+    canvas.box("met2", x - t.VIA2_PAD_LONG // 2, y - t.VIA2_PAD_SHORT // 2,
+               x + t.VIA2_PAD_LONG // 2, y + t.VIA2_PAD_SHORT // 2)
+    canvas.box("met3", x - t.STRAP // 2, y - t.STRAP // 2, x + t.STRAP // 2, y + t.STRAP // 2)
+
+
+def via3(canvas, x, y):
+    """Via3 from a strap to a met4 line, with its met4 pad; the strap must reach STRAP_BEYOND_VIA3 past it."""
+    half = t.VIA3 // 2
+    canvas.box("via3", x - half, y - half, x + half, y + half)
+    canvas.box("met4", x - t.THROUGH // 2, y - t.THROUGH // 2, x + t.THROUGH // 2, y + t.THROUGH // 2)
+
+
+def strap(canvas, x, y0, y1):
+    """Vertical met3 from y0 to y1 with the vias' pads at both ends, at least the m3.6 area."""
+    low, high = min(y0, y1) - t.STRAP // 2, max(y0, y1) + t.STRAP // 2
+    short = t.STRAP_LENGTH - (high - low)
+    if short > 0:
+        low -= t.snap_up(short // 2)
+        high += t.snap_up(short // 2)
+    canvas.box("met3", x - t.STRAP // 2, low, x + t.STRAP // 2, high)
 
 
 # GATE
@@ -142,13 +175,19 @@ def poly_contact_y(y_bottom, y_top, side):
     return y_top + reach if side > 0 else y_bottom - reach
 
 
-def gate(canvas, gate_left, length, gate_column, y_bottom, y_top, side, npc=True):
-    """Vertical poly over y_bottom..y_top with its contact above (side 1) or below (side -1)."""
+def gate_poly(canvas, gate_left, length, y_bottom, y_top, side):
+    """Vertical poly over y_bottom..y_top up to its contact row above (side 1) or below (side -1)."""
     contact_y = poly_contact_y(y_bottom, y_top, side)
     if side > 0:
         canvas.box("poly", gate_left, y_bottom - t.POLY_END, gate_left + length, contact_y)
     else:
         canvas.box("poly", gate_left, contact_y, gate_left + length, y_top + t.POLY_END)
+    return contact_y
+
+
+def gate(canvas, gate_left, length, gate_column, y_bottom, y_top, side, npc=True):
+    """Gate poly with its contact."""
+    contact_y = gate_poly(canvas, gate_left, length, y_bottom, y_top, side)
     poly_contact(canvas, gate_column, contact_y, npc)
     return contact_y
 
@@ -207,10 +246,15 @@ def contact_row(canvas, x0, x1, y, end_enclosure):
         canvas.box("mcon", left, y - half, left + t.LICON, y + half)
 
 
+def contact_place(y0, y1, end_enclosure):
+    """Start and span of the contacts that fit in y0..y1, centred."""
+    span = contact_span(contact_count(y1 - y0, end_enclosure))
+    return y0 + t.snap_down((y1 - y0 - span) // 2), span
+
+
 def contact_column(canvas, x, y0, y1, end_enclosure):
     """Licon and mcon stacks at LICON_PITCH along y0..y1 centred on x; returns start and span."""
-    span = contact_span(contact_count(y1 - y0, end_enclosure))
-    start = y0 + t.snap_down((y1 - y0 - span) // 2)
+    start, span = contact_place(y0, y1, end_enclosure)
     half = t.LICON // 2
     for bottom in range(start, start + span, t.LICON_PITCH):
         canvas.box("licon", x - half, bottom, x + half, bottom + t.LICON)

@@ -1,4 +1,4 @@
-"""One cell from a device list: NMOS row, routing channel, PMOS row."""
+"""One cell from a device list: an NMOS row and a PMOS row, with met2 tracks over both."""
 
 import math
 import random
@@ -7,8 +7,8 @@ from pathlib import Path
 
 from . import primitives as p
 from . import tech as t
-from .channel import UNROUTED, Column, route
 from .primitives import LayoutError
+from .tracks import UNROUTED, Column, pack_lines, route
 
 
 @dataclass(frozen=True)
@@ -31,14 +31,23 @@ def as_device(item):
 
 @dataclass
 class Placed:
+    """A device in its row.
+
+    shared_left: its left diffusion is the previous device's right one. bare_left: that shared
+    diffusion has no contact. bridged: its gate joins the previous one's in poly, with no contact
+    of its own. x_left and x_right are its contact columns, None where the side is bare.
+    """
+
     device: Device
     spec: p.Mos
     flipped: bool = False
     shared_left: bool = False
-    x_left: int = 0
+    bare_left: bool = False
+    bridged: bool = False
+    x_left: int = None
     gate_left: int = 0
     gate_x: int = 0
-    x_right: int = 0
+    x_right: int = None
     diff_left: int = 0
     diff_right: int = 0
 
@@ -50,6 +59,10 @@ class Placed:
     def right_net(self):
         return self.device.s if self.flipped else self.device.d
 
+    @property
+    def gate_right(self):
+        return self.gate_left + self.spec.l
+
 
 @dataclass
 class CellLayout:
@@ -59,7 +72,8 @@ class CellLayout:
     height: int
     rows: dict = field(default_factory=dict)
     tracks: dict = field(default_factory=dict)
-    channel: object = None
+    routing: object = None
+    levels: dict = field(default_factory=dict)
 
     @property
     def cell(self):
@@ -92,16 +106,6 @@ def check_devices(devices, ports, supplies):
     if missing:
         raise LayoutError(f"ports without a device terminal: {', '.join(missing)}")
 
-    # Gate tie-offs
-    # A gate on a supply is tied through a source on that supply in the row
-    # whose rail it is; a row without one has no way to the rail.
-    for supply, polarity, row in ((vss, "n", "NMOS"), (vdd, "p", "PMOS")):
-        tied = [d.name for d in devices if d.g == supply]
-        anchors = [d for d in devices if t.MODELS[d.model][0] == polarity and supply in (d.d, d.s)]
-        if tied and not anchors:
-            raise LayoutError(f"{', '.join(tied)}: gate on supply {supply} needs an {row} source or "
-                              f"drain on {supply} to tie to, and there is none")
-
 
 # FINGERS
 def folded(devices, fold):
@@ -121,6 +125,18 @@ def folded(devices, fold):
                               f"on the {t.GRID * t.DBU:g} um grid") from None
         result += [replace(device, name=f"{device.name}.{k}", w=width) for k in range(1, count + 1)]
     return result
+
+
+def bare_nets(devices, ports, supplies):
+    """Nets on exactly two sources or drains and no gate, which need no contact where they are shared."""
+    terminals = {}
+    gates = set()
+    for device in devices:
+        for net in (device.d, device.s):
+            terminals[net] = terminals.get(net, 0) + 1
+        gates.add(device.g)
+    return frozenset(net for net, count in terminals.items()
+                     if count == 2 and net not in gates and net not in ports and net not in supplies)
 
 
 # ROW ORDER
@@ -151,7 +167,7 @@ def row_groups(devices):
     return [chain(members) for members in groups.values()]
 
 
-def realise(groups, specs):
+def realise(groups, specs, bare=frozenset()):
     """Placed devices of a row; a device turns to share diffusion with the one before when it can."""
     row = []
     for group in groups:
@@ -160,6 +176,9 @@ def realise(groups, specs):
             if k and row[-1].right_net in (device.s, device.d):
                 item.flipped = device.s != row[-1].right_net
                 item.shared_left = True
+                before = row[-1]
+                item.bare_left = before.right_net in bare and before.spec.w == item.spec.w
+                item.bridged = item.bare_left and before.device.g == device.g
             row.append(item)
     return row
 
@@ -173,10 +192,11 @@ SEARCH_SEEDS = (1, 2, 3)
 MEMO_SIZE = 2000
 SEARCH_HEAT = (2.0, 0.02)   # um2 at the first and the last step
 WIRE_WEIGHT = 0.2           # um2 of cost for each um of a net's track and columns
+LINE_PENALTY = 50.0         # um2 of cost for each met4 line outside the cell or level past those allowed
 ALIGN_SHARE = 0.3           # of the moves, those that bring a device over one it shares a net with
 
 
-def arrange(devices, ports, supplies, specs, weights=None):
+def arrange(devices, ports, supplies, specs, weights=None, through=(), bare=frozenset(), between=None):
     """Best device order over one annealing run from each seed, all starting from the greedy chains."""
     weights = weights or {}
     steps = SEARCH_STEPS_PER_DEVICE * len(devices)
@@ -186,7 +206,7 @@ def arrange(devices, ports, supplies, specs, weights=None):
     }
     partners = net_partners(devices, supplies)
     memo = {}
-    start_plan = plan(start, ports, supplies, specs, memo)
+    start_plan = plan(start, ports, supplies, specs, memo, through, bare, between)
     best, best_cost = start, start_plan.cost(weights)
     hot, cold = SEARCH_HEAT
     for seed in SEARCH_SEEDS:
@@ -198,7 +218,7 @@ def arrange(devices, ports, supplies, specs, weights=None):
             candidate = mutate(state, rng, current, partners)
             if candidate is None:
                 continue
-            trial_plan = plan(candidate, ports, supplies, specs, memo)
+            trial_plan = plan(candidate, ports, supplies, specs, memo, through, bare, between)
             trial = trial_plan.cost(weights)
             if trial <= cost or rng.random() < math.exp((cost - trial) / heat):
                 state, current, cost = candidate, trial_plan, trial
@@ -309,48 +329,60 @@ def run_starts(group):
 FIRST_COLUMN = t.CELL_SIDE + t.DIFF_BEYOND_COLUMN
 
 
+def half_length(spec):
+    return t.snap_up(spec.l // 2)
+
+
 def place_row(row, x_start):
-    """Contact and gate columns of a row on the column grid; returns the right end of its diffusion."""
-    pitch = t.COLUMN_PITCH
-    reaches = [[t.CONTACT_REACH, t.CONTACT_REACH] for _ in row]
-
-    # Steps in width
-    # Two gates across a step need STEP_GAP; the extra goes to the left device
-    # when its span has room, else to the right one.
-    for k in range(1, len(row)):
-        left, right = row[k - 1], row[k]
-        extra = t.STEP_GAP - reaches[k - 1][1] - reaches[k][0]
-        if not right.shared_left or left.spec.w == right.spec.w or extra <= 0:
-            continue
-        room = span_steps(left.spec.l, reaches[k - 1]) * pitch - left.spec.l - sum(reaches[k - 1])
-        if room >= extra:
-            reaches[k - 1][1] += extra
-        else:
-            reaches[k][0] += extra
-
-    x = x_start
+    """Contact and gate columns of a row, each at least the met1 pitch from the next; returns its right end."""
     for k, item in enumerate(row):
-        if k:
-            x = row[k - 1].x_right if item.shared_left else row[k - 1].x_right + 2 * pitch
-        reach_left, reach_right = reaches[k]
-        steps = span_steps(item.spec.l, reaches[k])
-        item.x_left = x
-        item.x_right = x + steps * pitch
-        room = steps * pitch - item.spec.l - reach_left - reach_right
-        item.gate_left = x + reach_left + t.snap_down(room // 2)
-        middle = item.gate_left + item.spec.l // 2
-        item.gate_x = x + min(max(round((middle - x) / pitch), 1), steps - 1) * pitch
-        item.diff_left = x - t.DIFF_BEYOND_COLUMN
-        item.diff_right = item.x_right + t.DIFF_BEYOND_COLUMN
+        before = row[k - 1] if k else None
+        half = half_length(item.spec)
+        if item.bare_left:
+            # Bare node: the gates keep poly spacing, and their contacts the pad pitch unless bridged
+            pad_before = max(before.gate_right, before.gate_x + t.LICON // 2 + t.POLY_PAD_ENCLOSURE)
+            least = [before.gate_right + t.POLY_SPACE]
+            if not item.bridged:
+                least += [pad_before + t.POLY_SPACE, before.gate_x + t.BARE_GATE_PITCH - half]
+            item.gate_left = t.snap_up(max(least))
+        else:
+            if before is None:
+                x = x_start
+            elif item.shared_left:
+                x = before.x_right
+            else:
+                x = before.x_right + t.BREAK
+            item.x_left = x
+            reach = t.CONTACT_REACH
+            if item.shared_left and before.spec.w != item.spec.w:
+                # Two gates across a step in width need STEP_GAP
+                reach = max(reach, t.STEP_GAP - (x - before.gate_right))
+            item.gate_left = t.snap_up(max(x + reach, x + t.GATE_COLUMN_GAP - half))
+        item.gate_x = item.gate_left + half
+        after = row[k + 1] if k + 1 < len(row) else None
+        if after is not None and after.bare_left:
+            item.x_right = None
+        else:
+            item.x_right = max(item.gate_right + t.CONTACT_REACH, item.gate_x + t.GATE_COLUMN_GAP)
+
+    # Diffusion ends
+    for k, item in enumerate(row):
+        if item.x_left is not None:
+            item.diff_left = item.x_left - t.DIFF_BEYOND_COLUMN
+        else:
+            item.diff_left = t.snap_down((row[k - 1].gate_right + item.gate_left) // 2)
+            row[k - 1].diff_right = item.diff_left
+        if item.x_right is not None:
+            item.diff_right = item.x_right + t.DIFF_BEYOND_COLUMN
 
     # Stepped diffusion
     # Where widths differ at a shared column, pull the wider diffusion back from the
     # column so it keeps poly.4 from the narrow gate and poly.7 beyond its own gate.
     for left, right in zip(row, row[1:]):
-        if not right.shared_left or left.spec.w == right.spec.w:
+        if not right.shared_left or right.bare_left or left.spec.w == right.spec.w:
             continue
         column = right.x_left
-        near_gate = left.gate_left + left.spec.l
+        near_gate = left.gate_right
         far_gate = right.gate_left
         if right.spec.w > left.spec.w:
             low = near_gate + t.POLY_DIFF_SPACE
@@ -369,34 +401,25 @@ def place_row(row, x_start):
     return row[-1].diff_right if row else x_start
 
 
-def span_steps(length, reaches):
-    """Column pitches from the left contact column to the right one, at least two for the gate's own."""
-    return max(2, -(-(length + sum(reaches)) // t.COLUMN_PITCH))
-
-
-def row_columns(row, kind, rail):
-    """Contact columns of a row, one per shared diffusion, and gate columns."""
+def row_columns(row, kind, supplies):
+    """Contact columns of a row, one per shared contact, and gate columns as (x, net, kind, contacted diffusion width)."""
+    vdd, vss = supplies
+    rail = vss if kind == "n" else vdd
     columns = []
-    for item in row:
-        if not item.shared_left:
-            columns.append(Column(item.x_left, item.left_net, kind, "sd"))
-        columns.append(Column(item.gate_x, item.device.g, kind, "gate"))
-        columns.append(Column(item.x_right, item.right_net, kind, "sd"))
+    for k, item in enumerate(row):
+        after = row[k + 1] if k + 1 < len(row) and row[k + 1].shared_left else None
+        if item.x_left is not None and not item.shared_left:
+            columns.append([item.x_left, item.left_net, "sd", item.spec.w])
+        if not item.bridged:
+            columns.append([item.gate_x, item.device.g, "gate", 0])
+        if item.x_right is not None:
+            width = min(item.spec.w, after.spec.w) if after else item.spec.w
+            columns.append([item.x_right, item.right_net, "sd", width])
     for column in columns:
-        if column.net == rail and column.kind == "sd":
-            column.kind = "rail"
-    return columns
-
-
-def tie_columns(columns, supplies):
-    """Turn one rail column of each supply that a gate sits on into a routed column."""
-    for supply in supplies:
-        gates = [c.x for c in columns if c.kind == "gate" and c.net == supply]
-        if not gates:
-            continue
-        rails = [c for c in columns if c.kind == "rail" and c.net == supply]
-        target = sum(gates) // len(gates)
-        min(rails, key=lambda c: (abs(c.x - target), c.x)).kind = "tie"
+        if column[1] == rail:
+            # A contact on the rail is wired to it over the row, and so is a gate on it
+            column[2] = "rail" if column[2] == "sd" else "tie"
+    return [tuple(column) for column in columns]
 
 
 # PLAN
@@ -405,7 +428,7 @@ class Plan:
     nrow: list
     prow: list
     columns: list
-    channel: object
+    routing: object
     width: int
     height: int
     levels: dict
@@ -416,93 +439,151 @@ class Plan:
         return self.width * self.height * t.DBU * t.DBU
 
     def cost(self, weights):
-        """Area plus each net's wire in um times its weight, WIRE_WEIGHT where weights has none."""
+        """Area plus each net's wire in um times its weight, WIRE_WEIGHT where weights has none,
+        plus LINE_PENALTY for each met4 line that finds no room inside the cell and for each
+        track level between the contact rows past those allowed."""
         wire = sum(weights.get(net, WIRE_WEIGHT) * length for net, length in self.wires.items())
-        return self.area_um2 + wire * t.DBU
+        over = sum(self.levels["extra"].values()) - self.levels["allowed"]
+        return (self.area_um2 + wire * t.DBU + LINE_PENALTY * self.levels["lines_outside"]
+                + LINE_PENALTY * max(0, over))
 
 
-def placed_row(groups, kind, rail, specs, memo):
+def placed_row(groups, kind, supplies, specs, bare, memo):
     """A row placed once for each order and orientation, and its columns as (x, net, kind)."""
     key = (kind, tuple(tuple((device.name, flipped) for device, flipped in group) for group in groups))
     if key not in memo:
         if len(memo) > MEMO_SIZE:
             memo.clear()
-        row = realise(groups, specs)
+        row = realise(groups, specs, bare)
         right = place_row(row, FIRST_COLUMN)
-        memo[key] = (row, right, [(c.x, c.net, c.kind) for c in row_columns(row, kind, rail)])
+        memo[key] = (row, right, row_columns(row, kind, supplies))
     return memo[key]
 
 
-def plan(state, ports, supplies, specs, memo=None):
-    """Rows, columns, tracks and the heights of every level for one device order."""
+def row_levels(nrow, prow):
+    """Heights of the rows, the contact rows and the number of track levels of each zone."""
+    n_high = max((i.spec.w for i in nrow), default=t.GATE_WIDTH_MIN)
+    p_high = max((i.spec.w for i in prow), default=t.GATE_WIDTH_MIN)
+    nmos_top = t.TAP_INSET + t.TAP_HEIGHT + t.TAP_DIFF_GAP + n_high
+    nmos_contact = p.poly_contact_y(0, nmos_top, 1)
+    above_contact = t.POLY_CONTACT_GAP + t.LICON // 2 + p_high + t.TAP_DIFF_GAP + t.TAP_HEIGHT + t.TAP_INSET
+    capacity = {
+        "n": (nmos_contact - t.TRACK_LOW) // t.TRACK_PITCH + 1,
+        "p": (above_contact - t.TRACK_LOW) // t.TRACK_PITCH + 1,
+    }
+    return {"n_high": n_high, "p_high": p_high, "nmos_top": nmos_top, "nmos_contact": nmos_contact,
+            "above_contact": above_contact, "capacity": capacity}, capacity
+
+
+def track_y(levels, key, index):
+    """Centre of a piece's track from its zone and level, counted from the zone's outer edge;
+    levels past the zone's capacity lie between the contact rows."""
+    inward = index - levels["capacity"][key[1]] + 1
+    if key[1] == "n":
+        return levels["nmos_contact"] + inward * t.TRACK_PITCH
+    return levels["pmos_contact"] - inward * t.TRACK_PITCH
+
+
+def plan(state, ports, supplies, specs, memo=None, through=(), bare=frozenset(), between=None):
+    """Rows, columns, tracks and the heights of every level for one device order.
+
+    between: the number of track levels between the contact rows, which fixes the cell's height
+    for a family of cells that abut; None lets the tracks take as many as they need.
+    """
     vdd, vss = supplies
     memo = {} if memo is None else memo
-    nrow, n_right, n_columns = placed_row(state["n"], "n", vss, specs, memo)
-    prow, p_right, p_columns = placed_row(state["p"], "p", vdd, specs, memo)
-    right = max(n_right, p_right)
-    columns = [Column(x, net, "n", kind) for x, net, kind in n_columns]
-    columns += [Column(x, net, "p", kind) for x, net, kind in p_columns]
-    tie_columns(columns, supplies)
+    nrow, n_right, n_columns = placed_row(state["n"], "n", supplies, specs, bare, memo)
+    prow, p_right, p_columns = placed_row(state["p"], "p", supplies, specs, bare, memo)
+    width = max(n_right, p_right) + t.CELL_SIDE
+    columns = [Column(x, net, "n", kind, contact) for x, net, kind, contact in n_columns]
+    columns += [Column(x, net, "p", kind, contact) for x, net, kind, contact in p_columns]
+    levels, capacity = row_levels(nrow, prow)
+    routing = route(columns, ports, supplies, width, capacity, through)
+    width = routing.width
 
-    # Local nets
-    # A net with one contact column and no port, such as the node inside a
-    # series pair that shares its diffusion, keeps its contacts and no track.
-    count = {}
-    for column in columns:
-        if column.kind not in UNROUTED:
-            count[column.net] = count.get(column.net, 0) + 1
-    for column in columns:
-        if count.get(column.net) == 1 and column.net not in ports:
-            column.kind = "local"
-    last = max((c.x for c in columns), default=FIRST_COLUMN)
-    channel = route(columns, range(FIRST_COLUMN, last + 1, t.COLUMN_PITCH))
-    width = max([right + t.CELL_SIDE] + [x + t.COLUMN_PITCH for x in channel.joins.values()])
+    # Extra levels between the contact rows, where a zone has more tracks than room
+    extra = {zone: max(0, routing.levels[zone] - capacity[zone]) for zone in ("n", "p")}
+    used = extra["n"] + extra["p"]
+    levels["allowed"] = used if between is None else between
+    levels["pmos_contact"] = (levels["nmos_contact"] + t.CONTACT_ROWS_GAP
+                              + t.TRACK_PITCH * max(used, levels["allowed"]))
+    levels["pmos_bottom"] = levels["pmos_contact"] + t.POLY_CONTACT_GAP + t.LICON // 2
+    levels["ntap_low"] = levels["pmos_bottom"] + levels["p_high"] + t.TAP_DIFF_GAP
+    levels["tap_low"] = t.TAP_INSET
+    levels["extra"] = extra
+    height = levels["ntap_low"] + t.TAP_HEIGHT + t.TAP_INSET
 
-    tap_low = t.TAP_INSET
-    nmos_top = tap_low + t.TAP_HEIGHT + t.TAP_DIFF_GAP + max((i.spec.w for i in nrow), default=t.GATE_WIDTH_MIN)
-    nmos_contact = p.poly_contact_y(0, nmos_top, 1)
-    first_track = nmos_contact + t.CHANNEL_OFFSET
-    last_track = first_track + (channel.count - 1) * t.TRACK_PITCH
-    pmos_contact = max(last_track + t.CHANNEL_OFFSET, nmos_contact + 2 * t.TRACK_PITCH)
-    pmos_bottom = pmos_contact + t.POLY_CONTACT_GAP + t.LICON // 2
-    pmos_high = pmos_bottom + max((i.spec.w for i in prow), default=t.GATE_WIDTH_MIN)
-    ntap_low = pmos_high + t.TAP_DIFF_GAP
-    height = ntap_low + t.TAP_HEIGHT + t.TAP_INSET
-    levels = {"tap_low": tap_low, "nmos_top": nmos_top, "nmos_contact": nmos_contact,
-              "first_track": first_track, "pmos_contact": pmos_contact, "pmos_bottom": pmos_bottom,
-              "ntap_low": ntap_low}
-    return Plan(nrow, prow, columns, channel, width, height, levels, wires(columns, channel, levels))
+    # Met4 lines
+    # Levels on a grid from LINE_EDGE inside the cell, so that a copy mirrored about a tap
+    # strip keeps its own apart. The through lines take the two levels nearest the middle of
+    # the contact rows, and the others the next nearest.
+    middle = (levels["nmos_contact"] + levels["pmos_contact"]) // 2
+    count = (height - 2 * t.LINE_EDGE) // t.LINE_PITCH + 1
+    grid = sorted((t.LINE_EDGE + k * t.LINE_PITCH for k in range(count)),
+                  key=lambda y: (abs(y - middle), y))
+    line_y = {}
+    order = pack_lines(routing.lines, through)
+    outside = 0
+    for net, k in order.items():
+        # A line past the grid is placed above the cell, for the cost alone
+        line_y[net] = grid[k] if k < len(grid) else height + (k - len(grid) + 1) * t.LINE_PITCH
+        outside += k >= len(grid)
+    levels["lines"] = line_y
+    levels["lines_outside"] = outside
+    return Plan(nrow, prow, columns, routing, width, height, levels, wires(columns, routing, levels, height, vss))
 
 
-def wires(columns, channel, levels):
-    """Met2 track and channel met1 of each net, in nm; a column counts from its poly contact level."""
-    low, high = levels["nmos_contact"], levels["pmos_contact"]
-    track_y = {key: levels["first_track"] + index * t.TRACK_PITCH for key, index in channel.tracks.items()}
+def strap_ends(strap, levels, track_at, height, vss):
+    """Centres of what a strap joins: tracks, a rail's via stack or a met4 line."""
+    ends = [track_at[key] for key in strap.pieces]
+    if strap.rail:
+        ends.append(t.TAP_CENTRE if strap.net == vss else height - t.TAP_CENTRE)
+    if strap.line:
+        ends.append(levels["lines"][strap.net])
+    return ends
+
+
+def column_ends(column, levels):
+    """Met1 of a column before it reaches its track: its contacts' or its poly contact's centre."""
+    if column.contact == 0:
+        # A gate, routed or tied to its rail
+        y = levels["nmos_contact"] if column.row == "n" else levels["pmos_contact"]
+        return y, y
+    if column.row == "n":
+        return p.contact_met1(levels["nmos_top"] - column.contact, levels["nmos_top"])
+    return p.contact_met1(levels["pmos_bottom"], levels["pmos_bottom"] + column.contact)
+
+
+def wires(columns, routing, levels, height, vss):
+    """Met2 track, met1 column, met3 strap and met4 line of each net, in nm."""
     length = {}
-    for (net, _), (x0, x1) in channel.spans.items():
-        length[net] = length.get(net, 0) + x1 - x0
+    track_at = {key: track_y(levels, key, index) for key, index in routing.tracks.items()}
+    for key, (x0, x1) in routing.spans.items():
+        length[key[0]] = length.get(key[0], 0) + x1 - x0
     for column in columns:
-        if column.kind in UNROUTED or (column.net in channel.straight and column.row == "p"):
+        if column.kind in UNROUTED:
             continue
-        if column.net in channel.straight:
-            run = high - low
-        elif column.row == "n":
-            run = track_y[channel.key(column)] - low
-        else:
-            run = high - track_y[channel.key(column)]
-        length[column.net] = length.get(column.net, 0) + run
-    for net in channel.joins:
-        length[net] += abs(track_y[(net, "n")] - track_y[(net, "p")])
+        low, high = column_ends(column, levels)
+        at = track_at[routing.piece_of[(column.net, column.row, column.x)]]
+        length[column.net] = length.get(column.net, 0) + max(0, low - at, at - high)
+    for strap in routing.straps:
+        ends = strap_ends(strap, levels, track_at, height, vss)
+        length[strap.net] = length.get(strap.net, 0) + max(ends) - min(ends)
+    for net, (x0, x1) in routing.lines.items():
+        if net not in routing.through:
+            length[net] = length.get(net, 0) + x1 - x0
     return length
 
 
 # CELL
 def build_cell(cell_name, devices, ports, supplies=("vdd", "vss"), kit="sky130", layer_path=None,
-               weights=None, fold=None):
+               weights=None, fold=None, through=(), between=None):
     """Cell layout.
 
     weights gives um2 of search cost per um of wire for the nets that must stay short; fold gives,
-    for "n" or "p", the widest finger in um, and wider devices of that polarity are drawn as fingers.
+    for "n" or "p", the widest finger in um, and wider devices of that polarity are drawn as fingers;
+    through names nets whose met4 line runs the whole width, so that abutting cells join them;
+    between fixes the number of track levels between the contact rows, and so the height.
     """
     t.check_kit(kit)
     devices = [as_device(item) for item in devices]
@@ -511,11 +592,18 @@ def build_cell(cell_name, devices, ports, supplies=("vdd", "vss"), kit="sky130",
     devices = folded(devices, fold or {})
     canvas = p.new_canvas(cell_name, kit, layer_path)
     specs = {d.name: p.mos_spec(d.model, d.w, d.l) for d in devices}
+    bare = bare_nets(devices, ports, supplies)
 
-    chosen = plan(arrange(devices, ports, supplies, specs, weights), ports, supplies, specs)
-    nrow, prow, channel = chosen.nrow, chosen.prow, chosen.channel
+    state = arrange(devices, ports, supplies, specs, weights, through, bare, between)
+    chosen = plan(state, ports, supplies, specs, through=through, bare=bare, between=between)
+    if chosen.levels["lines_outside"]:
+        raise LayoutError(f"{chosen.levels['lines_outside']} met4 lines find no room inside the cell")
+    used = sum(chosen.levels["extra"].values())
+    if between is not None and used > between:
+        raise LayoutError(f"the tracks need {used} levels between the contact rows, and the cell allows {between}")
+    nrow, prow, routing = chosen.nrow, chosen.prow, chosen.routing
     width, height, level = chosen.width, chosen.height, chosen.levels
-    track_y = {key: level["first_track"] + index * t.TRACK_PITCH for key, index in channel.tracks.items()}
+    track_at = {key: track_y(level, key, index) for key, index in routing.tracks.items()}
 
     # RAILS AND TAPS
     tap_low, ntap_low = level["tap_low"], level["ntap_low"]
@@ -527,6 +615,8 @@ def build_cell(cell_name, devices, ports, supplies=("vdd", "vss"), kit="sky130",
     canvas.pin("met1", vdd, 0, height - t.RAIL_HEIGHT, width, height)
 
     # Implants and well
+    # Each tap strip lies in a band symmetric about its centre line, so a copy of the
+    # cell mirrored about that line shares the strip.
     nmos_top, pmos_bottom = level["nmos_top"], level["pmos_bottom"]
     ptap_edge = tap_low + t.TAP_HEIGHT + t.TAP_DIFF_GAP // 2
     ntap_edge = ntap_low - t.TAP_DIFF_GAP // 2
@@ -539,79 +629,107 @@ def build_cell(cell_name, devices, ports, supplies=("vdd", "vss"), kit="sky130",
     # DEVICES
     draw_row(canvas, nrow, "n", nmos_top, level["nmos_contact"], width, height)
     draw_row(canvas, prow, "p", pmos_bottom, level["pmos_contact"], width, height)
+    draw_npc(canvas, nrow, prow, level)
 
     # COLUMNS
-    # An NMOS and a PMOS column of one net at one x are drawn as one.
-    at = {}
+    for column in chosen.columns:
+        low, high = column_ends(column, level)
+        if column.kind == "tie":
+            rail_y = t.RAIL_HEIGHT // 2 if column.row == "n" else height - t.RAIL_HEIGHT // 2
+            p.met1_column(canvas, column.x, rail_y, low)
+            continue
+        if column.kind in UNROUTED:
+            continue
+        y = track_at[routing.piece_of[(column.net, column.row, column.x)]]
+        if y < low:
+            p.met1_column(canvas, column.x, y - t.VIA_PAD_END, low)
+        elif y > high:
+            p.met1_column(canvas, column.x, high, y + t.VIA_PAD_END)
+        p.via1(canvas, column.x, y)
+
+    # TRACKS, STRAPS AND LINES
+    half = t.TRACK_WIDTH // 2
+    vias = {}
     for column in chosen.columns:
         if column.kind not in UNROUTED:
-            at.setdefault(column.x, {})[column.row] = column
-    for x, pair in sorted(at.items()):
-        lower, upper = pair.get("n"), pair.get("p")
-        bottom = top = None
-        if lower is not None:
-            bottom = level["nmos_contact"] if lower.kind == "gate" else nmos_top - max_w_at(nrow, x)
-        if upper is not None:
-            top = level["pmos_contact"] if upper.kind == "gate" else pmos_bottom + max_w_at(prow, x)
-        vias = sorted({track_y[channel.key(c)] for c in pair.values() if c.net not in channel.straight})
-        if lower is not None and upper is not None and lower.net == upper.net:
-            p.met1_column(canvas, x, bottom, top)
+            vias.setdefault(routing.piece_of[(column.net, column.row, column.x)], []).append(
+                (column.x, t.VIA_PAD_END))
+    for strap in routing.straps:
+        for key in strap.pieces:
+            vias.setdefault(key, []).append((strap.x, t.VIA2_PAD_LONG // 2))
+    for key, y in sorted(track_at.items()):
+        x0, x1 = routing.spans[key]
+        p.met2_track(canvas, x0, x1, y, t.TRACK_END)
+        # Pads of two vias closer than the met2 space are joined
+        found = sorted(vias.get(key, []))
+        for (xa, ea), (xb, eb) in zip(found, found[1:]):
+            if xa + ea < xb - eb < xa + ea + t.MET2_SPACE:
+                canvas.box("met2", xa + ea - t.GRID, y - t.MET_COLUMN // 2, xb - eb + t.GRID, y + t.MET_COLUMN // 2)
+    for strap in routing.straps:
+        ends = strap_ends(strap, level, track_at, height, vss)
+        for key in strap.pieces:
+            p.via2(canvas, strap.x, track_at[key])
+        if strap.rail:
+            p.via1(canvas, strap.x, ends[-1])
+            p.via2(canvas, strap.x, ends[-1])
+        if strap.line:
+            y = ends[-1]
+            ends += [y - t.STRAP_BEYOND_VIA3 + t.STRAP // 2, y + t.STRAP_BEYOND_VIA3 - t.STRAP // 2]
+            p.via3(canvas, strap.x, y)
+        p.strap(canvas, strap.x, min(ends), max(ends))
+    for net, (x0, x1) in sorted(routing.lines.items()):
+        y = level["lines"][net]
+        if net in routing.through:
+            box = (0, y - t.LINE // 2, width, y + t.LINE // 2)
         else:
-            if lower is not None:
-                p.met1_column(canvas, x, bottom, track_y[channel.key(lower)] + t.VIA_PAD_END)
-            if upper is not None:
-                p.met1_column(canvas, x, track_y[channel.key(upper)] - t.VIA_PAD_END, top)
-        for y in vias:
-            p.via1(canvas, x, y)
-    for net, x in channel.joins.items():
-        y0, y1 = sorted((track_y[(net, "n")], track_y[(net, "p")]))
-        p.met1_column(canvas, x, y0 - t.VIA_PAD_END, y1 + t.VIA_PAD_END)
-        p.via1(canvas, x, y0)
-        p.via1(canvas, x, y1)
+            box = (x0, y - t.LINE // 2, x1, y + t.LINE // 2)
+        if box[2] > box[0]:
+            canvas.box("met4", *box)
+        if net in routing.through and net in ports:
+            canvas.pin("met4", net, *box)
 
-    # TRACKS AND LABELS
-    half = t.MET_COLUMN // 2
-    for key, y in sorted(track_y.items()):
-        net, part = key
-        x0, x1 = channel.spans[key]
-        p.met2_track(canvas, x0, x1, y)
-        if net in supplies or part == "p":
+    # LABELS
+    # A net is named on its first NMOS piece, or on its first PMOS piece where it has none.
+    named = set(routing.through)
+    for key in sorted(track_at, key=lambda key: (key[1] != "n", key)):
+        net = key[0]
+        if net in supplies or net in named:
             continue
+        named.add(net)
+        x0, x1 = routing.spans[key]
+        y = track_at[key]
         if net in ports:
-            canvas.pin("met2", net, x0 - t.VIA_PAD_END, y - half, x1 + t.VIA_PAD_END, y + half)
+            canvas.pin("met2", net, x0 - t.TRACK_END, y - half, x1 + t.TRACK_END, y + half)
         else:
             canvas.text("met2_label", net, x0, y)
-    for net in sorted(channel.straight - set(supplies)):
-        x = next(x for x, pair in at.items() if "n" in pair and pair["n"].net == net)
-        y0, y1 = level["nmos_contact"] + t.VIA_PAD_END, level["pmos_contact"] - t.VIA_PAD_END
-        if net in ports:
-            canvas.pin("met1", net, x - half, y0, x + half, y1)
-        else:
-            canvas.text("met1_label", net, x, (y0 + y1) // 2 // t.GRID * t.GRID)
 
-    return CellLayout(cell_name, canvas, width, height, {"n": nrow, "p": prow}, track_y, channel)
-
-
-def max_w_at(row, x):
-    return max(i.spec.w for i in row if x in (i.x_left, i.x_right))
+    return CellLayout(cell_name, canvas, width, height, {"n": nrow, "p": prow}, track_at, routing, level)
 
 
 def draw_row(canvas, row, kind, edge, contact_y, width, height):
-    """Diffusion, gates and contacts of one row; edge is the diffusion side facing the channel."""
+    """Diffusion, gates and contacts of one row; edge is the diffusion side facing the other row."""
     side = 1 if kind == "n" else -1
     rail_y = t.RAIL_HEIGHT // 2 if kind == "n" else height - t.RAIL_HEIGHT // 2
     for k, item in enumerate(row):
         w = item.spec.w
         y0, y1 = (edge - w, edge) if kind == "n" else (edge, edge + w)
         canvas.box("diff", item.diff_left, y0, item.diff_right, y1)
-        p.gate(canvas, item.gate_left, item.spec.l, item.gate_x, y0, y1, side, npc=False)
+        if item.bridged:
+            # Poly from the gate to the previous gate's contact, along the contact row
+            p.gate_poly(canvas, item.gate_left, item.spec.l, y0, y1, side)
+            reach = t.LICON // 2 + t.POLY_PAD_ENCLOSURE
+            canvas.box("poly", row[k - 1].gate_left, contact_y - reach, item.gate_right, contact_y + reach)
+        else:
+            p.gate(canvas, item.gate_left, item.spec.l, item.gate_x, y0, y1, side, npc=False)
 
         # Contacts
         # A shared column is contacted over the narrower diffusion only.
         after = row[k + 1] if k + 1 < len(row) and row[k + 1].shared_left else None
-        sides = [(item.x_right, item.right_net, after)]
-        if not item.shared_left:
-            sides.insert(0, (item.x_left, item.left_net, None))
+        sides = []
+        if item.x_left is not None and not item.shared_left:
+            sides.append((item.x_left, item.left_net, None))
+        if item.x_right is not None:
+            sides.append((item.x_right, item.right_net, after))
         for x, net, neighbour in sides:
             cw = min(w, neighbour.spec.w) if neighbour else w
             c0, c1 = (edge - cw, edge) if kind == "n" else (edge, edge + cw)
@@ -621,10 +739,6 @@ def draw_row(canvas, row, kind, edge, contact_y, width, height):
 
     if not row:
         return
-
-    # Npc strip
-    grow = t.LICON // 2 + t.NPC_ENCLOSE_LICON
-    canvas.box("npc", row[0].gate_x - grow, contact_y - grow, row[-1].gate_x + grow, contact_y + grow)
 
     # Lvtn region
     lvt = [item for item in row if item.spec.lvt]
@@ -640,10 +754,25 @@ def draw_row(canvas, row, kind, edge, contact_y, width, height):
         canvas.box("lvtn", x0, y0 - t.LVTN_OVER, x1, y1 + t.LVTN_OVER)
 
 
+def draw_npc(canvas, nrow, prow, level):
+    """Npc over the poly contacts of both rows; the rows' strips merge where they would lie too close."""
+    grow = t.LICON // 2 + t.NPC_ENCLOSE_LICON
+    strips = []
+    for row, y in ((nrow, level["nmos_contact"]), (prow, level["pmos_contact"])):
+        xs = [item.gate_x for item in row if not item.bridged]
+        if xs:
+            strips.append([min(xs) - grow, y - grow, max(xs) + grow, y + grow])
+    if len(strips) == 2 and strips[1][1] - strips[0][3] < t.NPC_SPACE:
+        low, high = strips
+        strips = [[min(low[0], high[0]), low[1], max(low[2], high[2]), high[3]]]
+    for box in strips:
+        canvas.box("npc", *box)
+
+
 # OUTPUT
 def write_gds(cell_name, devices, ports, path, supplies=("vdd", "vss"), kit="sky130", layer_path=None,
-              weights=None, fold=None):
-    layout = build_cell(cell_name, devices, ports, supplies, kit, layer_path, weights, fold)
+              weights=None, fold=None, through=(), between=None):
+    layout = build_cell(cell_name, devices, ports, supplies, kit, layer_path, weights, fold, through, between)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.canvas.layout.write(str(path))

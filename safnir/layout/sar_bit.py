@@ -115,6 +115,12 @@ WIRE_WEIGHTS = {net: 1.0 for net in CRITICAL_NETS}
 # which keeps the rows 2 and 3 um high. LVS merges the fingers back into the schematic's device.
 FOLD = {"p": 2.0, "n": 3.0}
 
+# Tiling
+# Clock and preset run through every slice of the register on met4, and both variants have
+# no track level between the contact rows, so they share one height and abut in the row.
+THROUGH = ("clk", "preset_n")
+BETWEEN = 0
+
 
 def devices(sizes, table=TABLE):
     """Devices of the cell with W and L from `sizes`, a mapping of group to an object with w_nm and l_nm."""
