@@ -147,13 +147,16 @@ def via3(canvas, x, y):
     canvas.box("met4", x - t.THROUGH // 2, y - t.THROUGH // 2, x + t.THROUGH // 2, y + t.THROUGH // 2)
 
 
-def strap(canvas, x, y0, y1):
-    """Vertical met3 from y0 to y1 with the vias' pads at both ends, at least the m3.6 area."""
+def strap(canvas, x, y0, y1, toward):
+    """Vertical met3 from y0 to y1 with the vias' pads at both ends; a strap shorter than the
+    m3.6 area asks for grows at its end nearer toward, so that it keeps clear of the cell's edges."""
     low, high = min(y0, y1) - t.STRAP // 2, max(y0, y1) + t.STRAP // 2
     short = t.STRAP_LENGTH - (high - low)
     if short > 0:
-        low -= t.snap_up(short // 2)
-        high += t.snap_up(short // 2)
+        if toward >= (low + high) // 2:
+            high += short
+        else:
+            low -= short
     canvas.box("met3", x - t.STRAP // 2, low, x + t.STRAP // 2, high)
 
 

@@ -676,7 +676,7 @@ def build_cell(cell_name, devices, ports, supplies=("vdd", "vss"), kit="sky130",
             y = ends[-1]
             ends += [y - t.STRAP_BEYOND_VIA3 + t.STRAP // 2, y + t.STRAP_BEYOND_VIA3 - t.STRAP // 2]
             p.via3(canvas, strap.x, y)
-        p.strap(canvas, strap.x, min(ends), max(ends))
+        p.strap(canvas, strap.x, min(ends), max(ends), height // 2)
     for net, (x0, x1) in sorted(routing.lines.items()):
         y = level["lines"][net]
         if net in routing.through:

@@ -11,7 +11,7 @@ Two commands set up a fresh machine and run everything:
 
 Both install the Python packages first (`pip install ".[test]"`), so they need no other preparation.
 
-The configurations are `signoff/sar_register.toml` (the register's locked rows and the bit-slice rows at tt, ss and ff), `signoff/sar_bit_crossings.toml` (the bit-slice benches at the corner crossings) and `signoff/sram8t.toml`. The first two include `signoff/sar_bit.common.toml`, which holds the slice cells and the benches that both run, and the crossings also include `signoff/crossings.common.toml`, their corners. `make pictures` exports the schematics to `build/figures`, and the register's run compares them with the copies in `doc/figures`. Three targets run outside CI:
+The configurations are `signoff/sar_register.toml` (the register's locked rows, the bit-slice rows at tt, ss and ff, the slice area rows and the four-slice tiling layout `sar_bit_tiles`), `signoff/sar_bit_crossings.toml` (the bit-slice benches at the corner crossings) and `signoff/sram8t.toml`. The first two include `signoff/sar_bit.common.toml`, which holds the slice cells and the benches that both run, and the crossings also include `signoff/crossings.common.toml`, their corners. `make pictures` exports the schematics to `build/figures`, and the register's run compares them with the copies in `doc/figures`. Three targets run outside CI:
 
     make slice-mismatch SEEDS=200 JOBS=2    # slice_late on the extracted bit slice at tt and 0.55 V, one seed a sample
     make write-ratio                        # DC write and keeper currents of the master at each corner and crossing
@@ -40,8 +40,8 @@ Python packages: numpy, scipy, pandas, jinja2, klayout and pytest. All are serve
 |---|---|
 | `xschem/` | schematics and symbols, and `compose.py`, which lays out all of them but the input select |
 | `sizes/` | device sizes of every cell, and in `sizes/studies/` the groups that study cells add |
-| `cells/` | SPICE netlists written by `python3 -m safnir.netlist`, the LVS references |
-| `safnir/layout/` | own primitives (MOS, contacts, taps, guard ring) and cell generators |
+| `cells/` | SPICE netlists written by `python3 -m safnir.netlist`, the LVS references, and `sar_bit_tiles.spice`, written by `python3 -m safnir.layout.tiles` |
+| `safnir/layout/` | own primitives (MOS, contacts, taps, vias, guard ring), the row generator with its track router (`tracks.py`), and the four-slice tiling test (`tiles.py`) |
 | `benches/` | ngspice testbenches run by signoff, and in `benches/studies/` decks that make targets run outside CI |
 | `signoff/` | signoff configurations, the locked limits and the open list, and in `signoff/studies/` configurations that only make targets use |
 | `doc/` | design notes, the design review table, the CI budget, and schematic pictures in `doc/figures/` |

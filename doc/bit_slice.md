@@ -83,40 +83,40 @@ The slice bench (`benches/slice.sp`, and `benches/slice_set.sp` for the set vari
 
 The late-comparator bench (`benches/slice_late.sp`) is the slice bench with cmp changing 70 ns after each falling edge, so the master first sees the old decision and must take the new one. The very-late bench (`benches/slice_vlate.sp`) moves the change to 400 ns, 90 ns before the rising edge, and adds the setup margin (`slice_vlate.slack_ns`, the capturing edge less the time the master settles on the expected bit). The standby bench (`benches/slice_standby.sp`, read by `python3 -m safnir.standby`) ramps vdd over 8 us and holds eight states with the clock stopped: power-up without preset, each stored bit with the clock low and high, cmp moved twice with the clock low, and preset with the clock high. It prints the mean supply current of each state over a 2 us window late in the state, and the worst of them.
 
-All figures below are from the extracted netlists (Magic, wiring capacitance only) of the reworked master, 68 devices a cell. The rows at 0.6 V come from `signoff run signoff/sar_register.toml`, and the row at 0.55 V from `signoff sim signoff/sar_bit_crossings.toml slice slice_set --corner tt_27c_0v55 --at vdd=0.55`.
+All figures below are from the extracted netlists (Magic, wire resistance and capacitance) of the slices as laid out with tracks over the rows (section Layout), 68 devices a cell in the schematic. The rows at 0.6 V come from `signoff run signoff/sar_register.toml`, and the row at 0.55 V from `signoff sim signoff/sar_bit_crossings.toml slice slice_set slice_late --corner tt_27c_0v55 --at vdd=0.55`, at commit c9dee5f. The section Layout gives the figures of the earlier layout beside them.
 
 | Corner | sar_bit capture_ok | capture (ns) | clock-to-q (ns) | sar_bit_set capture_ok | capture (ns) | clock-to-q (ns) |
 |---|---|---|---|---|---|---|
-| tt, 0.6 V, 27 °C | 1 | 79.5 | 23.5 | 1 | 83.5 | 22.0 |
-| ss, 0.6 V, 27 °C | 1 | 144.5 | 41.7 | 1 | 156.5 | 39.7 |
-| ff, 0.6 V, 27 °C | 1 | 51.5 | 15.5 | 1 | 55.5 | 14.7 |
-| tt, 0.55 V, 27 °C | 1 | 181.5 | 42.9 | 1 | 186.5 | 39.9 |
+| tt, 0.6 V, 27 °C | 1 | 93.5 | 20.9 | 1 | 79.5 | 23.0 |
+| ss, 0.6 V, 27 °C | 1 | 170.5 | 36.0 | 1 | 148.5 | 41.1 |
+| ff, 0.6 V, 27 °C | 1 | 60.5 | 14.2 | 1 | 51.5 | 15.2 |
+| tt, 0.55 V, 27 °C | 1 | 205.5 | 37.6 | 1 | 172.5 | 41.0 |
 
 | Corner | slice_late capture_ok | capture (ns) | slice_vlate capture_ok | slack (ns) | slice_standby (nA) |
 |---|---|---|---|---|---|
-| tt, 0.6 V, 27 °C | 1 | 148.5 | 1 | 23.5 | 1.76 |
-| ss, 0.6 V, 27 °C | 1 | 317.5 | 0 | -29.5 | |
-| ff, 0.6 V, 27 °C | 1 | 51.5 | 1 | 47.5 | 16.5 (printed only) |
+| tt, 0.6 V, 27 °C | 1 | 93.5 | 1 | 11.5 | 1.41 |
+| ss, 0.6 V, 27 °C | 1 | 354.5 | 0 | -44.5 | |
+| ff, 0.6 V, 27 °C | 1 | 74.5 | 1 | 39.5 | 16.5 (printed only) |
 
-The late capture at ss takes 317.5 ns because the 70 ns of the old value pull the true rail part of the way down without flipping the latch, and the rail then returns through its keeper alone. With the change at 400 ns, the old value has already flipped the master at ss, and the write back (about 140 ns there) cannot settle in the 90 ns left, so both comparator captures of `slice_vlate` fail at ss. It is a stretch row. The master is sized for a comparator change up to 70 ns after the falling edge. The worst standby state at tt is power-up without preset with the clock low (1.76 nA). The other seven lie between 1.31 and 1.42 nA, and none shows a write fighting a restore. As a second simulation, an operating point of the same extracted cell at tt with the inputs of the stored-zero, clock-low state and the master and slave set to zero gives 1.309 nA against the bench's 1.308 nA, and with the slave left at one (the power-up state) 1.728 nA against 1.764 nA (one run outside CI).
+The late capture at ss takes 354.5 ns because the 70 ns of the old value pull the true rail part of the way down without flipping the latch, and the rail then returns through its keeper alone. With the change at 400 ns, the old value has already flipped the master at ss, and the write back cannot settle in the 90 ns left, so the comparator captures of `slice_vlate` fail at ss. It is a stretch row. The master is sized for a comparator change up to 70 ns after the falling edge. The worst standby state at tt is the stored one with the clock high (1.41 nA); the other seven lie between 1.31 and 1.41 nA, and none shows a write fighting a restore. On the earlier layout the worst was power-up without preset with the clock low (1.76 nA), and an operating point of that extracted cell at tt with the inputs of the stored-zero, clock-low state gave 1.309 nA against the bench's 1.308 nA, and with the slave left at one (the power-up state) 1.728 nA against 1.764 nA (one run outside CI, not repeated on the track layout).
 
 The crossings run in CI as rows of `signoff/sar_bit_crossings.toml`, on the same extracted netlists. The figures come from `signoff run signoff/sar_bit_crossings.toml`. A capture that does not settle within the half period is printed as the 500 ns window (490 ns where the data change 10 ns after the edge).
 
 | Crossing | sar_bit capture_ok | capture (ns) | clock-to-q (ns) | sar_bit_set capture_ok | capture (ns) | clock-to-q (ns) | slice_late capture_ok |
 |---|---|---|---|---|---|---|---|
 | ss, 0.55 V, 0 °C | 0 | 500 | | 0 | 500 | | 0 |
-| ff, 0.55 V, 70 °C | 1 | 63.5 | 18.7 | 1 | 71.5 | 17.7 | 1 |
+| ff, 0.55 V, 70 °C | 1 | 73.5 | 17.0 | 1 | 65.5 | 18.0 | 1 |
 | sf, 0.55 V, 0 °C | 0 | 500 | | 0 | 500 | | 0 |
 | fs, 0.55 V, 27 °C | 0 | 500 | | 0 | 500 | | 0 |
-| fs, 0.6 V, 0 °C | 0 | 490 | 44.4 | 0 | 500 | 41.4 | 0 |
-| sf, 0.6 V, 27 °C | 1 | 175.5 | 40.4 | 1 | 209.5 | 39.7 | 1 |
-| fs, 0.6 V, 27 °C | 1 | 166.5 | 33.1 | 1 | 187.5 | 31.1 | 1 |
+| fs, 0.6 V, 0 °C | 0 | 500 | 30.8 | 0 | 500 | 34.1 | 0 |
+| sf, 0.6 V, 27 °C | 1 | 195.5 | 35.8 | 1 | 193.5 | 36.0 | 1 |
+| fs, 0.6 V, 27 °C | 1 | 198.5 | 29.8 | 1 | 171.5 | 30.8 | 1 |
 
-Against the first slice, the rework meets the crossings at fs and sf at 0.6 V (the first slice took 297 and 323 ns at fs) and the late comparator at every locked corner. The four crossings that fail stand in `signoff/pending`, and the design review gives the analysis and the attempts behind each.
+The same crossings hold as on the earlier layout (ff at 70 °C and 0.55 V, and sf and fs at 27 °C and 0.6 V), and the same four fail. At fs, 0 °C, 0.6 V `sar_bit` now leaves six captures unsettled and loses its second preset (two and both presets before), and `sar_bit_set` three (four before). Against the first slice, the rework meets the crossings at fs and sf at 0.6 V (the first slice took 297 and 323 ns at fs) and the late comparator at every locked corner. The four crossings that fail stand in `signoff/pending`, and the design review gives the analysis and the attempts behind each.
 
 ## Mismatch
 
-`make slice-mismatch SEEDS=200 JOBS=6` runs `slice_late` on the extracted `sar_bit` at tt, 0.55 V and 27 °C with 200 mismatch samples (sample k has seed k), outside CI, and `python3 -m safnir.mismatch` writes `build/mismatch/report.md`. The run on the reworked master gave:
+`make slice-mismatch SEEDS=200 JOBS=6` runs `slice_late` on the extracted `sar_bit` at tt, 0.55 V and 27 °C with 200 mismatch samples (sample k has seed k), outside CI, and `python3 -m safnir.mismatch` writes `build/mismatch/report.md`. MISMATCH_LEAD
 
 | Item | Value |
 |---|---|
@@ -141,7 +141,7 @@ The study keeps the slice's select NMOS, slave, master latch, buffers, clock inv
 - The master latch keeps its two headers and loses the keeper stacks and the restore devices. Both headers are off while we is high, so no write is ratioed. The header of the true rail is also off during preset, so the preset stack pulls that rail down against nothing. The middle device of the preset stack is gated by NAND(ckn, preset_n), because we_n is also high during a hold.
 - The schematic holds 16 fF on each master rail for the wiring. The extracted `sar_bit` has 15.8 fF of wiring on its true master rail and 14.2 fF on its false one (`build/signoff/sar_register/netlists/sar_bit.spice`, from `signoff run signoff/sar_register.toml` at commit 2b9cb08, summed once in Python and once with awk). The schematic netlist carries no junction areas, so the study sees less device capacitance than an extracted cell would.
 
-The cell has 64 devices and the two capacitors. `make study-static JOBS=5` writes the netlists, puts the study cells into copies of the slice benches and runs `signoff sim --schematic` with `signoff/studies/sar_bit_static.toml`. All study figures below are from that run at commit 5da43dd. The slice's figures are those of the Results section, from the extracted netlists. A failed capture (capture_ok 0) is written as fail.
+The cell has 64 devices and the two capacitors. `make study-static JOBS=5` writes the netlists, puts the study cells into copies of the slice benches and runs `signoff sim --schematic` with `signoff/studies/sar_bit_static.toml`. All study figures below are from that run at commit 5da43dd. The slice's figures beside them are those of the master-rework layout, extracted with wiring capacitance only, from before the track layout; the Results section now gives the track layout's. A failed capture (capture_ok 0) is written as fail.
 
 | Corner | sar_bit capture (ns) | sar_bit_static capture (ns) | sar_bit_set capture (ns) | sar_bit_static_set capture (ns) | slice_late, sar_bit | slice_late, sar_bit_static (ns) |
 |---|---|---|---|---|---|---|
@@ -191,13 +191,62 @@ The plan's table of master designs quotes, for an earlier schematic study with 1
 
 ## Layout
 
-Neither cell contains a kit resistor or capacitor, so the passive corners do not apply. `sar_bit` is 55.3 by 14.51 um (802.4 um2) and `sar_bit_set` 54.9 by 14.51 um (796.6 um2), both with 68 devices, from `make layouts`. The first slice was 597.5 um2 with 61 devices. The rework added the restore triggers, a fourth keeper device on each rail, the third preset device and the 6 um data path.
+`python3 -m safnir.layout` draws each slice from its device list (`safnir/layout/sar_bit.py`) and `sizes/sar_register.toml` with the project's own primitives. Neither cell contains a kit resistor or capacitor, so the passive corners do not apply. The layout is not derived from the schematic: LVS compares two descriptions.
+
+### How the slice is drawn
+
+- **Rows.** The NMOS row lies over the p-tap strip and the vss rail, the PMOS row under the n-tap strip and the vdd rail, and the gates of both rows are contacted in a band 1.28 um high between them. The standard NMOS wider than 3 um (the 6 um data path and the 4 um preset pull-down) and the PMOS wider than 2 um are drawn as equal fingers, as after the master rework, so the NMOS row is 3 um high and the PMOS row 2 um. Columns are not on a grid: each contact or gate column keeps the met1 pitch (0.40 um) from the next, a diffusion break costs 0.60 um from contact to contact, and a step in width adds only what poly.4 and poly.7 ask. A node that joins two devices and nothing else (the inner nodes of the keeper stacks, and those of the NAND gates of the master gate enable and the header gate where the search puts their two NMOS side by side) carries no contact, and the gates keep 0.21 um of poly spacing. The four gates of each keeper stack, all on vss, are joined in poly along the contact band and share one contact.
+- **Tracks over the rows.** Every met2 track lies over a device row, at a pitch of 0.35 um. An NMOS column reaches only tracks at or below the NMOS poly contacts and a PMOS column only tracks at or above the PMOS ones, so the two rows never meet in met1 and the tracks of one zone need no order. Vias on neighbouring tracks keep 0.51 um apart along the row. The columns of a net in one zone form a piece, split where two columns lie more than 9 um apart; each piece has a track.
+- **Straps and lines.** A net with one piece in each zone has a met3 strap from one track to the other. A net with more pieces has a met4 line along the cell and a strap from each piece to it. The gates of the keeper stacks, on vss in the PMOS row, have a strap from their track to the vss rail. Clock and preset have met4 lines across the whole width. Straps keep 0.32 um from the cell's sides and met4 lines 0.75 um from its top and bottom, so that a neighbour or a mirrored copy keeps its own apart.
+- **Search.** As before, annealing over the order and orientation of the devices in each row, from the greedy chains, with seeds 1, 2 and 3 and 80 moves per device, so the layout is the same on every run. The cost is the area, plus each net's wire (weighted five times more on the latch, clock and output nets), plus 50 um2 for each met4 line that finds no room and for each track level between the contact rows. Both variants allow none there, so both are 8.3 um high and abut in the register's row.
+- **Rules.** Every rule value is read once from `safnir/layout/tech.py`, and `tech.rule_margins()` checks the drawn sizes against them (a unit test asserts that none is negative). A MOS one grid step narrower or shorter than its rule minimum is refused with the rule's value, and at the minimum its gate is the size asked for; so is a tap strip too short for one contact (tests in `tests/test_layout_primitives.py`).
+
+### Tiling
+
+Each tap strip lies in a band symmetric about its centre line, with its rail, implant and well. The met4 lines keep 0.75 um from the cell's top and bottom and the met3 straps 0.56 um, except the straps that land on the vss rail, whose via stacks sit on the strip's centre line. A copy mirrored about a tap strip's centre line therefore shares the strip with the slice, and its straps and lines keep clear of the slice's. `python3 -m safnir.layout.tiles` puts `sar_bit` and, against its right side, `sar_bit_set` mirrored, into a row, and that row mirrored about the vdd tap strip above it. The clock and preset lines of each row run through both slices. The four slices are copied flat into one cell, `sar_bit_tiles`, whose ports are those of each slice numbered 0 to 3 (clock and preset numbered by row), and the same command writes its netlist, `cells/sar_bit_tiles.spice`. `signoff run signoff/sar_register.toml` runs DRC and LVS on it as a cell of its own. It is 97.2 by 15.79 um (1534.8 um2), or 383.7 um2 a slice.
+
+### Area and delays before and after
+
+Each change below is one run of `make layouts` (area) and one of `signoff run` on both configurations (delays), on the extracted slices. Capture and clock-to-q are the worst at ss, 0.6 V, 27 °C, for `sar_bit` and `sar_bit_set`.
+
+| Step | Extraction | sar_bit (um2) | sar_bit_set (um2) | capture, sar_bit (ns) | clock-to-q (ns) | capture, sar_bit_set (ns) | clock-to-q (ns) | Run |
+|---|---|---|---|---|---|---|---|---|
+| Master rework, row-and-channel generator | C | 802.4 | 796.6 | 144.5 | 41.7 | 156.5 | 39.7 | commit 6e4e4cf, as in the Results of the master rework |
+| The same layout | R and C | 802.4 | 796.6 | 145.5 | 41.9 | 157.5 | 40.0 | commit 6e4e4cf with `parasitics = "rc"`, outside the tree |
+| Tracks over the rows, straps and met4 lines, columns off the grid | R and C | 397.2 | 409.5 | 170.5 | 36.0 | 148.5 | 41.1 | commit c9dee5f |
+
+Wire resistance slowed the old slice by 1 ns in capture and 0.2 ns in clock-to-q at ss. The new layout is half the size. At ss its `sar_bit` captures 25 ns later and its `sar_bit_set` 9 ns earlier than the old layout with the same extraction, and both stay far within the 245 ns of the row; clock-to-q moves by 6 ns down and 1 ns up, within 50 ns.
+
+The generator was changed in steps on the way. Each step's area below was read from one annealing run of `sar_bit` (seed 1, unless said) outside the tree, and no bench ran on these layouts:
+
+| Step | sar_bit (um2) |
+|---|---|
+| Tracks over the rows at 0.46 um pitch, columns off the grid, bare nodes; clock and preset on two NMOS tracks across the cell | 575.3, with five levels between the rows for NMOS tracks and three for PMOS tracks |
+| Tracks at 0.35 um, vias on neighbouring tracks staggered | 500.3 |
+| Clock and preset on met4 lines in place of their two tracks | 488.9 (471.9 with seeds 1 to 3) |
+| Pieces split at 6 um, joined by met4 lines | 404.3; this one failed DRC and LVS, because a column's met1 stopped short of a contact narrower than the row, and two via pads on one track lay closer than the met2 space. Both were mended before the next step |
+| No level between the rows allowed, met4 lines kept clear of a mirrored copy, pieces split at 9 um, seeds 1 to 3 | 397.2 (the table above) |
+
+Two other choices were tried and left. With the 6 um split, the fixed height left no room for two met4 lines of `sar_bit` in one run, so the split went to 9 um. NMOS fingers of 2.0 um in place of 3.0 um (one run of each cell, seeds 1 to 3, layout only, outside the tree) made the NMOS row 1 um lower but 51 um long; with no level between the rows a met4 line found no room, and with the levels left free the cells took two and three levels there and came to 427.7 and 424.7 um2. The 3.0 um fold stays.
+
+### Where the area goes
+
+Measured on the GDS of `make layouts` at commit c9dee5f (`sar_bit`, 47.86 by 8.30 um):
+
+| Part | um2 | Share |
+|---|---|---|
+| Gate poly over diffusion | 62.0 | 15.6% |
+| Source and drain diffusion | 70.5 | 17.7% |
+| Band between the rows, with the poly contacts of both | 61.3 | 15.4% |
+| Tap strips, rails and the gaps to the rows (2.02 um of height) | 96.7 | 24.3% |
+| The rest of the rows' height beside narrow devices, and breaks | 106.7 | 26.9% |
+
+No area is set aside for routing: all 17 levels of met2 tracks (10 over the NMOS row, 7 over the PMOS row), the met3 straps and the met4 lines lie over the rows. The old slice had 7.5 um of its 14.51 um height between the rows, a channel of 15 met2 tracks (51.6% of its area). The gate area is the same 62.0 um2 in both layouts; the master rework's wider data path raised it from the 45.8 um2 of the first slice.
 
 ## Open points
 
 - Four crossings fail: ss, 0 °C, 0.55 V and sf, 0 °C, 0.55 V, where no capture that changes the bit settles in the half period, and fs at 0.55 V and at 0 °C and 0.6 V, where the standard NMOS write is weaker than the keeper. They are out of reach for a ratioed master within the flavour rule, as the design review shows.
 - At ss with 30 ns clock edges and a second slice on b, clock-to-bit is 54.3 ns (one run outside CI, the slice deck of `signoff run` at ss with the clock edges changed and a second `sar_bit` loading b and b_n).
-- Ten slices at about 800 um2 leave no room for the register's rings and routing within 6000 um2. The area work that follows lays the slice out again.
 - `slack_ns` reads a coupling dip of about 60 mV on a master rail of `sar_bit_set` after the edge (sf, 0.6 V) as a master not yet settled, and prints -23.5 ns although the capture is correct.
 
 All of these stand in `signoff/pending` or in the design review.
