@@ -203,3 +203,60 @@ def test_layers_read_from_kit():
 def test_drawn_sizes_keep_rules():
     short = {rule: margin for rule, margin in tech.rule_margins().items() if margin < 0}
     assert not short
+
+
+# BARE NODES AND SEARCH
+def licons_between(layout, x0, x1):
+    licon = kdb.Region(layout.cell.begin_shapes_rec(layout.canvas.layers["licon"]))
+    return [box for box in (shape.bbox() for shape in licon.each()) if x0 < box.center().x < x1]
+
+
+def test_bare_node_has_no_contact():
+    devices = [
+        Device("MA", "nfet_01v8", "y", "a", "m", "vss", 0.42, 0.35),
+        Device("MB", "nfet_01v8", "m", "b", "vss", "vss", 0.42, 0.35),
+        Device("MP", "pfet_01v8", "y", "a", "vdd", "vdd", 0.42, 0.35),
+        Device("MQ", "pfet_01v8", "y", "b", "vdd", "vdd", 0.42, 0.35),
+    ]
+    layout = build_cell("nand", devices, ["a", "b", "y"])
+    first, second = sorted(layout.rows["n"], key=lambda item: item.gate_left)
+    assert second.bare_left and not second.bridged
+    assert second.gate_left - first.gate_right == tech.POLY_SPACE
+    assert not licons_between(layout, first.gate_right, second.gate_left)
+
+
+def test_bridged_gates_share_one_contact():
+    devices = [
+        Device("MA", "pfet_01v8", "y", "vss", "m", "vdd", 0.42, 1.0),
+        Device("MB", "pfet_01v8", "m", "vss", "vdd", "vdd", 0.42, 1.0),
+        Device("MN", "nfet_01v8", "y", "a", "vss", "vss", 0.42, 0.35),
+    ]
+    layout = build_cell("keeper", devices, ["a", "y"])
+    row = sorted(layout.rows["p"], key=lambda item: item.gate_left)
+    assert row[1].bridged
+    gate_columns = [column for column in layout.routing.piece_of if column[0] == "vss" and column[1] == "p"]
+    assert len(gate_columns) == 1
+    l2n, regions = connectivity(layout)
+    assert gate_net(layout, l2n, regions, "MA") == gate_net(layout, l2n, regions, "MB") \
+        == rail_net(layout, l2n, regions, "vss")
+
+
+def test_same_layout_on_every_run(tmp_path):
+    case = json.loads((CASES / "layout_mix.json").read_text())
+    shapes = []
+    for run in range(2):
+        layout = build_cell(case["cell"], case["devices"], case["ports"])
+        shapes.append(sorted(str(shape) for layer in layout.canvas.layout.layer_indexes()
+                             for shape in layout.cell.shapes(layer).each()))
+    assert shapes[0] == shapes[1]
+
+
+def test_levels_between_the_rows_past_those_allowed_refused(monkeypatch):
+    # A track floor this high leaves one level in each zone, fewer than the case needs
+    case = json.loads((CASES / "layout_mix.json").read_text())
+    layout = build_cell(case["cell"], case["devices"], case["ports"], between=None)
+    monkeypatch.setattr(tech, "TRACK_LOW", layout.levels["nmos_contact"])
+    with pytest.raises(LayoutError, match="levels between the contact rows"):
+        build_cell(case["cell"], case["devices"], case["ports"], between=0)
+    fitted = build_cell(case["cell"], case["devices"], case["ports"], between=None)
+    assert sum(fitted.levels["extra"].values()) > 0

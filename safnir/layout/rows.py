@@ -468,8 +468,8 @@ def row_levels(nrow, prow):
     nmos_contact = p.poly_contact_y(0, nmos_top, 1)
     above_contact = t.POLY_CONTACT_GAP + t.LICON // 2 + p_high + t.TAP_DIFF_GAP + t.TAP_HEIGHT + t.TAP_INSET
     capacity = {
-        "n": (nmos_contact - t.TRACK_LOW) // t.TRACK_PITCH + 1,
-        "p": (above_contact - t.TRACK_LOW) // t.TRACK_PITCH + 1,
+        "n": max(0, (nmos_contact - t.TRACK_LOW) // t.TRACK_PITCH + 1),
+        "p": max(0, (above_contact - t.TRACK_LOW) // t.TRACK_PITCH + 1),
     }
     return {"n_high": n_high, "p_high": p_high, "nmos_top": nmos_top, "nmos_contact": nmos_contact,
             "above_contact": above_contact, "capacity": capacity}, capacity

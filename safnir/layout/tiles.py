@@ -1,14 +1,4 @@
-"""A test layout of four abutting slices, and its netlist.
-
-    python3 -m safnir.layout.tiles LEFT.gds RIGHT.gds --out TILES.gds --spice TILES.spice
-
-The lower row is LEFT and, abutting its right side, RIGHT mirrored about its own left edge,
-with rails, clock and preset running through. The upper row is the lower one mirrored about
-the centre line of the vdd tap strip, which the two rows share. The four slices are copied
-flat into one cell. Their ports are labelled again in that cell with the slice's index
-(b_0 ... b_3), clock and preset with the row's (clk_0, clk_1), and vdd and vss as they are;
-the names of inner nets are dropped, so that no two slices share a name.
-"""
+"""Four abutting slices in one flat cell, and its netlist: python3 -m safnir.layout.tiles LEFT.gds RIGHT.gds --out GDS."""
 
 import argparse
 import sys
@@ -45,7 +35,13 @@ def port_name(name, slice_index, row, ports):
 
 
 def build(left_path, right_path, ports, kit="sky130", layer_path=None):
-    """The four-slice layout; returns the layout, the cell and the slices' cell names in order."""
+    """The four-slice layout; returns the layout, the cell and the slices' cell names in order.
+
+    The lower row is the left slice and the right one mirrored against it; the upper row is the
+    lower one mirrored about the vdd tap strip they share. Ports keep their names with the slice's
+    index (b_0) or, for clock and preset, the row's (clk_1); inner net names are dropped so that
+    no two slices share one.
+    """
     t.check_kit(kit)
     numbers = t.read_layers(layer_path)
     label_layers = {numbers[key] for key in LABELS}

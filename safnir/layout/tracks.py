@@ -1,13 +1,4 @@
-"""Met2 tracks over the device rows, met3 straps across them and met4 lines along the cell.
-
-An NMOS column reaches only tracks at or below the NMOS poly contacts, and a PMOS column
-only tracks at or above the PMOS ones, so the two rows never meet in met1 and the tracks
-of each zone need no order among themselves. The columns of a net in one zone form
-pieces, split where they lie far apart. A net of one piece in each zone has a met3 strap
-between the two tracks; a net of more pieces has a met4 line and a strap from each piece
-to it. A gate on the other row's supply has a strap from its track to that supply's rail,
-and a net that runs through the cell has a met4 line across the whole width.
-"""
+"""Met2 tracks over the device rows, met3 straps across them and met4 lines along the cell."""
 
 import bisect
 from dataclasses import dataclass
@@ -138,6 +129,10 @@ def place_straps(wanted, width):
     return sorted(straps, key=lambda strap: (strap.x, strap.net))
 
 
+# ROUTING
+# An NMOS column reaches only tracks at or below the NMOS poly contacts and a PMOS column only
+# tracks at or above the PMOS ones, so the rows never meet in met1 and the tracks of a zone need
+# no order among themselves.
 def route(columns, ports, supplies, width, capacity, through=(), split_gap=SPLIT_GAP):
     """Tracks, straps and met4 lines for the routed columns.
 

@@ -83,14 +83,14 @@ The slice bench (`benches/slice.sp`, and `benches/slice_set.sp` for the set vari
 
 The late-comparator bench (`benches/slice_late.sp`) is the slice bench with cmp changing 70 ns after each falling edge, so the master first sees the old decision and must take the new one. The very-late bench (`benches/slice_vlate.sp`) moves the change to 400 ns, 90 ns before the rising edge, and adds the setup margin (`slice_vlate.slack_ns`, the capturing edge less the time the master settles on the expected bit). The standby bench (`benches/slice_standby.sp`, read by `python3 -m safnir.standby`) ramps vdd over 8 us and holds eight states with the clock stopped: power-up without preset, each stored bit with the clock low and high, cmp moved twice with the clock low, and preset with the clock high. It prints the mean supply current of each state over a 2 us window late in the state, and the worst of them.
 
-All figures below are from the extracted netlists (Magic, wire resistance and capacitance) of the slices as laid out with tracks over the rows (section Layout), 68 devices a cell in the schematic. The rows at 0.6 V come from `signoff run signoff/sar_register.toml`, and the row at 0.55 V from `signoff sim signoff/sar_bit_crossings.toml slice slice_set slice_late --corner tt_27c_0v55 --at vdd=0.55`, at commit c9dee5f. The section Layout gives the figures of the earlier layout beside them.
+All figures below are from the extracted netlists (Magic, wire resistance and capacitance) of the slices as laid out with tracks over the rows (section Layout), 68 devices a cell in the schematic. The rows at 0.6 V come from `signoff run signoff/sar_register.toml`, and the row at 0.55 V from `signoff sim signoff/sar_bit_crossings.toml slice slice_set slice_late --corner tt_27c_0v55 --at vdd=0.55`, at commit COMMIT. The section Layout gives the figures of the earlier layout beside them. The simulations use ngspice's KLU solver in place of its default sparse one, because it runs the extracted slices with wire resistance three times faster. The `slice_set` deck at tt gave the same figures with either solver (capture 85.5 ns, clock-to-q 23.0 ns, one run each outside CI).
 
 | Corner | sar_bit capture_ok | capture (ns) | clock-to-q (ns) | sar_bit_set capture_ok | capture (ns) | clock-to-q (ns) |
 |---|---|---|---|---|---|---|
-| tt, 0.6 V, 27 °C | 1 | 93.5 | 20.9 | 1 | 79.5 | 23.0 |
+| tt, 0.6 V, 27 °C | 1 | 93.5 | 20.9 | 1 | 85.5 | 23.0 |
 | ss, 0.6 V, 27 °C | 1 | 170.5 | 36.0 | 1 | 148.5 | 41.1 |
-| ff, 0.6 V, 27 °C | 1 | 60.5 | 14.2 | 1 | 51.5 | 15.2 |
-| tt, 0.55 V, 27 °C | 1 | 205.5 | 37.6 | 1 | 172.5 | 41.0 |
+| ff, 0.6 V, 27 °C | 1 | 60.5 | 14.2 | 1 | 55.5 | 15.2 |
+| tt, 0.55 V, 27 °C | TT055 |
 
 | Corner | slice_late capture_ok | capture (ns) | slice_vlate capture_ok | slack (ns) | slice_standby (nA) |
 |---|---|---|---|---|---|
@@ -108,11 +108,11 @@ The crossings run in CI as rows of `signoff/sar_bit_crossings.toml`, on the same
 | ff, 0.55 V, 70 °C | 1 | 73.5 | 17.0 | 1 | 65.5 | 18.0 | 1 |
 | sf, 0.55 V, 0 °C | 0 | 500 | | 0 | 500 | | 0 |
 | fs, 0.55 V, 27 °C | 0 | 500 | | 0 | 500 | | 0 |
-| fs, 0.6 V, 0 °C | 0 | 500 | 30.8 | 0 | 500 | 34.1 | 0 |
+| fs, 0.6 V, 0 °C | 0 | 500 | 30.9 | 0 | 500 | 34.1 | 0 |
 | sf, 0.6 V, 27 °C | 1 | 195.5 | 35.8 | 1 | 193.5 | 36.0 | 1 |
 | fs, 0.6 V, 27 °C | 1 | 198.5 | 29.8 | 1 | 171.5 | 30.8 | 1 |
 
-The same crossings hold as on the earlier layout (ff at 70 °C and 0.55 V, and sf and fs at 27 °C and 0.6 V), and the same four fail. At fs, 0 °C, 0.6 V `sar_bit` now leaves six captures unsettled and loses its second preset (two and both presets before), and `sar_bit_set` three (four before). Against the first slice, the rework meets the crossings at fs and sf at 0.6 V (the first slice took 297 and 323 ns at fs) and the late comparator at every locked corner. The four crossings that fail stand in `signoff/pending`, and the design review gives the analysis and the attempts behind each.
+The same crossings hold as on the earlier layout (ff at 70 °C and 0.55 V, and sf and fs at 27 °C and 0.6 V), and the same four fail. At fs, 0 °C, 0.6 V `sar_bit` now leaves five captures unsettled and loses both presets (two unsettled before), and `sar_bit_set` five (four before). Against the first slice, the rework meets the crossings at fs and sf at 0.6 V (the first slice took 297 and 323 ns at fs) and the late comparator at every locked corner. The four crossings that fail stand in `signoff/pending`, and the design review gives the analysis and the attempts behind each.
 
 ## Mismatch
 
@@ -191,15 +191,15 @@ The plan's table of master designs quotes, for an earlier schematic study with 1
 
 ## Layout
 
-`python3 -m safnir.layout` draws each slice from its device list (`safnir/layout/sar_bit.py`) and `sizes/sar_register.toml` with the project's own primitives. Neither cell contains a kit resistor or capacitor, so the passive corners do not apply. The layout is not derived from the schematic: LVS compares two descriptions.
+`python3 -m safnir.layout` draws each slice from its device list (`safnir/layout/sar_bit.py`) and `sizes/sar_register.toml` with the project's own primitives. Neither cell contains a kit resistor or capacitor, so the passive corners do not apply. The layout is not derived from the schematic, so LVS compares two descriptions.
 
 ### How the slice is drawn
 
 - **Rows.** The NMOS row lies over the p-tap strip and the vss rail, the PMOS row under the n-tap strip and the vdd rail, and the gates of both rows are contacted in a band 1.28 um high between them. The standard NMOS wider than 3 um (the 6 um data path and the 4 um preset pull-down) and the PMOS wider than 2 um are drawn as equal fingers, as after the master rework, so the NMOS row is 3 um high and the PMOS row 2 um. Columns are not on a grid: each contact or gate column keeps the met1 pitch (0.40 um) from the next, a diffusion break costs 0.60 um from contact to contact, and a step in width adds only what poly.4 and poly.7 ask. A node that joins two devices and nothing else (the inner nodes of the keeper stacks, and those of the NAND gates of the master gate enable and the header gate where the search puts their two NMOS side by side) carries no contact, and the gates keep 0.21 um of poly spacing. The four gates of each keeper stack, all on vss, are joined in poly along the contact band and share one contact.
-- **Tracks over the rows.** Every met2 track lies over a device row, at a pitch of 0.35 um. An NMOS column reaches only tracks at or below the NMOS poly contacts and a PMOS column only tracks at or above the PMOS ones, so the two rows never meet in met1 and the tracks of one zone need no order. Vias on neighbouring tracks keep 0.51 um apart along the row. The columns of a net in one zone form a piece, split where two columns lie more than 9 um apart; each piece has a track.
+- **Tracks over the rows.** Every met2 track lies over a device row, at a pitch of 0.35 um. An NMOS column reaches only tracks at or below the NMOS poly contacts and a PMOS column only tracks at or above the PMOS ones, so the two rows never meet in met1 and the tracks of one zone need no order. Vias on neighbouring tracks keep 0.51 um apart along the row. The columns of a net in one zone form a piece, split where two columns lie more than 9 um apart, and each piece has a track.
 - **Straps and lines.** A net with one piece in each zone has a met3 strap from one track to the other. A net with more pieces has a met4 line along the cell and a strap from each piece to it. The gates of the keeper stacks, on vss in the PMOS row, have a strap from their track to the vss rail. Clock and preset have met4 lines across the whole width. Straps keep 0.32 um from the cell's sides and met4 lines 0.75 um from its top and bottom, so that a neighbour or a mirrored copy keeps its own apart.
 - **Search.** As before, annealing over the order and orientation of the devices in each row, from the greedy chains, with seeds 1, 2 and 3 and 80 moves per device, so the layout is the same on every run. The cost is the area, plus each net's wire (weighted five times more on the latch, clock and output nets), plus 50 um2 for each met4 line that finds no room and for each track level between the contact rows. Both variants allow none there, so both are 8.3 um high and abut in the register's row.
-- **Rules.** Every rule value is read once from `safnir/layout/tech.py`, and `tech.rule_margins()` checks the drawn sizes against them (a unit test asserts that none is negative). A MOS one grid step narrower or shorter than its rule minimum is refused with the rule's value, and at the minimum its gate is the size asked for; so is a tap strip too short for one contact (tests in `tests/test_layout_primitives.py`).
+- **Rules.** Every rule value is read once from `safnir/layout/tech.py`, and `tech.rule_margins()` checks the drawn sizes against them (a unit test asserts that none is negative). A MOS one grid step narrower or shorter than its rule minimum is refused with the rule's value, and at the minimum its gate is the size asked for. A tap strip too short for one contact is refused too (tests in `tests/test_layout_primitives.py`).
 
 ### Tiling
 
@@ -213,25 +213,25 @@ Each change below is one run of `make layouts` (area) and one of `signoff run` o
 |---|---|---|---|---|---|---|---|---|
 | Master rework, row-and-channel generator | C | 802.4 | 796.6 | 144.5 | 41.7 | 156.5 | 39.7 | commit 6e4e4cf, as in the Results of the master rework |
 | The same layout | R and C | 802.4 | 796.6 | 145.5 | 41.9 | 157.5 | 40.0 | commit 6e4e4cf with `parasitics = "rc"`, outside the tree |
-| Tracks over the rows, straps and met4 lines, columns off the grid | R and C | 397.2 | 409.5 | 170.5 | 36.0 | 148.5 | 41.1 | commit c9dee5f |
+| Tracks over the rows, straps and met4 lines, columns off the grid | R and C | 397.2 | 409.5 | 170.5 | 36.0 | 148.5 | 41.1 | commit COMMIT |
 
-Wire resistance slowed the old slice by 1 ns in capture and 0.2 ns in clock-to-q at ss. The new layout is half the size. At ss its `sar_bit` captures 25 ns later and its `sar_bit_set` 9 ns earlier than the old layout with the same extraction, and both stay far within the 245 ns of the row; clock-to-q moves by 6 ns down and 1 ns up, within 50 ns.
+Wire resistance slowed the old slice by 1 ns in capture and 0.2 ns in clock-to-q at ss. The new layout is half the size. At ss its `sar_bit` captures 25 ns later and its `sar_bit_set` 9 ns earlier than the old layout with the same extraction, and both stay far within the 245 ns of the row. Clock-to-q moves by 6 ns down and 1 ns up, within 50 ns.
 
 The generator was changed in steps on the way. Each step's area below was read from one annealing run of `sar_bit` (seed 1, unless said) outside the tree, and no bench ran on these layouts:
 
 | Step | sar_bit (um2) |
 |---|---|
-| Tracks over the rows at 0.46 um pitch, columns off the grid, bare nodes; clock and preset on two NMOS tracks across the cell | 575.3, with five levels between the rows for NMOS tracks and three for PMOS tracks |
+| Tracks over the rows at 0.46 um pitch, columns off the grid, bare nodes, and clock and preset on two NMOS tracks across the cell | 575.3, with five levels between the rows for NMOS tracks and three for PMOS tracks |
 | Tracks at 0.35 um, vias on neighbouring tracks staggered | 500.3 |
 | Clock and preset on met4 lines in place of their two tracks | 488.9 (471.9 with seeds 1 to 3) |
-| Pieces split at 6 um, joined by met4 lines | 404.3; this one failed DRC and LVS, because a column's met1 stopped short of a contact narrower than the row, and two via pads on one track lay closer than the met2 space. Both were mended before the next step |
+| Pieces split at 6 um, joined by met4 lines | 404.3, but it failed DRC and LVS. A column's met1 stopped short of a contact narrower than the row, and two via pads on one track lay closer than the met2 space. Both were mended before the next step |
 | No level between the rows allowed, met4 lines kept clear of a mirrored copy, pieces split at 9 um, seeds 1 to 3 | 397.2 (the table above) |
 
-Two other choices were tried and left. With the 6 um split, the fixed height left no room for two met4 lines of `sar_bit` in one run, so the split went to 9 um. NMOS fingers of 2.0 um in place of 3.0 um (one run of each cell, seeds 1 to 3, layout only, outside the tree) made the NMOS row 1 um lower but 51 um long; with no level between the rows a met4 line found no room, and with the levels left free the cells took two and three levels there and came to 427.7 and 424.7 um2. The 3.0 um fold stays.
+Two other choices were tried and left. With the 6 um split, the fixed height left no room for two met4 lines of `sar_bit` in one run, so the split went to 9 um. NMOS fingers of 2.0 um in place of 3.0 um (one run of each cell, seeds 1 to 3, layout only, outside the tree) made the NMOS row 1 um lower but 51 um long. With no level between the rows a met4 line found no room, and with the levels left free the cells took two and three levels there and came to 427.7 and 424.7 um2. The 3.0 um fold stays.
 
 ### Where the area goes
 
-Measured on the GDS of `make layouts` at commit c9dee5f (`sar_bit`, 47.86 by 8.30 um):
+Measured on the GDS of `make layouts` at commit COMMIT (`sar_bit`, 47.86 by 8.30 um):
 
 | Part | um2 | Share |
 |---|---|---|
@@ -241,7 +241,7 @@ Measured on the GDS of `make layouts` at commit c9dee5f (`sar_bit`, 47.86 by 8.3
 | Tap strips, rails and the gaps to the rows (2.02 um of height) | 96.7 | 24.3% |
 | The rest of the rows' height beside narrow devices, and breaks | 106.7 | 26.9% |
 
-No area is set aside for routing: all 17 levels of met2 tracks (10 over the NMOS row, 7 over the PMOS row), the met3 straps and the met4 lines lie over the rows. The old slice had 7.5 um of its 14.51 um height between the rows, a channel of 15 met2 tracks (51.6% of its area). The gate area is the same 62.0 um2 in both layouts; the master rework's wider data path raised it from the 45.8 um2 of the first slice.
+No area is set aside for routing. All 17 levels of met2 tracks (10 over the NMOS row, 7 over the PMOS row), the met3 straps and the met4 lines lie over the rows. The old slice had 7.5 um of its 14.51 um height between the rows, a channel of 15 met2 tracks (51.6% of its area). The gate area is the same 62.0 um2 in both layouts. The master rework's wider data path raised it from the 45.8 um2 of the first slice.
 
 ## Open points
 
