@@ -83,7 +83,7 @@ The slice bench (`benches/slice.sp`, and `benches/slice_set.sp` for the set vari
 
 The late-comparator bench (`benches/slice_late.sp`) is the slice bench with cmp changing 70 ns after each falling edge, so the master first sees the old decision and must take the new one. The very-late bench (`benches/slice_vlate.sp`) moves the change to 400 ns, 90 ns before the rising edge, and adds the setup margin (`slice_vlate.slack_ns`, the capturing edge less the time the master settles on the expected bit). The standby bench (`benches/slice_standby.sp`, read by `python3 -m safnir.standby`) ramps vdd over 8 us and holds eight states with the clock stopped: power-up without preset, each stored bit with the clock low and high, cmp moved twice with the clock low, and preset with the clock high. It prints the mean supply current of each state over a 2 us window late in the state, and the worst of them.
 
-All figures below are from the extracted netlists (Magic, wire resistance and capacitance) of the slices as laid out with tracks over the rows (section Layout), 68 devices a cell in the schematic. The rows at 0.6 V come from `signoff run signoff/sar_register.toml`, and the row at 0.55 V from `signoff sim signoff/sar_bit_crossings.toml slice slice_set slice_late --corner tt_27c_0v55 --at vdd=0.55`, at commit COMMIT. The section Layout gives the figures of the earlier layout beside them. The simulations use ngspice's KLU solver in place of its default sparse one, because it runs the extracted slices with wire resistance three times faster. The `slice_set` deck at tt gave the same figures with either solver (capture 85.5 ns, clock-to-q 23.0 ns, one run each outside CI).
+All figures below are from the extracted netlists (Magic, wire resistance and capacitance) of the slices as laid out with tracks over the rows (section Layout), 68 devices a cell in the schematic. The rows at 0.6 V come from `signoff run signoff/sar_register.toml`, and the row at 0.55 V from `signoff sim signoff/sar_bit_crossings.toml slice slice_set slice_late --corner tt_27c_0v55 --at vdd=0.55`, at commit 3c82c6d. The section Layout gives the figures of the earlier layout beside them. The simulations use ngspice's KLU solver in place of its default sparse one, because it runs the extracted slices with wire resistance three times faster. The `slice_set` deck at tt gave the same figures with either solver (capture 85.5 ns, clock-to-q 23.0 ns, one run each outside CI).
 
 | Corner | sar_bit capture_ok | capture (ns) | clock-to-q (ns) | sar_bit_set capture_ok | capture (ns) | clock-to-q (ns) |
 |---|---|---|---|---|---|---|
@@ -213,7 +213,7 @@ Each change below is one run of `make layouts` (area) and one of `signoff run` o
 |---|---|---|---|---|---|---|---|---|
 | Master rework, row-and-channel generator | C | 802.4 | 796.6 | 144.5 | 41.7 | 156.5 | 39.7 | commit 6e4e4cf, as in the Results of the master rework |
 | The same layout | R and C | 802.4 | 796.6 | 145.5 | 41.9 | 157.5 | 40.0 | commit 6e4e4cf with `parasitics = "rc"`, outside the tree |
-| Tracks over the rows, straps and met4 lines, columns off the grid | R and C | 397.2 | 409.5 | 170.5 | 36.0 | 148.5 | 41.1 | commit COMMIT |
+| Tracks over the rows, straps and met4 lines, columns off the grid | R and C | 397.2 | 409.5 | 170.5 | 36.0 | 148.5 | 41.1 | commit 3c82c6d |
 
 Wire resistance slowed the old slice by 1 ns in capture and 0.2 ns in clock-to-q at ss. The new layout is half the size. At ss its `sar_bit` captures 25 ns later and its `sar_bit_set` 9 ns earlier than the old layout with the same extraction, and both stay far within the 245 ns of the row. Clock-to-q moves by 6 ns down and 1 ns up, within 50 ns.
 
@@ -231,7 +231,7 @@ Two other choices were tried and left. With the 6 um split, the fixed height lef
 
 ### Where the area goes
 
-Measured on the GDS of `make layouts` at commit COMMIT (`sar_bit`, 47.86 by 8.30 um):
+Measured on the GDS of `make layouts` at commit 3c82c6d (`sar_bit`, 47.86 by 8.30 um):
 
 | Part | um2 | Share |
 |---|---|---|
