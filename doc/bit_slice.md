@@ -90,7 +90,7 @@ All figures below are from the extracted netlists (Magic, wire resistance and ca
 | tt, 0.6 V, 27 °C | 1 | 93.5 | 20.9 | 1 | 85.5 | 23.0 |
 | ss, 0.6 V, 27 °C | 1 | 170.5 | 36.0 | 1 | 148.5 | 41.1 |
 | ff, 0.6 V, 27 °C | 1 | 60.5 | 14.2 | 1 | 55.5 | 15.2 |
-| tt, 0.55 V, 27 °C | TT055 |
+| tt, 0.55 V, 27 °C | 1 | 205.5 | 37.6 | 1 | 172.5 | 41.0 |
 
 | Corner | slice_late capture_ok | capture (ns) | slice_vlate capture_ok | slack (ns) | slice_standby (nA) |
 |---|---|---|---|---|---|
@@ -112,7 +112,7 @@ The crossings run in CI as rows of `signoff/sar_bit_crossings.toml`, on the same
 | sf, 0.6 V, 27 °C | 1 | 195.5 | 35.8 | 1 | 193.5 | 36.0 | 1 |
 | fs, 0.6 V, 27 °C | 1 | 198.5 | 29.8 | 1 | 171.5 | 30.8 | 1 |
 
-The same crossings hold as on the earlier layout (ff at 70 °C and 0.55 V, and sf and fs at 27 °C and 0.6 V), and the same four fail. At fs, 0 °C, 0.6 V `sar_bit` now leaves five captures unsettled and loses both presets (two unsettled before), and `sar_bit_set` five (four before). Against the first slice, the rework meets the crossings at fs and sf at 0.6 V (the first slice took 297 and 323 ns at fs) and the late comparator at every locked corner. The four crossings that fail stand in `signoff/pending`, and the design review gives the analysis and the attempts behind each.
+The same crossings hold as on the earlier layout (ff at 70 °C and 0.55 V, and sf and fs at 27 °C and 0.6 V), and the same four fail. At fs, 0 °C, 0.6 V `sar_bit` now leaves five captures unsettled and loses both presets (two unsettled and both presets lost before), and `sar_bit_set` leaves five (four before). Against the first slice, the rework meets the crossings at fs and sf at 0.6 V (the first slice took 297 and 323 ns at fs) and the late comparator at every locked corner. The four crossings that fail stand in `signoff/pending`, and the design review gives the analysis and the attempts behind each.
 
 ## Mismatch
 
