@@ -152,7 +152,7 @@ The reviewers were given the statement of work, the plan, the bit-slice note, th
      - The crossing rows ``fs_0c_0v6_*`` of ``sar_bit_crossings``, listed in ``signoff/pending``.
    * - At ss with 30 ns clock edges and the next slice's inputs on b, clock-to-bit reaches 51.7 ns.
      - Low: the row is stated at 10 ns edges, but the register's clock spine will be slower
-     - Not fixed. After the master rework the same case gives 54.3 ns on the extracted slice, and output drivers of 3.0 um (NMOS) and 2.5 um (PMOS) in place of 1.5 um brought it only to 51.7 ns. The register's delay bench must use the spine's own edges.
+     - Not fixed. After the master rework the same case gives 54.3 ns on the extracted slice, and output drivers of 3.0 um (NMOS) and 2.5 um (PMOS) in place of 1.5 um brought it only to 51.7 ns. On the track layout, extracted with wire resistance, it gives 50.3 ns. The register's delay bench must use the spine's own edges.
      - The register's delay bench (not built); listed in ``signoff/pending``.
    * - At sf, 0.55 V and 0 °C five of eleven captures read wrong 100 ns after the edge; b settles about 130 ns after the edge.
      - The slice rows fail at a point inside the stated range

@@ -83,7 +83,7 @@ The slice bench (`benches/slice.sp`, and `benches/slice_set.sp` for the set vari
 
 The late-comparator bench (`benches/slice_late.sp`) is the slice bench with cmp changing 70 ns after each falling edge, so the master first sees the old decision and must take the new one. The very-late bench (`benches/slice_vlate.sp`) moves the change to 400 ns, 90 ns before the rising edge, and adds the setup margin (`slice_vlate.slack_ns`, the capturing edge less the time the master settles on the expected bit). The standby bench (`benches/slice_standby.sp`, read by `python3 -m safnir.standby`) ramps vdd over 8 us and holds eight states with the clock stopped: power-up without preset, each stored bit with the clock low and high, cmp moved twice with the clock low, and preset with the clock high. It prints the mean supply current of each state over a 2 us window late in the state, and the worst of them.
 
-All figures below are from the extracted netlists (Magic, wire resistance and capacitance) of the slices as laid out with tracks over the rows (section Layout), 68 devices a cell in the schematic. The rows at 0.6 V come from `signoff run signoff/sar_register.toml`, and the row at 0.55 V from `signoff sim signoff/sar_bit_crossings.toml slice slice_set slice_late --corner tt_27c_0v55 --at vdd=0.55`, at commit 3c82c6d. The section Layout gives the figures of the earlier layout beside them. The simulations use ngspice's KLU solver in place of its default sparse one, because it runs the extracted slices with wire resistance three times faster. The `slice_set` deck at tt gave the same figures with either solver (capture 85.5 ns, clock-to-q 23.0 ns, one run each outside CI).
+All figures below are from the extracted netlists (Magic, wire resistance and capacitance) of the slices as laid out with tracks over the rows (section Layout), 68 devices a cell in the schematic. The rows at 0.6 V come from `signoff run signoff/sar_register.toml`, and the row at 0.55 V from `signoff sim signoff/sar_bit_crossings.toml slice slice_set slice_late --corner tt_27c_0v55 --at vdd=0.55`, at commit 3c82c6d. The section Layout gives the figures of the earlier layout beside them. The simulations use ngspice's KLU solver in place of its default sparse one, because it runs the extracted slices with wire resistance three times faster. The `slice_set` deck at tt gave the same figures with either solver (capture 85.5 ns, clock-to-q 23.0 ns, one run each outside CI). On the first 3 us of the `slice` deck at tt the two solvers' waveforms lay within 2.5 mV of each other after the first preset, and before it the slave came up in the other state, which no figure of the slice bench reads.
 
 | Corner | sar_bit capture_ok | capture (ns) | clock-to-q (ns) | sar_bit_set capture_ok | capture (ns) | clock-to-q (ns) |
 |---|---|---|---|---|---|---|
@@ -116,19 +116,19 @@ The same crossings hold as on the earlier layout (ff at 70 °C and 0.55 V, and s
 
 ## Mismatch
 
-`make slice-mismatch SEEDS=200 JOBS=6` runs `slice_late` on the extracted `sar_bit` at tt, 0.55 V and 27 °C with 200 mismatch samples (sample k has seed k), outside CI, and `python3 -m safnir.mismatch` writes `build/mismatch/report.md`. MISMATCH_LEAD
+`make slice-mismatch SEEDS=200 JOBS=6` runs `slice_late` on the extracted `sar_bit` at tt, 0.55 V and 27 °C with 200 mismatch samples (sample k has seed k), outside CI, and `python3 -m safnir.mismatch` writes `build/mismatch/report.md`. The run on the track layout (`make slice-mismatch SEEDS=200 JOBS=5` at commit c40ed37, with R and C extracted) gave the first column, and the run on the master rework's layout (capacitance only) the second.
 
-| Item | Value |
-|---|---|
-| Samples | 200, seeds 1 to 200 |
-| Failing samples | none |
-| Capture time, mean | 180.7 ns |
-| Capture time, standard deviation | 6.7 ns |
-| Mean plus 4.5 sigma | 210.7 ns, within the 480 ns before the edge |
-| Worst sample | seed 155, 201.5 ns |
-| Clock-to-q | 37.7 to 53.6 ns |
+| Item | Track layout | Master rework's layout |
+|---|---|---|
+| Samples | 200, seeds 1 to 200 | 200, seeds 1 to 200 |
+| Failing samples | none | none |
+| Capture time, mean | 208.1 ns | 180.7 ns |
+| Capture time, standard deviation | 7.9 ns | 6.7 ns |
+| Mean plus 4.5 sigma | 243.5 ns | 210.7 ns |
+| Worst sample | seed 156, 230.5 ns | seed 155, 201.5 ns |
+| Clock-to-q | 32.1 to 45.9 ns | 37.7 to 53.6 ns |
 
-The clock-to-q range is printed by `signoff sim` for the same run. It is not a row at 0.55 V.
+The mean plus 4.5 sigma stays within the 480 ns before the edge in both. The clock-to-q range is printed by `signoff sim` for the same run. It is not a row at 0.55 V.
 
 ## Static-master study
 
@@ -246,7 +246,7 @@ No area is set aside for routing. All 17 levels of met2 tracks (10 over the NMOS
 ## Open points
 
 - Four crossings fail: ss, 0 °C, 0.55 V and sf, 0 °C, 0.55 V, where no capture that changes the bit settles in the half period, and fs at 0.55 V and at 0 °C and 0.6 V, where the standard NMOS write is weaker than the keeper. They are out of reach for a ratioed master within the flavour rule, as the design review shows.
-- At ss with 30 ns clock edges and a second slice on b, clock-to-bit is 54.3 ns (one run outside CI, the slice deck of `signoff run` at ss with the clock edges changed and a second `sar_bit` loading b and b_n).
+- At ss with 30 ns clock edges and a second slice on b, clock-to-bit is 50.3 ns on the track layout, against 54.3 ns on the earlier one (one run outside CI each, the slice deck of `signoff run` at ss with the clock edges changed and a second `sar_bit` loading b and b_n through its shift inputs).
 - `slack_ns` reads a coupling dip of about 60 mV on a master rail of `sar_bit_set` after the edge (sf, 0.6 V) as a master not yet settled, and prints -23.5 ns although the capture is correct.
 
 All of these stand in `signoff/pending` or in the design review.
