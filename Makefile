@@ -18,14 +18,15 @@ build/.setup: pyproject.toml
 # Both are written again on every run, so CI always checks what the sources give.
 netlists: build/.setup
 	for cell in $(CELLS); do $(PYTHON) -m safnir.netlist $$cell --sizes sizes/sar_register.toml --out cells/$$cell.spice || exit 1; done
+	$(PYTHON) -m safnir.layout.tiles --spice cells/sar_bit_tiles.spice
 
 # The two slices are searched at once, one on each core. The tiling test then puts them into
-# two abutting rows and writes its netlist, cells/sar_bit_tiles.spice, next to its layout.
+# two abutting rows.
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 layouts: build/.setup
 	$(MAKE) --no-print-directory -j2 $(LAYOUTS)
-	$(PYTHON) -m safnir.layout.tiles $(LAYOUTS) --out build/gds/sar_bit_tiles.gds --spice cells/sar_bit_tiles.spice
+	$(PYTHON) -m safnir.layout.tiles --out build/gds/sar_bit_tiles.gds $(LAYOUTS)
 
 build/gds/%.gds: FORCE
 	$(PYTHON) -m safnir.layout $* --sizes sizes/sar_register.toml --out $@

@@ -5,7 +5,6 @@ import pytest
 from safnir.layout import Device, LayoutError, sar_bit, tiles, write_gds
 
 ROOT = Path(__file__).resolve().parents[1]
-SLICES = ["sar_bit", "sar_bit_set", "sar_bit", "sar_bit_set"]
 
 
 def inverter(name, path, p_width):
@@ -20,16 +19,19 @@ def inverter(name, path, p_width):
 
 
 def test_netlist_names_each_slice_and_row():
-    text = tiles.spice(SLICES, sar_bit.PORTS)
+    text = tiles.spice(sar_bit.PORTS)
     lines = text.splitlines()
+    assert [line.split()[-1] for line in lines if line.startswith("x")] == ["sar_bit", "sar_bit_set"] * 2
     assert lines[1].split()[2:] == tiles.tile_ports(sar_bit.PORTS)
     assert lines[2].split() == ["x0", "clk_0", "preset_n_0", "nz_0", "cmp_0", "b_up_0", "b_up_n_0", "b_0", "b_n_0",
                                 "vdd", "vss", "sar_bit"]
     assert lines[5].split()[1:3] == ["clk_1", "preset_n_1"] and lines[5].split()[-1] == "sar_bit_set"
 
 
-def test_committed_netlist_is_current():
-    assert (ROOT / "cells" / "sar_bit_tiles.spice").read_text() == tiles.spice(SLICES, sar_bit.PORTS)
+def test_committed_netlist_is_current(tmp_path):
+    assert tiles.main(["--spice", str(tmp_path / "tiles.spice")]) == 0
+    assert (tmp_path / "tiles.spice").read_text() == (ROOT / "cells" / "sar_bit_tiles.spice").read_text()
+    assert (ROOT / "cells" / "sar_bit_tiles.spice").read_text() == tiles.spice(sar_bit.PORTS)
 
 
 def test_slices_of_unequal_height_refused(tmp_path):
@@ -50,3 +52,9 @@ def test_only_ports_keep_their_names(tmp_path):
     assert names == ["one"] * 4
     assert {"a_0", "a_3", "q_1", "vdd", "vss"} <= found
     assert not {"y", "m", "a", "q"} & found
+
+
+def test_slices_of_other_names_refused(tmp_path):
+    low = inverter("low", tmp_path / "low.gds", 0.84)
+    assert tiles.main([str(low), str(low), "--out", str(tmp_path / "tiles.gds")]) == 2
+    assert not (tmp_path / "tiles.gds").exists()

@@ -472,7 +472,7 @@ def row_levels(nrow, prow):
         "p": max(0, (above_contact - t.TRACK_LOW) // t.TRACK_PITCH + 1),
     }
     return {"n_high": n_high, "p_high": p_high, "nmos_top": nmos_top, "nmos_contact": nmos_contact,
-            "above_contact": above_contact, "capacity": capacity}, capacity
+            "above_contact": above_contact, "capacity": capacity}
 
 
 def track_y(levels, key, index):
@@ -497,7 +497,8 @@ def plan(state, ports, supplies, specs, memo=None, through=(), bare=frozenset(),
     width = max(n_right, p_right) + t.CELL_SIDE
     columns = [Column(x, net, "n", kind, contact) for x, net, kind, contact in n_columns]
     columns += [Column(x, net, "p", kind, contact) for x, net, kind, contact in p_columns]
-    levels, capacity = row_levels(nrow, prow)
+    levels = row_levels(nrow, prow)
+    capacity = levels["capacity"]
     routing = route(columns, ports, supplies, width, capacity, through)
     width = routing.width
 

@@ -1,4 +1,4 @@
-"""Four abutting slices in one flat cell, and its netlist: python3 -m safnir.layout.tiles LEFT.gds RIGHT.gds --out GDS."""
+"""Four abutting slices in one flat cell: python3 -m safnir.layout.tiles --out GDS LEFT.gds RIGHT.gds, or --spice NETLIST."""
 
 import argparse
 import sys
@@ -10,6 +10,7 @@ from . import tech as t
 from .primitives import LayoutError
 
 CELL = "sar_bit_tiles"
+SLICES = ("sar_bit", "sar_bit_set")
 SUPPLIES = ("vdd", "vss")
 ROW_NETS = ("clk", "preset_n")
 LABELS = ("li_label", "met1_label", "met2_label", "met3_label", "met4_label")
@@ -82,8 +83,7 @@ def build(left_path, right_path, ports, kit="sky130", layer_path=None):
                     text.string = name
                     top.shapes(target).insert(text)
                 else:
-                    top.shapes(target).insert(shape.polygon.transformed(trans) if shape.is_polygon()
-                                              else shape.box.transformed(trans))
+                    top.shapes(target).insert(shape, trans)
     return out, top, names
 
 
@@ -93,11 +93,11 @@ def tile_ports(ports):
     return names + list(SUPPLIES)
 
 
-def spice(names, ports):
-    """Netlist of the four slices, each wired by its own port names."""
+def spice(ports, slices=SLICES):
+    """Netlist of the four slices, left and right in each row, each wired by its own port names."""
     lines = [f"* {CELL}: four abutting slices, written by python3 -m safnir.layout.tiles",
              f".subckt {CELL} {' '.join(tile_ports(ports))}"]
-    for index, name in enumerate(names):
+    for index, name in enumerate(slices * 2):
         row = index // 2
         nets = [port_name(net, index, row, ports) for net in ports]
         lines.append(f"x{index} {' '.join(nets)} {name}")
@@ -109,23 +109,31 @@ def main(argv=None):
     from .sar_bit import PORTS
 
     parser = argparse.ArgumentParser(prog="python3 -m safnir.layout.tiles")
-    parser.add_argument("left", help="GDS of the left slice")
-    parser.add_argument("right", help="GDS of the right slice, mirrored in the row")
-    parser.add_argument("--out", required=True, help="GDS file to write")
-    parser.add_argument("--spice", help="netlist file to write")
+    parser.add_argument("slices", nargs="*", help=f"GDS of {SLICES[0]} and of {SLICES[1]}, which is mirrored in the row")
+    parser.add_argument("--out", help="GDS file to write")
+    parser.add_argument("--spice", help="netlist file to write, from the slices' names alone")
     parser.add_argument("--kit", default="sky130")
     args = parser.parse_args(argv)
-    try:
-        layout, top, names = build(args.left, args.right, PORTS, args.kit)
-    except (LayoutError, t.KitError, OSError, RuntimeError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(args.out)
+    if bool(args.out) != bool(args.slices) or (args.slices and len(args.slices) != 2):
+        parser.error("give --out with the two slice GDS files")
+    if not args.out and not args.spice:
+        parser.error("give --out with the slices, or --spice")
+
     if args.spice:
-        Path(args.spice).write_text(spice(names, PORTS))
-    box = top.bbox()
-    print(f"{args.out}: {CELL} {box.width() * t.DBU:.3f} x {box.height() * t.DBU:.3f} um")
+        Path(args.spice).write_text(spice(PORTS))
+        print(f"{args.spice}: {CELL}, four slices")
+    if args.out:
+        try:
+            layout, top, names = build(*args.slices, PORTS, args.kit)
+            if tuple(names[:2]) != SLICES:
+                raise LayoutError(f"the slices are {', '.join(names[:2])}, not {', '.join(SLICES)}")
+        except (LayoutError, t.KitError, OSError, RuntimeError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+        layout.write(args.out)
+        box = top.bbox()
+        print(f"{args.out}: {CELL} {box.width() * t.DBU:.3f} x {box.height() * t.DBU:.3f} um")
     return 0
 
 

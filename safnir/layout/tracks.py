@@ -36,9 +36,10 @@ class Routing:
     """Pieces with their tracks, straps and met4 lines.
 
     tracks: level of each piece in its zone, counted from the zone's outer edge towards the
-    contact rows; levels past the zone's capacity lie between the contact rows. spans: x0, x1 of each piece's track. piece_of: the piece of each
-    routed column by (net, row, x). lines: x0, x1 of each net's met4 line, through lines whole.
-    levels: tracks used in each zone. width: the cell's, grown where straps need more room.
+    contact rows; levels past the zone's capacity lie between the contact rows. spans: x0, x1 of
+    each piece's track. piece_of: the piece of each routed column by (net, row, x). lines: x0, x1
+    of each net's met4 line, through lines whole. levels: tracks used in each zone. width: the
+    cell's, grown where straps need more room.
     """
 
     tracks: dict

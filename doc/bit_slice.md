@@ -203,7 +203,7 @@ The plan's table of master designs quotes, for an earlier schematic study with 1
 
 ### Tiling
 
-Each tap strip lies in a band symmetric about its centre line, with its rail, implant and well. The met4 lines keep 0.75 um from the cell's top and bottom and the met3 straps 0.56 um, except the straps that land on the vss rail, whose via stacks sit on the strip's centre line. A copy mirrored about a tap strip's centre line therefore shares the strip with the slice, and its straps and lines keep clear of the slice's. `python3 -m safnir.layout.tiles` puts `sar_bit` and, against its right side, `sar_bit_set` mirrored, into a row, and that row mirrored about the vdd tap strip above it. The clock and preset lines of each row run through both slices. The four slices are copied flat into one cell, `sar_bit_tiles`, whose ports are those of each slice numbered 0 to 3 (clock and preset numbered by row), and the same command writes its netlist, `cells/sar_bit_tiles.spice`. `signoff run signoff/sar_register.toml` runs DRC and LVS on it as a cell of its own. It is 97.2 by 15.79 um (1534.8 um2), or 383.7 um2 a slice.
+Each tap strip lies in a band symmetric about its centre line, with its rail, implant and well. The met4 lines keep 0.75 um from the cell's top and bottom and the met3 straps 0.56 um, except the straps that land on the vss rail, whose via stacks sit on the strip's centre line. A copy mirrored about a tap strip's centre line therefore shares the strip with the slice, and its straps and lines keep clear of the slice's. `python3 -m safnir.layout.tiles` puts `sar_bit` and, against its right side, `sar_bit_set` mirrored, into a row, and that row mirrored about the vdd tap strip above it. The clock and preset lines of each row run through both slices. The four slices are copied flat into one cell, `sar_bit_tiles`, whose ports are those of each slice numbered 0 to 3 (clock and preset numbered by row), and its netlist, `cells/sar_bit_tiles.spice`, is written by the same module from the two slices' names alone, in `make netlists`, so that LVS compares it with a layout it was not taken from. `signoff run signoff/sar_register.toml` runs DRC and LVS on it as a cell of its own. It is 97.2 by 15.79 um (1534.8 um2), or 383.7 um2 a slice.
 
 ### Area and delays before and after
 
