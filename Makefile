@@ -54,20 +54,32 @@ signoff: netlists layouts pictures
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # SLICE MISMATCH
-# Outside CI. Runs slice_late on the extracted sar_bit at tt and 0.55 V, sample k with seed k.
-# The sim's own exit status is ignored because a failed sample must still reach the report.
+# Outside CI, on the slices of the crossings configuration (wiring capacitance only) at tt and
+# 0.55 V: slice_late on sar_bit and slice_set on sar_bit_set, sample k with seed k, and the
+# first 90 samples of draw 2612, whose sample 26120090 lost its preset at review and is held as
+# a fixed case. signoff sim draws a seed's samples in order, so the case costs the whole 90.
+# The sims' own exit status is ignored because a failed sample must still reach the report.
 SEEDS ?= 200
 JOBS ?= 2
 MISMATCH := build/mismatch
+CASE_DRAW := 2612
+CASE_SAMPLES := 90
+CASE_SEED := 26120090
 
 slice-mismatch: netlists layouts
 	rm -rf $(MISMATCH) && mkdir -p $(MISMATCH)
-	signoff sim signoff/sar_bit_crossings.toml slice_late --corner tt_27c_0v55 --at vdd=0.55 --samples $(SEEDS) -j $(JOBS) --out $(MISMATCH)/sim > $(MISMATCH)/sim.log 2>&1; cat $(MISMATCH)/sim.log
-	$(PYTHON) -m safnir.mismatch $(MISMATCH)/sim --samples $(SEEDS) --log $(MISMATCH)/sim.log --report $(MISMATCH)/report.md
+	signoff sim signoff/sar_bit_crossings.toml slice_late slice_set --corner tt_27c_0v55 --at vdd=0.55 --samples $(SEEDS) -j $(JOBS) --out $(MISMATCH)/sim > $(MISMATCH)/sim.log 2>&1; cat $(MISMATCH)/sim.log
+	signoff sim signoff/sar_bit_crossings.toml slice_late --corner tt_27c_0v55 --at vdd=0.55 --samples $(CASE_SAMPLES) --seed $(CASE_DRAW) -j $(JOBS) --out $(MISMATCH)/case > $(MISMATCH)/case.log 2>&1; cat $(MISMATCH)/case.log
+	status=0; \
+	for bench in slice_late slice_set; do \
+	  $(PYTHON) -m safnir.mismatch $(MISMATCH)/sim --bench $$bench --samples $(SEEDS) --log $(MISMATCH)/sim.log --report $(MISMATCH)/$$bench.md || status=1; \
+	done; \
+	$(PYTHON) -m safnir.mismatch $(MISMATCH)/case --bench slice_late --samples $(CASE_SAMPLES) --case $(CASE_SEED) --log $(MISMATCH)/case.log --report $(MISMATCH)/case.md || status=1; \
+	exit $$status
 
-# WRITE AGAINST KEEPER
-# Outside CI. DC currents of the master write path and of one keeper stack at each locked
-# corner and crossing, from the kit's combined corner sections.
+# WRITE AND PRESET AGAINST KEEPER AND RESTORE
+# Outside CI. DC currents of the master write path, the preset stack, one keeper stack and one
+# restore device at each locked corner and crossing, from the kit's combined corner sections.
 RATIO := build/write_ratio
 size = $(shell $(PYTHON) -c 'import sys, tomllib; group = tomllib.load(open("sizes/sar_register.toml", "rb"))["sar_bit"][sys.argv[1]]; print("w=%g l=%g" % (group["w"], group["l"]))' $(1))
 RATIO_POINTS := tt:0.6:27 ss:0.6:27 ff:0.6:27 tt:0.55:27 ss:0.55:0 ff:0.55:70 sf:0.55:0 fs:0.55:27 fs:0.6:0 sf:0.6:27 fs:0.6:27
@@ -80,10 +92,11 @@ write-ratio:
 	  sed -e "s|@LIB@|$(PDK_ROOT)/$(PDK)/libs.tech/combined|g" -e "s|@CORNER@|$$corner|g" \
 	      -e "s|@VDD@|$$vdd|" -e "s|@TEMP@|$$temp|" -e "s|@SELECT_N@|$(call size,select_n)|" \
 	      -e "s|@MASTER_GATE_N@|$(call size,master_gate_n)|" -e "s|@HOLD@|$(call size,hold)|" \
-	      -e "s|@MASTER_WEAK@|$(call size,master_weak)|" benches/studies/write_ratio.sp > $$deck; \
-	  test $$(grep -c ' w=[0-9.]* l=[0-9.]*$$' $$deck) -eq 7 || { echo "$$deck: device sizes missing" >&2; exit 1; }; \
+	      -e "s|@MASTER_WEAK@|$(call size,master_weak)|" -e "s|@PRESET_PULL@|$(call size,preset_pull)|" \
+	      -e "s|@MASTER_RESTORE@|$(call size,master_restore)|" benches/studies/write_ratio.sp > $$deck; \
+	  test $$(grep -c ' w=[0-9.]* l=[0-9.]*$$' $$deck) -eq 11 || { echo "$$deck: device sizes missing" >&2; exit 1; }; \
 	  ngspice -b $$deck > $${deck%.sp}.out 2>&1 || exit 1; \
-	  printf '%s %s V %s C: ' $$corner $$vdd $$temp; grep -E '^(write_na|keeper_na|ratio) =' $${deck%.sp}.out | tr '\n' ' '; echo; \
+	  printf '%s %s V %s C: ' $$corner $$vdd $$temp; grep -E '^(write_na|keeper_na|ratio|preset_na|restore_na|preset_keeper_ratio|preset_restore_ratio) =' $${deck%.sp}.out | tr '\n' ' '; echo; \
 	done > $(RATIO)/table.txt; status=$$?; cat $(RATIO)/table.txt; exit $$status
 
 # STATIC-MASTER STUDY

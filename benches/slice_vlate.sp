@@ -40,7 +40,9 @@ cbn b_n 0 20f
 
 .control
 set num_threads=1
-tran 1n 15.2u
+* The largest internal step is set to 5 ns, checked against a 1 ns run. ngspice otherwise
+* caps the step at the print step, and a 1 ns step spends most of the run in idle half periods.
+tran 5n 15.2u 0 5n
 wrdata slice.txt v(vdd) v(clk) v(preset_n) v(nz) v(cmp) v(b_up) v(b) v(b_n) v(xdut.xff.mt) v(xdut.xff.mf)
 .endc
 .end

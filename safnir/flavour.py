@@ -4,8 +4,8 @@ from fnmatch import fnmatchcase
 
 # Low-threshold devices only on the clock-to-Q path; every other group is standard.
 CLOCK_TO_Q_GROUPS = (
-    "clock_*", "gate_*", "master_latch_*", "master_header", "master_restore", "master_weak", "master_delay_p",
-    "master_buffer_*",
+    "clock_*", "gate_*", "master_latch_*", "master_header", "master_restore", "master_weak", "master_cut",
+    "master_delay_p", "master_buffer_*",
     "slave_gate_*", "slave_latch_*", "slave_footer", "driver_*",
 )
 MODELS = {

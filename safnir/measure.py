@@ -29,6 +29,7 @@ class Capture:
     capture_s: float | None
     clock_to_q_s: float | None
     slack_s: float | None
+    preset_s: float | None = None
 
 
 # WAVEFORM FILES
@@ -77,18 +78,26 @@ def logic_at(waves, name, when, vdd):
 
 
 def settle_time(waves, names_and_targets, start, stop, vdd):
-    """First time from which every wave stays inside its band around its target until `stop`."""
+    """First time from which every wave stays inside its band around its target until `stop`.
+
+    The entry into the band is interpolated between time points, so that the figure does not
+    move with the simulator's step.
+    """
     time = waves["time"]
-    window = (time >= start) & (time <= stop)
-    outside = np.zeros(int(window.sum()), dtype=bool)
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    settled = start
     for name, target in names_and_targets:
-        outside |= np.abs(waves[name][window] - target) > SETTLE_BAND * vdd
-    if not outside.any():
-        return start
-    last = np.nonzero(outside)[0][-1]
-    if last + 1 >= outside.size:
-        return math.inf
-    return float(time[window][last + 1])
+        excess = np.abs(np.interp(points, time, waves[name]) - target) - SETTLE_BAND * vdd
+        outside = np.nonzero(excess > 0)[0]
+        if not outside.size:
+            continue
+        last = outside[-1]
+        if last + 1 >= points.size:
+            return math.inf
+        share = excess[last] / (excess[last] - excess[last + 1])
+        settled = max(settled, float(points[last] + share * (points[last + 1] - points[last])))
+    return settled
 
 
 # SLICE BENCH
@@ -128,6 +137,9 @@ def slice_captures(waves, preset_value=0):
             expected = model = preset_value
             kind = "preset"
             capture = slack = None
+            preset, settled = _preset_time(waves, rises, falls, edge, preset_value, vdd)
+            if not settled:
+                got = -1
         elif model is None:
             continue
         else:
@@ -151,7 +163,8 @@ def slice_captures(waves, preset_value=0):
             later = crossings(time, waves["b"], half, bool(got))
             later = later[later > edge]
             clock_to_q = float(later[0] - edge) if later.size else math.inf
-        captures.append(Capture(edge, kind, expected, got, capture, clock_to_q, slack))
+        captures.append(Capture(edge, kind, expected, got, capture, clock_to_q, slack,
+                                preset if kind == "preset" else None))
     return captures
 
 
@@ -170,6 +183,31 @@ def _capture_start(waves, falls, edge, kind, vdd):
     if changes.size:
         start = float(changes.max())
     return start
+
+
+def _preset_time(waves, rises, falls, edge, preset_value, vdd):
+    """Time from the start of the first low clock phase under this preset to the master settled on it.
+
+    The preset must hold from within that phase to its rising edge. A preset that is undone, or
+    that only completes in a later phase, is held to the whole phase and counts as lost.
+    """
+    time = waves["time"]
+    asserted = crossings(time, waves["preset_n"], vdd / 2, False)
+    asserted = asserted[asserted < edge]
+    began = float(asserted[-1]) if asserted.size else float(time[0])
+
+    closing = rises[rises > began]
+    if not closing.size:
+        raise MeasureError(f"no rising clock edge after the preset at {began * 1e6:.3f} us")
+    stop = float(closing[0])
+    opened = falls[falls < stop]
+    low_from = float(opened[-1]) if opened.size else float(time[0])
+    start = max(began, low_from)
+    if not np.any((time > start) & (time < stop)):
+        raise MeasureError(f"no waveform samples in the preset phase at {start * 1e6:.3f} us")
+
+    settled = settle_time(waves, _master_targets(preset_value, vdd), start, stop, vdd)
+    return min(settled, stop) - start, settled <= stop
 
 
 def _master_targets(expected, vdd):
@@ -208,10 +246,12 @@ def slice_figures(captures):
     capture_times = [capture.capture_s for capture in captures if capture.capture_s is not None]
     delays = [capture.clock_to_q_s for capture in captures if capture.clock_to_q_s is not None]
     slacks = [capture.slack_s for capture in captures if capture.slack_s is not None]
+    presets = [capture.preset_s for capture in captures if capture.preset_s is not None]
     figures = {"capture_ok": int(correct), "capture_ns": max(capture_times) * 1e9}
     if delays:
         figures["clock_to_q_ns"] = max(delays) * 1e9
     figures["slack_ns"] = min(slacks) * 1e9
+    figures["preset_ns"] = max(presets) * 1e9
     return figures
 
 
@@ -237,7 +277,7 @@ def main(argv=None):
         for capture in captures:
             print(f"* {capture.edge * 1e6:8.3f} us {capture.kind:7s} expected {capture.expected} got {capture.got}"
                   f" capture {_ns(capture.capture_s)} clock-to-q {_ns(capture.clock_to_q_s)}"
-                  f" slack {_ns(capture.slack_s)}")
+                  f" slack {_ns(capture.slack_s)} preset {_ns(capture.preset_s)}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

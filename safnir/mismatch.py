@@ -6,8 +6,17 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-BOUND_NS = 480.0
 SIGMAS = 4.5
+FIGURES = ("capture_ns", "preset_ns")
+
+# BOUNDS PER BENCH
+# slice_late times its comparator captures from the comparator change 70 ns after the falling
+# edge, which leaves 420 ns before the rising edge.
+BOUNDS_NS = {
+    "slice": {"capture_ns": 480.0, "preset_ns": 480.0},
+    "slice_set": {"capture_ns": 480.0, "preset_ns": 480.0},
+    "slice_late": {"capture_ns": 420.0, "preset_ns": 480.0},
+}
 
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
 SEED_LINE = re.compile(r"^\.options?\b.*?\bseed\s*=\s*(\S+)", re.IGNORECASE)
@@ -18,44 +27,66 @@ class MismatchError(ValueError):
     pass
 
 
+def bench_bounds(bench):
+    if bench not in BOUNDS_NS:
+        raise MismatchError(f"bench {bench} has no bounds, known benches are {', '.join(sorted(BOUNDS_NS))}")
+    return BOUNDS_NS[bench]
+
+
 @dataclass
 class Sample:
     seed: int
     figures: dict
     notes: list = field(default_factory=list)
 
-    @property
-    def capture_ns(self):
-        value = self.figures.get("capture_ns")
+    def value(self, name):
+        value = self.figures.get(name)
         return value if value is not None and math.isfinite(value) else None
 
     def failure(self):
+        if not self.figures:
+            return "no figures"
+        problems = []
         if "capture_ok" not in self.figures:
-            return "no capture_ok figure"
-        if self.figures["capture_ok"] != 1:
-            return f"capture_ok = {self.figures['capture_ok']:g}"
-        if self.capture_ns is None:
-            return "no finite capture_ns figure"
-        return None
+            problems.append("no capture_ok figure")
+        elif self.figures["capture_ok"] != 1:
+            problems.append(f"capture_ok = {self.figures['capture_ok']:g}")
+        for name in FIGURES:
+            if name not in self.figures:
+                problems.append(f"no {name} figure")
+            elif self.value(name) is None:
+                problems.append(f"{name} = {self.figures[name]:g}")
+        return ", ".join(problems) or None
+
+
+@dataclass
+class Figure:
+    name: str
+    bound_ns: float
+    measured: list
+    mean_ns: float | None
+    sigma_ns: float | None
+    tail_ns: float | None     # mean plus SIGMAS sigma
+    worst: Sample | None
+
+    @property
+    def within(self):
+        return self.tail_ns is not None and self.tail_ns <= self.bound_ns
 
 
 @dataclass
 class Summary:
     samples: list
     failing: list
-    measured: list
-    mean_ns: float | None
-    sigma_ns: float | None
-    bound_ns: float | None
-    worst: Sample | None
-
-    @property
-    def within(self):
-        return self.bound_ns is not None and self.bound_ns <= BOUND_NS
+    figures: dict
+    cases: list
 
     @property
     def met(self):
-        return self.within and not self.failing and len(self.measured) == len(self.samples)
+        complete = all(len(figure.measured) == len(self.samples) for figure in self.figures.values())
+        within = all(figure.within for figure in self.figures.values())
+        cases = not any(case.failure() for case in self.cases)
+        return complete and within and cases and not self.failing
 
 
 # FILES THAT SIGNOFF WROTE
@@ -137,7 +168,7 @@ def read_samples(out, bench, samples, log):
 
     # a post that failed after printing its figures is seen only in signoff's own line
     failed = failed_runs(log, bench, samples)
-    unfinished = sum(1 for sample in found if "capture_ok" not in sample.figures or "capture_ns" not in sample.figures)
+    unfinished = sum(1 for sample in found if any(name not in sample.figures for name in ("capture_ok",) + FIGURES))
     if failed > unfinished:
         raise MismatchError(f"{log}: signoff counts {failed} failed runs, but only {unfinished} samples lack figures")
     return sorted(found, key=lambda sample: sample.seed)
@@ -145,42 +176,77 @@ def read_samples(out, bench, samples, log):
 
 # STATISTICS
 
-def summarize(samples):
-    failing = [sample for sample in samples if sample.failure()]
-    measured = [sample for sample in samples if sample.capture_ns is not None]
-    values = [sample.capture_ns for sample in measured]
+def select_cases(samples, seeds):
+    by_seed = {sample.seed: sample for sample in samples}
+    missing = [str(seed) for seed in seeds if seed not in by_seed]
+    if missing:
+        raise MismatchError("case seeds not among the samples read: " + ", ".join(missing))
+    return [by_seed[seed] for seed in dict.fromkeys(seeds)]
 
-    mean = sigma = bound = worst = None
+
+def summarize_figure(samples, name, bound_ns):
+    measured = [sample for sample in samples if sample.value(name) is not None]
+    values = [sample.value(name) for sample in measured]
+
+    mean = sigma = tail = worst = None
     if len(values) >= 2:
         mean = statistics.fmean(values)
         sigma = statistics.stdev(values)
-        bound = mean + SIGMAS * sigma
+        tail = mean + SIGMAS * sigma
     if measured:
-        worst = max(measured, key=lambda sample: sample.capture_ns)
-    return Summary(samples, failing, measured, mean, sigma, bound, worst)
+        worst = max(measured, key=lambda sample: sample.value(name))
+    return Figure(name, bound_ns, measured, mean, sigma, tail, worst)
+
+
+def summarize(samples, bounds, cases=()):
+    failing = [sample for sample in samples if sample.failure()]
+    figures = {name: summarize_figure(samples, name, bounds[name]) for name in FIGURES}
+    return Summary(samples, failing, figures, list(cases))
 
 
 # REPORT
 
 def _ns(value):
-    return "none" if value is None else f"{value:.1f} ns"
+    if value is None:
+        return "none"
+    return f"{value:.1f} ns" if math.isfinite(value) else f"{value:g}"
+
+
+def _count(value):
+    return "none" if value is None else f"{value:g}"
 
 
 def _seeds(samples):
     if not samples:
         return "none"
-    return f"{len(samples)}, seeds " + ", ".join(str(sample.seed) for sample in samples)
+    label = "seed" if len(samples) == 1 else "seeds"
+    return f"{len(samples)}, {label} " + ", ".join(str(sample.seed) for sample in samples)
 
 
-def _within(summary):
-    if summary.bound_ns is None:
+def _within(figure):
+    if figure.tail_ns is None:
         return "not computed"
-    return "yes" if summary.within else "no"
+    return "yes" if figure.within else "no"
+
+
+def _worst(figure):
+    if figure.worst is None:
+        return "none measured"
+    return f"seed {figure.worst.seed}, {_ns(figure.worst.value(figure.name))}"
+
+
+def _row(label, cells):
+    return f"| {label} | " + " | ".join(cells) + " |"
+
+
+def _values(sample):
+    return [_count(sample.figures.get("capture_ok"))] + [_ns(sample.figures.get(name)) for name in FIGURES]
 
 
 def report(summary, bench):
     samples = summary.samples
     seeds = [sample.seed for sample in samples]
+    figures = list(summary.figures.values())
     lines = [
         f"# Slice mismatch, {bench}",
         "",
@@ -188,25 +254,29 @@ def report(summary, bench):
         "|---|---|",
         f"| Samples | {len(samples)}, seeds {min(seeds)} to {max(seeds)} |",
         f"| Failing samples | {_seeds(summary.failing)} |",
-        f"| capture_ns mean | {_ns(summary.mean_ns)} |",
-        f"| capture_ns standard deviation (n-1) | {_ns(summary.sigma_ns)} |",
-        f"| Mean plus {SIGMAS:g} sigma | {_ns(summary.bound_ns)} |",
-        f"| Within {BOUND_NS:g} ns | {_within(summary)} |",
+        "",
+        _row("Figure", [figure.name for figure in figures]),
+        "|---" * (len(figures) + 1) + "|",
+        _row("Mean", [_ns(figure.mean_ns) for figure in figures]),
+        _row("Standard deviation (n-1)", [_ns(figure.sigma_ns) for figure in figures]),
+        _row(f"Mean plus {SIGMAS:g} sigma", [_ns(figure.tail_ns) for figure in figures]),
+        _row("Bound", [f"{figure.bound_ns:g} ns" for figure in figures]),
+        _row("Within bound", [_within(figure) for figure in figures]),
+        _row("Worst measured sample", [_worst(figure) for figure in figures]),
+        _row("Samples measured", [f"{len(figure.measured)} of {len(samples)}" for figure in figures]),
     ]
-    if summary.worst is not None:
-        lines.append(f"| Worst sample | seed {summary.worst.seed}, {_ns(summary.worst.capture_ns)} |")
-    else:
-        lines.append("| Worst sample | none measured |")
-    if len(summary.measured) != len(samples):
-        lines.append(f"| Samples with a capture time | {len(summary.measured)} of {len(samples)} |")
+
+    if summary.cases:
+        lines += ["", "| Case seed | capture_ok | " + " | ".join(FIGURES) + " | Result |",
+                  "|---" * (len(FIGURES) + 3) + "|"]
+        for sample in summary.cases:
+            lines.append(_row(str(sample.seed), _values(sample) + [sample.failure() or "pass"]))
 
     if summary.failing:
-        lines += ["", "| Seed | capture_ok | capture_ns | Failure | Notes |", "|---|---|---|---|---|"]
+        lines += ["", "| Seed | capture_ok | " + " | ".join(FIGURES) + " | Failure | Notes |",
+                  "|---" * (len(FIGURES) + 4) + "|"]
         for sample in summary.failing:
-            capture_ok = sample.figures.get("capture_ok")
-            lines.append(f"| {sample.seed} | {'none' if capture_ok is None else f'{capture_ok:g}'}"
-                         f" | {_ns(sample.figures.get('capture_ns'))} | {sample.failure()}"
-                         f" | {'; '.join(sample.notes)} |")
+            lines.append(_row(str(sample.seed), _values(sample) + [sample.failure(), "; ".join(sample.notes)]))
 
     lines += ["", f"Result: {'met' if summary.met else 'not met'}", ""]
     return "\n".join(lines)
@@ -220,18 +290,21 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, required=True)
     parser.add_argument("--log", type=Path, required=True, help="what signoff sim printed")
     parser.add_argument("--bench", default="slice_late")
+    parser.add_argument("--case", type=int, action="append", default=[], metavar="SEED",
+                        help="a seed that must be among the samples and pass, listed on its own")
     parser.add_argument("--report", type=Path)
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.samples < 2:
             raise MismatchError("at least two samples are needed for a standard deviation")
+        bounds = bench_bounds(arguments.bench)
         samples = read_samples(arguments.out, arguments.bench, arguments.samples, arguments.log)
+        summary = summarize(samples, bounds, select_cases(samples, arguments.case))
     except MismatchError as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 2
 
-    summary = summarize(samples)
     text = report(summary, arguments.bench)
     if arguments.report:
         arguments.report.parent.mkdir(parents=True, exist_ok=True)

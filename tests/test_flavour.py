@@ -18,7 +18,7 @@ PLVT = "sky130_fd_pr__pfet_01v8_lvt"
 # GROUPS
 @pytest.mark.parametrize("group", [
     "clock_n", "clock_p", "gate_n", "gate_p", "master_latch_n", "master_latch_p", "master_header",
-    "master_restore", "master_weak", "master_delay_p", "master_buffer_n", "master_buffer_p", "slave_gate_n", "slave_gate_p",
+    "master_restore", "master_weak", "master_cut", "master_delay_p", "master_buffer_n", "master_buffer_p", "slave_gate_n", "slave_gate_p",
     "slave_latch_n", "slave_latch_p", "slave_footer", "driver_n", "driver_p",
 ])
 def test_clock_to_q_groups(group):
@@ -27,7 +27,7 @@ def test_clock_to_q_groups(group):
 
 @pytest.mark.parametrize("group", [
     "select_n", "select_p", "cmp_pull", "master_gate_n", "master_gate_p", "hold",
-    "preset_pull", "restore_trigger",
+    "preset_pull", "restore_trigger", "restore_enable",
 ])
 def test_standard_groups(group):
     assert not on_clock_to_q(group)

@@ -28,10 +28,13 @@ def steps(time, start, changes, edge=10e-9):
     return pwl(time, points)
 
 
-def synthetic(capture_delays=None, b_delays=None, final_levels=None, schedule=SCHEDULE, cell_bits=None):
+def synthetic(capture_delays=None, b_delays=None, final_levels=None, schedule=SCHEDULE, cell_bits=None,
+              power_up_ramp=None):
     """Waves of a correct slice: master rails ramp linearly for `capture_delays[k]` after the data change.
 
     `cell_bits[k]` overrides the bit that the cell takes in period k, for a lost or wrong write.
+    Period 11 is the second preset, from a stored one. With `power_up_ramp` the true rail starts
+    high and the first preset ramps it to zero over that time from t = 0.
     """
     stop = 15.2e-6
     time = np.arange(0, stop + STEP / 2, STEP)
@@ -53,7 +56,7 @@ def synthetic(capture_delays=None, b_delays=None, final_levels=None, schedule=SC
 
     bit = 0
     b_points = [(0.0, 0.0)]
-    mt_points = [(0.0, 0.0)]
+    mt_points = [(0.0, 0.0)] if power_up_ramp is None else [(0.0, VDD), (power_up_ramp, 0.0)]
     for k in range(15):
         edge = 0.505e-6 + k * 1e-6
         period = k - 2
@@ -271,5 +274,87 @@ def test_command_line_prints_the_slack(tmp_path, capsys):
     np.savetxt(tmp_path / "slice.txt", np.column_stack(columns))
     assert measure.main(["slice", "--dir", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == {"capture_ok", "capture_ns", "clock_to_q_ns", "slack_ns"}
+    assert set(printed) == {"capture_ok", "capture_ns", "clock_to_q_ns", "slack_ns", "preset_ns"}
     assert float(printed["slack_ns"]) == pytest.approx(220, abs=1.0)
+
+
+# PRESET TIME
+
+def preset_figures(waves):
+    captures = measure.slice_captures(waves)
+    return [capture.preset_s for capture in captures if capture.kind == "preset"], measure.slice_figures(captures)
+
+
+def ramp_for_preset(preset):
+    """Ramp time of the second preset for a preset time `preset` (the phase opens at 13.005 us, the ramp at 13.015 us)."""
+    return (preset - 10e-9) / 0.9
+
+
+def test_preset_time_is_worked_by_hand():
+    # The clock and preset_n cross mid-supply together at 13.005 us. The true rail falls from
+    # 13.015 us over 300 ns and enters its band 270 ns later, so the preset takes 280 ns.
+    # The power-up preset starts settled and takes nothing.
+    presets, figures = preset_figures(synthetic(capture_delays={11: 300e-9}))
+    assert presets[0] == pytest.approx(0.0, abs=1e-12)
+    assert presets[1] == pytest.approx(280e-9, abs=1e-9)
+    assert figures["preset_ns"] == pytest.approx(280, abs=1.0)
+    assert figures["capture_ok"] == 1
+
+
+def test_preset_just_before_its_edge_holds():
+    presets, figures = preset_figures(synthetic(capture_delays={11: ramp_for_preset(499e-9)}))
+    assert figures["preset_ns"] == pytest.approx(499, abs=0.5)
+    assert figures["capture_ok"] == 1
+
+
+def test_preset_just_after_its_edge_is_lost():
+    # The rail settles 1 ns after the first rising edge under preset, so the preset only completes
+    # in its second low phase, and b is still read as zero.
+    presets, figures = preset_figures(synthetic(capture_delays={11: ramp_for_preset(501e-9)}))
+    assert figures["preset_ns"] == pytest.approx(500, abs=0.5)
+    assert figures["capture_ok"] == 0
+
+
+def test_preset_undone_before_its_edge_is_lost():
+    # As in mismatch seed 26120090: the true rail falls into its band and then returns high while
+    # the preset is still asserted.
+    waves = synthetic(capture_delays={11: 200e-9})
+    back = (waves["time"] > 13.30e-6) & (waves["time"] < 13.60e-6)
+    waves["mt"] = np.where(back, VDD, waves["mt"])
+    waves["mf"] = VDD - waves["mt"]
+    presets, figures = preset_figures(waves)
+    assert figures["preset_ns"] == pytest.approx(500, abs=0.5)
+    assert figures["capture_ok"] == 0
+
+
+@pytest.mark.parametrize("power_up, second", [(300e-9, 200e-9), (200e-9, 300e-9)])
+def test_worst_preset_is_taken_in_either_order(power_up, second):
+    presets, figures = preset_figures(synthetic(capture_delays={11: second}, power_up_ramp=power_up))
+    assert presets[0] == pytest.approx(0.9 * power_up, abs=1e-9)
+    assert presets[1] == pytest.approx(10e-9 + 0.9 * second, abs=1e-9)
+    assert figures["preset_ns"] == pytest.approx(max(presets) * 1e9, abs=1e-6)
+    assert figures["preset_ns"] == pytest.approx(270 if power_up > second else 280, abs=1.0)
+
+
+@pytest.mark.xfail(reason="a run that ends before the last preset's counted edge drops that preset without an error", strict=True)
+def test_run_that_ends_under_preset_fails():
+    waves = synthetic()
+    keep = waves["time"] < 13.3e-6
+    waves = {name: wave[keep] for name, wave in waves.items()}
+    with pytest.raises(measure.MeasureError):
+        measure.slice_figures(measure.slice_captures(waves))
+
+
+# STEP OF THE SIMULATOR
+
+def test_settle_time_does_not_move_with_the_step():
+    # The same ramp sampled every 0.5 ns and every 20 ns, with the band entry between time points.
+    fine = synthetic(capture_delays={0: 200e-9})
+    coarse_time = np.union1d(np.arange(0, fine["time"][-1], 20e-9), [fine["time"][-1]])
+    coarse = {name: np.interp(coarse_time, fine["time"], wave) for name, wave in fine.items()}
+    coarse["time"] = coarse_time
+    start, stop = 2.015e-6, 2.505e-6
+    targets = [("mt", VDD), ("mf", 0.0)]
+    assert measure.settle_time(coarse, targets, start, stop, VDD) == pytest.approx(
+        measure.settle_time(fine, targets, start, stop, VDD), abs=0.2e-9)
+    assert measure.settle_time(fine, targets, start, stop, VDD) == pytest.approx(start + 180e-9, abs=0.2e-9)

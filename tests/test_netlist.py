@@ -70,12 +70,14 @@ xmcf mvf mfd vdd plvt master_restore
 xmwt1 mvt vss wt1 plvt master_weak
 xmwt2 wt1 vss wt2 plvt master_weak
 xmwt3 wt2 vss wt3 plvt master_weak
-xmwt4 wt3 vss vdd plvt master_weak
+xmwt4 wt3 vss wt4 plvt master_weak
+xmkt wt4 mgb vdd plvt master_cut
 xmwf1 mvf vss wf1 plvt master_weak
 xmwf2 wf1 vss wf2 plvt master_weak
 xmwf3 wf2 vss wf3 plvt master_weak
 xmwf4 wf3 vss vdd plvt master_weak
-xdtn mtd mfb vss n restore_trigger
+xdtn mtd mfb te n restore_trigger
+xdte te preset_n vss n restore_enable
 xdtp mtd mfb vdd plvt master_delay_p
 xdfn mfd mtb vss n restore_trigger
 xdfp mfd mtb vdd plvt master_delay_p
@@ -121,10 +123,10 @@ SWAP_DEVICES = dict(pair for a, b in [
     ("xmht", "xmhf"), ("xmct", "xmcf"), ("xmwt1", "xmwf1"), ("xmwt2", "xmwf2"), ("xmwt3", "xmwf3"),
     ("xmwt4", "xmwf4"), ("xdtn", "xdfn"), ("xdtp", "xdfp"), ("xbtn", "xbfn"), ("xbtp", "xbfp"),
     ("xsgnt", "xsgnf"), ("xsgpt", "xsgpf"), ("xsln1", "xsln2"), ("xslp1", "xslp2"), ("xdbn", "xdnn"),
-    ("xdbp", "xdnp")] for pair in ((a, b), (b, a)))
+    ("xdbp", "xdnp"), ("xmkt", "xmkf"), ("xdte", "xdfe")] for pair in ((a, b), (b, a)))
 SWAP_NETS = dict(pair for a, b in [
     ("mt", "mf"), ("yt", "yf"), ("mvt", "mvf"), ("mtd", "mfd"), ("mtb", "mfb"), ("st", "sf"),
-    ("wt1", "wf1"), ("wt2", "wf2"), ("wt3", "wf3")] for pair in ((a, b), (b, a)))
+    ("wt1", "wf1"), ("wt2", "wf2"), ("wt3", "wf3"), ("wt4", "wf4"), ("te", "fe")] for pair in ((a, b), (b, a)))
 
 
 @pytest.fixture(scope="module")
@@ -397,7 +399,7 @@ def test_devices_match_table_and_sizes(generated):
     _, devices = generated
     rows = {row[0]: row for row in flat_rows(devices)}
 
-    assert len(devices) == len(rows) == len(EXPECTED) == 68
+    assert len(devices) == len(rows) == len(EXPECTED) == 70
     for name, drain, gate, source, kind, group in EXPECTED:
         body = "vss" if kind.startswith("n") else "vdd"
         assert rows[name][1:6] == [drain, gate, source, body, MODELS[kind]], name
@@ -408,7 +410,12 @@ def test_devices_match_table_and_sizes(generated):
 def test_set_variant_is_the_flip_flop_with_crossed_rails(generated_set):
     _, devices = generated_set
     expected = {row[0]: row[1:4] for row in EXPECTED}
+
+    # the keeper cut and the restore enable stay with the preset rail, the slice's false rail here
     expected["xpd1"] = ["mf", "hg", "p1"]
+    del expected["xmkt"], expected["xdte"]
+    expected.update(xmwt4=["wt3", "vss", "vdd"], xmwf4=["wf3", "vss", "wf4"], xmkf=["wf4", "mgb", "vdd"],
+                    xdtn=["mtd", "mfb", "vss"], xdfn=["mfd", "mtb", "fe"], xdfe=["fe", "preset_n", "vss"])
     for device in devices:
         inner = device.name.startswith("xff.")
         name = SWAP_DEVICES.get(leaf(device.name), leaf(device.name)) if inner else leaf(device.name)

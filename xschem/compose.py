@@ -235,7 +235,7 @@ def slave():
 def flip_flop():
     f = Sheet()
     f.text(-900, -1000, "D flip-flop: the master is transparent while clk is low and en and preset_n are high", 0.4)
-    f.text(-900, -700, "Master, true rail (preset pulls it low)", 0.3)
+    f.text(-900, -700, "Master, true rail (preset pulls it low; its keeper and restore are off during preset)", 0.3)
     f.text(-900, 200, "Master, false rail", 0.3)
     f.text(-900, 880, "Clock and master-gate control", 0.3)
     for row, (rail, other, pin, name_tg, name_pg, yname, hold, sup, header, restore, keep, wk, delay_p, delay_n, dnet, bufp, bufn, bnet, latp, latn) in enumerate((
@@ -272,11 +272,23 @@ def flip_flop():
             y = -680 - 100 * k + dy
             f.wire((520, y - 30), (520, y - 70))
             f.wlabel(520, y - 50, f"{wk}{k + 1}", 0, 1)
-        f.wire((520, -1010 + dy), (520, -1030 + dy)); f.label(520, -1030 + dy, "vdd", 3, 0)
+        if row == 0:
+            # the preset rail's keeper opens while preset_n is low
+            f.mos("xmkt", "plvt", "master_cut", 500, -1080 + dy); f.gate(500, -1080 + dy, "mgb")
+            f.wire((520, -1010 + dy), (520, -1050 + dy)); f.wlabel(520, -1030 + dy, "wt4", 0, 1)
+            f.wire((520, -1110 + dy), (520, -1130 + dy)); f.label(520, -1130 + dy, "vdd", 3, 0)
+        else:
+            f.wire((520, -1010 + dy), (520, -1030 + dy)); f.label(520, -1030 + dy, "vdd", 3, 0)
         # master buffer and restore delay
         inp, out = f.inverter(bufp, "plvt", "master_buffer_p", bufn, "nlvt", "master_buffer_n", 1000, -500 + dy)
         f.wire(out, (1160, -450 + dy))
-        inp, out = f.inverter(delay_p, "plvt", "master_delay_p", delay_n, "n", "restore_trigger", 1260, -800 + dy)
+        inp, out = f.inverter(delay_p, "plvt", "master_delay_p", delay_n, "n", "restore_trigger", 1260, -800 + dy,
+                              ground=None if row == 0 else "vss")
+        if row == 0:
+            # the preset rail's restore trigger is off while preset_n is low
+            f.wire((1280, -670 + dy), (1280, -640 + dy)); f.wlabel(1280, -655 + dy, "te", 0, 1)
+            f.mos("xdte", "n", "restore_enable", 1260, -610 + dy); f.gate(1260, -610 + dy, "preset_n")
+            f.wire((1280, -580 + dy), (1280, -560 + dy)); f.label(1280, -560 + dy, "vss", 1, 0)
         f.wire((1160, -450 + dy), (1160, -750 + dy)); f.wire((1160, -750 + dy), inp)
         f.wire(out, (1320, -750 + dy)); f.label(1320, -750 + dy, dnet, 0, 1)
         f.wlabel(1400, -450 + dy, bnet)

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {D flip-flop: the master is transparent while clk is low and en and preset_n are high} -900 -1000 0 0 0.4 0.4 {}
-T {Master, true rail (preset pulls it low)} -900 -700 0 0 0.3 0.3 {}
+T {Master, true rail (preset pulls it low; its keeper and restore are off during preset)} -900 -700 0 0 0.3 0.3 {}
 T {Master, false rail} -900 200 0 0 0.3 0.3 {}
 T {Clock and master-gate control} -900 880 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -1000 -150 0 0 {name=p1 lab=d}
@@ -209,8 +209,21 @@ N 520 -810 520 -850 {}
 C {devices/lab_wire.sym} 520 -830 0 1 {name=l21 lab=wt2}
 N 520 -910 520 -950 {}
 C {devices/lab_wire.sym} 520 -930 0 1 {name=l22 lab=wt3}
-N 520 -1010 520 -1030 {}
-C {devices/lab_pin.sym} 520 -1030 3 0 {name=l23 lab=vdd}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 500 -1080 0 0 {name=xmkt
+W=w_master_cut
+L=l_master_cut
+body=vdd
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=""
+}
+N 480 -1080 460 -1080 {}
+C {devices/lab_pin.sym} 460 -1080 0 0 {name=l23 lab=mgb}
+N 520 -1010 520 -1050 {}
+C {devices/lab_wire.sym} 520 -1030 0 1 {name=l24 lab=wt4}
+N 520 -1110 520 -1130 {}
+C {devices/lab_pin.sym} 520 -1130 3 0 {name=l25 lab=vdd}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1000 -500 0 0 {name=xbfp
 W=w_master_buffer_p
 L=l_master_buffer_p
@@ -236,9 +249,9 @@ N 960 -500 960 -450 {}
 N 960 -450 960 -400 {}
 N 960 -400 980 -400 {}
 N 1020 -530 1020 -550 {}
-C {devices/lab_pin.sym} 1020 -550 3 0 {name=l24 lab=vdd}
+C {devices/lab_pin.sym} 1020 -550 3 0 {name=l26 lab=vdd}
 N 1020 -370 1020 -350 {}
-C {devices/lab_pin.sym} 1020 -350 1 0 {name=l25 lab=vss}
+C {devices/lab_pin.sym} 1020 -350 1 0 {name=l27 lab=vss}
 N 1020 -450 1160 -450 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1260 -800 0 0 {name=xdtp
 W=w_master_delay_p
@@ -265,14 +278,27 @@ N 1220 -800 1220 -750 {}
 N 1220 -750 1220 -700 {}
 N 1220 -700 1240 -700 {}
 N 1280 -830 1280 -850 {}
-C {devices/lab_pin.sym} 1280 -850 3 0 {name=l26 lab=vdd}
-N 1280 -670 1280 -650 {}
-C {devices/lab_pin.sym} 1280 -650 1 0 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 1280 -850 3 0 {name=l28 lab=vdd}
+N 1280 -670 1280 -640 {}
+C {devices/lab_wire.sym} 1280 -655 0 1 {name=l29 lab=te}
+C {sky130_fd_pr/nfet3_01v8.sym} 1260 -610 0 0 {name=xdte
+W=w_restore_enable
+L=l_restore_enable
+body=vss
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=""
+}
+N 1240 -610 1220 -610 {}
+C {devices/lab_pin.sym} 1220 -610 0 0 {name=l30 lab=preset_n}
+N 1280 -580 1280 -560 {}
+C {devices/lab_pin.sym} 1280 -560 1 0 {name=l31 lab=vss}
 N 1160 -450 1160 -750 {}
 N 1160 -750 1220 -750 {}
 N 1280 -750 1320 -750 {}
-C {devices/lab_pin.sym} 1320 -750 0 1 {name=l28 lab=mtd}
-C {devices/lab_wire.sym} 1400 -450 0 0 {name=l29 lab=mfb}
+C {devices/lab_pin.sym} 1320 -750 0 1 {name=l32 lab=mtd}
+C {devices/lab_wire.sym} 1400 -450 0 0 {name=l33 lab=mfb}
 C {devices/ipin.sym} -1000 750 0 0 {name=p2 lab=d_n}
 C {sky130_fd_pr/nfet3_01v8.sym} -800 700 0 0 {name=xmgf
 W=w_master_gate_n
@@ -299,12 +325,12 @@ N -780 670 -780 650 {}
 N -440 670 -440 650 {}
 N -780 650 -440 650 {}
 N -820 700 -840 700 {}
-C {devices/lab_pin.sym} -840 700 0 0 {name=l30 lab=mg}
+C {devices/lab_pin.sym} -840 700 0 0 {name=l34 lab=mg}
 N -400 700 -380 700 {}
-C {devices/lab_pin.sym} -380 700 0 1 {name=l31 lab=ck}
+C {devices/lab_pin.sym} -380 700 0 1 {name=l35 lab=ck}
 N -1000 750 -780 750 {}
 N -440 650 400 650 {}
-C {devices/lab_wire.sym} -200 650 0 0 {name=l32 lab=yf}
+C {devices/lab_wire.sym} -200 650 0 0 {name=l36 lab=yf}
 C {sky130_fd_pr/nfet3_01v8.sym} 380 600 0 0 {name=xhf
 W=w_hold
 L=l_hold
@@ -315,7 +341,7 @@ model=nfet_01v8
 spiceprefix=""
 }
 N 360 600 340 600 {}
-C {devices/lab_pin.sym} 340 600 0 0 {name=l33 lab=en}
+C {devices/lab_pin.sym} 340 600 0 0 {name=l37 lab=en}
 N 400 650 400 630 {}
 N 400 570 400 450 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 200 400 0 0 {name=xmlp1
@@ -343,16 +369,16 @@ N 160 400 160 450 {}
 N 160 450 160 500 {}
 N 160 500 180 500 {}
 N 220 530 220 550 {}
-C {devices/lab_pin.sym} 220 550 1 0 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 220 550 1 0 {name=l38 lab=vss}
 N 160 450 140 450 {}
-C {devices/lab_pin.sym} 140 450 0 0 {name=l35 lab=mt}
+C {devices/lab_pin.sym} 140 450 0 0 {name=l39 lab=mt}
 N 220 450 400 450 {}
-C {devices/lab_wire.sym} 300 450 0 0 {name=l36 lab=mf}
+C {devices/lab_wire.sym} 300 450 0 0 {name=l40 lab=mf}
 N 400 450 960 450 {}
 N 220 370 220 300 {}
 N -80 300 220 300 {}
 N 220 300 520 300 {}
-C {devices/lab_wire.sym} 420 300 0 0 {name=l37 lab=mvf}
+C {devices/lab_wire.sym} 420 300 0 0 {name=l41 lab=mvf}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} -100 220 0 0 {name=xmhf
 W=w_master_header
 L=l_master_header
@@ -363,10 +389,10 @@ model=pfet_01v8_lvt
 spiceprefix=""
 }
 N -120 220 -140 220 {}
-C {devices/lab_pin.sym} -140 220 0 0 {name=l38 lab=ckn}
+C {devices/lab_pin.sym} -140 220 0 0 {name=l42 lab=ckn}
 N -80 250 -80 300 {}
 N -80 190 -80 170 {}
-C {devices/lab_pin.sym} -80 170 3 0 {name=l39 lab=vdd}
+C {devices/lab_pin.sym} -80 170 3 0 {name=l43 lab=vdd}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 200 220 0 0 {name=xmcf
 W=w_master_restore
 L=l_master_restore
@@ -377,10 +403,10 @@ model=pfet_01v8_lvt
 spiceprefix=""
 }
 N 180 220 160 220 {}
-C {devices/lab_pin.sym} 160 220 0 0 {name=l40 lab=mfd}
+C {devices/lab_pin.sym} 160 220 0 0 {name=l44 lab=mfd}
 N 220 250 220 300 {}
 N 220 190 220 170 {}
-C {devices/lab_pin.sym} 220 170 3 0 {name=l41 lab=vdd}
+C {devices/lab_pin.sym} 220 170 3 0 {name=l45 lab=vdd}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 500 220 0 0 {name=xmwf1
 W=w_master_weak
 L=l_master_weak
@@ -425,16 +451,16 @@ spiceprefix=""
 N 480 -80 460 -80 {}
 N 460 20 460 -80 {}
 N 460 220 460 240 {}
-C {devices/lab_pin.sym} 460 240 1 0 {name=l42 lab=vss}
+C {devices/lab_pin.sym} 460 240 1 0 {name=l46 lab=vss}
 N 520 250 520 300 {}
 N 520 190 520 150 {}
-C {devices/lab_wire.sym} 520 170 0 1 {name=l43 lab=wf1}
+C {devices/lab_wire.sym} 520 170 0 1 {name=l47 lab=wf1}
 N 520 90 520 50 {}
-C {devices/lab_wire.sym} 520 70 0 1 {name=l44 lab=wf2}
+C {devices/lab_wire.sym} 520 70 0 1 {name=l48 lab=wf2}
 N 520 -10 520 -50 {}
-C {devices/lab_wire.sym} 520 -30 0 1 {name=l45 lab=wf3}
+C {devices/lab_wire.sym} 520 -30 0 1 {name=l49 lab=wf3}
 N 520 -110 520 -130 {}
-C {devices/lab_pin.sym} 520 -130 3 0 {name=l46 lab=vdd}
+C {devices/lab_pin.sym} 520 -130 3 0 {name=l50 lab=vdd}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1000 400 0 0 {name=xbtp
 W=w_master_buffer_p
 L=l_master_buffer_p
@@ -460,9 +486,9 @@ N 960 400 960 450 {}
 N 960 450 960 500 {}
 N 960 500 980 500 {}
 N 1020 370 1020 350 {}
-C {devices/lab_pin.sym} 1020 350 3 0 {name=l47 lab=vdd}
+C {devices/lab_pin.sym} 1020 350 3 0 {name=l51 lab=vdd}
 N 1020 530 1020 550 {}
-C {devices/lab_pin.sym} 1020 550 1 0 {name=l48 lab=vss}
+C {devices/lab_pin.sym} 1020 550 1 0 {name=l52 lab=vss}
 N 1020 450 1160 450 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1260 100 0 0 {name=xdfp
 W=w_master_delay_p
@@ -489,14 +515,14 @@ N 1220 100 1220 150 {}
 N 1220 150 1220 200 {}
 N 1220 200 1240 200 {}
 N 1280 70 1280 50 {}
-C {devices/lab_pin.sym} 1280 50 3 0 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 1280 50 3 0 {name=l53 lab=vdd}
 N 1280 230 1280 250 {}
-C {devices/lab_pin.sym} 1280 250 1 0 {name=l50 lab=vss}
+C {devices/lab_pin.sym} 1280 250 1 0 {name=l54 lab=vss}
 N 1160 450 1160 150 {}
 N 1160 150 1220 150 {}
 N 1280 150 1320 150 {}
-C {devices/lab_pin.sym} 1320 150 0 1 {name=l51 lab=mfd}
-C {devices/lab_wire.sym} 1400 450 0 0 {name=l52 lab=mtb}
+C {devices/lab_pin.sym} 1320 150 0 1 {name=l55 lab=mfd}
+C {devices/lab_wire.sym} 1400 450 0 0 {name=l56 lab=mtb}
 N 1160 -450 1600 -450 {}
 N 1600 -450 1600 -60 {}
 N 1600 -60 1710 -60 {}
@@ -505,13 +531,13 @@ N 1640 450 1640 60 {}
 N 1640 60 1710 60 {}
 C {sar_slave.sym} 1800 0 0 0 {name=xslave}
 N 1710 -20 1690 -20 {}
-C {devices/lab_pin.sym} 1690 -20 0 0 {name=l53 lab=ck}
+C {devices/lab_pin.sym} 1690 -20 0 0 {name=l57 lab=ck}
 N 1710 20 1690 20 {}
-C {devices/lab_pin.sym} 1690 20 0 0 {name=l54 lab=ckn}
+C {devices/lab_pin.sym} 1690 20 0 0 {name=l58 lab=ckn}
 N 1800 -130 1800 -150 {}
-C {devices/lab_pin.sym} 1800 -150 3 0 {name=l55 lab=vdd}
+C {devices/lab_pin.sym} 1800 -150 3 0 {name=l59 lab=vdd}
 N 1800 130 1800 150 {}
-C {devices/lab_pin.sym} 1800 150 1 0 {name=l56 lab=vss}
+C {devices/lab_pin.sym} 1800 150 1 0 {name=l60 lab=vss}
 N 1890 -60 2000 -60 {}
 C {devices/opin.sym} 2000 -60 0 0 {name=p3 lab=q}
 N 1890 60 2000 60 {}
@@ -542,9 +568,9 @@ N -740 1000 -740 1050 {}
 N -740 1050 -740 1100 {}
 N -740 1100 -720 1100 {}
 N -680 970 -680 950 {}
-C {devices/lab_pin.sym} -680 950 3 0 {name=l57 lab=vdd}
+C {devices/lab_pin.sym} -680 950 3 0 {name=l61 lab=vdd}
 N -680 1130 -680 1150 {}
-C {devices/lab_pin.sym} -680 1150 1 0 {name=l58 lab=vss}
+C {devices/lab_pin.sym} -680 1150 1 0 {name=l62 lab=vss}
 N -900 1050 -740 1050 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} -460 1000 0 0 {name=xc2p
 W=w_clock_p
@@ -571,13 +597,13 @@ N -500 1000 -500 1050 {}
 N -500 1050 -500 1100 {}
 N -500 1100 -480 1100 {}
 N -440 970 -440 950 {}
-C {devices/lab_pin.sym} -440 950 3 0 {name=l59 lab=vdd}
+C {devices/lab_pin.sym} -440 950 3 0 {name=l63 lab=vdd}
 N -440 1130 -440 1150 {}
-C {devices/lab_pin.sym} -440 1150 1 0 {name=l60 lab=vss}
+C {devices/lab_pin.sym} -440 1150 1 0 {name=l64 lab=vss}
 N -680 1050 -500 1050 {}
-C {devices/lab_wire.sym} -600 1050 0 0 {name=l61 lab=ckn}
+C {devices/lab_wire.sym} -600 1050 0 0 {name=l65 lab=ckn}
 N -440 1050 -380 1050 {}
-C {devices/lab_pin.sym} -380 1050 0 1 {name=l62 lab=ck}
+C {devices/lab_pin.sym} -380 1050 0 1 {name=l66 lab=ck}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} -100 1000 0 0 {name=xgp1
 W=w_gate_p
 L=l_gate_p
@@ -588,7 +614,7 @@ model=pfet_01v8_lvt
 spiceprefix=""
 }
 N -120 1000 -140 1000 {}
-C {devices/lab_pin.sym} -140 1000 0 0 {name=l63 lab=ckn}
+C {devices/lab_pin.sym} -140 1000 0 0 {name=l67 lab=ckn}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 100 1000 0 0 {name=xgp2
 W=w_gate_p
 L=l_gate_p
@@ -599,7 +625,7 @@ model=pfet_01v8_lvt
 spiceprefix=""
 }
 N 80 1000 60 1000 {}
-C {devices/lab_pin.sym} 60 1000 0 0 {name=l64 lab=preset_n}
+C {devices/lab_pin.sym} 60 1000 0 0 {name=l68 lab=preset_n}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -100 1120 0 0 {name=xgn1
 W=w_gate_n
 L=l_gate_n
@@ -610,7 +636,7 @@ model=nfet_01v8_lvt
 spiceprefix=""
 }
 N -120 1120 -140 1120 {}
-C {devices/lab_pin.sym} -140 1120 0 0 {name=l65 lab=ckn}
+C {devices/lab_pin.sym} -140 1120 0 0 {name=l69 lab=ckn}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -100 1210 0 0 {name=xgn2
 W=w_gate_n
 L=l_gate_n
@@ -621,19 +647,19 @@ model=nfet_01v8_lvt
 spiceprefix=""
 }
 N -120 1210 -140 1210 {}
-C {devices/lab_pin.sym} -140 1210 0 0 {name=l66 lab=preset_n}
+C {devices/lab_pin.sym} -140 1210 0 0 {name=l70 lab=preset_n}
 N -80 970 -80 950 {}
-C {devices/lab_pin.sym} -80 950 3 0 {name=l67 lab=vdd}
+C {devices/lab_pin.sym} -80 950 3 0 {name=l71 lab=vdd}
 N 120 970 120 950 {}
-C {devices/lab_pin.sym} 120 950 3 0 {name=l68 lab=vdd}
+C {devices/lab_pin.sym} 120 950 3 0 {name=l72 lab=vdd}
 N -80 1030 -80 1060 {}
 N 120 1030 120 1060 {}
 N -80 1060 120 1060 {}
 N -80 1060 -80 1090 {}
 N -80 1150 -80 1180 {}
-C {devices/lab_wire.sym} -80 1165 0 1 {name=l69 lab=g1}
+C {devices/lab_wire.sym} -80 1165 0 1 {name=l73 lab=g1}
 N -80 1240 -80 1260 {}
-C {devices/lab_pin.sym} -80 1260 1 0 {name=l70 lab=vss}
+C {devices/lab_pin.sym} -80 1260 1 0 {name=l74 lab=vss}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 600 1000 0 0 {name=xhp1
 W=w_gate_p
 L=l_gate_p
@@ -644,7 +670,7 @@ model=pfet_01v8_lvt
 spiceprefix=""
 }
 N 580 1000 560 1000 {}
-C {devices/lab_pin.sym} 560 1000 0 0 {name=l71 lab=ck}
+C {devices/lab_pin.sym} 560 1000 0 0 {name=l75 lab=ck}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 800 1000 0 0 {name=xhp2
 W=w_gate_p
 L=l_gate_p
@@ -655,7 +681,7 @@ model=pfet_01v8_lvt
 spiceprefix=""
 }
 N 780 1000 760 1000 {}
-C {devices/lab_pin.sym} 760 1000 0 0 {name=l72 lab=preset_n}
+C {devices/lab_pin.sym} 760 1000 0 0 {name=l76 lab=preset_n}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 600 1120 0 0 {name=xhn1
 W=w_gate_n
 L=l_gate_n
@@ -666,7 +692,7 @@ model=nfet_01v8_lvt
 spiceprefix=""
 }
 N 580 1120 560 1120 {}
-C {devices/lab_pin.sym} 560 1120 0 0 {name=l73 lab=ck}
+C {devices/lab_pin.sym} 560 1120 0 0 {name=l77 lab=ck}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 600 1210 0 0 {name=xhn2
 W=w_gate_n
 L=l_gate_n
@@ -677,21 +703,21 @@ model=nfet_01v8_lvt
 spiceprefix=""
 }
 N 580 1210 560 1210 {}
-C {devices/lab_pin.sym} 560 1210 0 0 {name=l74 lab=preset_n}
+C {devices/lab_pin.sym} 560 1210 0 0 {name=l78 lab=preset_n}
 N 620 970 620 950 {}
-C {devices/lab_pin.sym} 620 950 3 0 {name=l75 lab=vdd}
+C {devices/lab_pin.sym} 620 950 3 0 {name=l79 lab=vdd}
 N 820 970 820 950 {}
-C {devices/lab_pin.sym} 820 950 3 0 {name=l76 lab=vdd}
+C {devices/lab_pin.sym} 820 950 3 0 {name=l80 lab=vdd}
 N 620 1030 620 1060 {}
 N 820 1030 820 1060 {}
 N 620 1060 820 1060 {}
 N 620 1060 620 1090 {}
 N 620 1150 620 1180 {}
-C {devices/lab_wire.sym} 620 1165 0 1 {name=l77 lab=h1}
+C {devices/lab_wire.sym} 620 1165 0 1 {name=l81 lab=h1}
 N 620 1240 620 1260 {}
-C {devices/lab_pin.sym} 620 1260 1 0 {name=l78 lab=vss}
+C {devices/lab_pin.sym} 620 1260 1 0 {name=l82 lab=vss}
 N 120 1060 300 1060 {}
-C {devices/lab_wire.sym} 200 1060 0 0 {name=l79 lab=mgb}
+C {devices/lab_wire.sym} 200 1060 0 0 {name=l83 lab=mgb}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 340 1010 0 0 {name=xgp3
 W=w_gate_drive_p
 L=l_gate_drive_p
@@ -717,13 +743,13 @@ N 300 1010 300 1060 {}
 N 300 1060 300 1110 {}
 N 300 1110 320 1110 {}
 N 360 980 360 960 {}
-C {devices/lab_pin.sym} 360 960 3 0 {name=l80 lab=vdd}
+C {devices/lab_pin.sym} 360 960 3 0 {name=l84 lab=vdd}
 N 360 1140 360 1160 {}
-C {devices/lab_pin.sym} 360 1160 1 0 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 360 1160 1 0 {name=l85 lab=vss}
 N 360 1060 420 1060 {}
-C {devices/lab_pin.sym} 420 1060 0 1 {name=l82 lab=mg}
+C {devices/lab_pin.sym} 420 1060 0 1 {name=l86 lab=mg}
 N 820 1060 900 1060 {}
-C {devices/lab_pin.sym} 900 1060 0 1 {name=l83 lab=hg}
+C {devices/lab_pin.sym} 900 1060 0 1 {name=l87 lab=hg}
 C {devices/ipin.sym} -900 1300 0 0 {name=p6 lab=preset_n}
 C {devices/ipin.sym} -900 1340 0 0 {name=p7 lab=en}
 C {devices/iopin.sym} -900 1400 0 1 {name=p8 lab=vdd}

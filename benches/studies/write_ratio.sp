@@ -1,4 +1,4 @@
-* master write against keeper: DC currents of the write path and of one keeper stack
+* master write and preset against keeper and restore: DC currents of one master rail's paths
 
 * MODELS
 * make write-ratio fills in the library path, the corner section, the supply, the temperature
@@ -39,12 +39,28 @@ xkeep2 k1 0 k2 vdd sky130_fd_pr__pfet_01v8_lvt @MASTER_WEAK@
 xkeep3 k2 0 k3 vdd sky130_fd_pr__pfet_01v8_lvt @MASTER_WEAK@
 xkeep4 k3 0 feed vdd sky130_fd_pr__pfet_01v8_lvt @MASTER_WEAK@
 
+* PRESET STACK
+* The three preset_pull devices, gates at vdd, from a rail held at half the supply.
+vpreset prail 0 {vdd/2}
+xpreset1 prail vdd p1 0 sky130_fd_pr__nfet_01v8 @PRESET_PULL@
+xpreset2 p1 vdd p2 0 sky130_fd_pr__nfet_01v8 @PRESET_PULL@
+xpreset3 p2 vdd 0 0 sky130_fd_pr__nfet_01v8 @PRESET_PULL@
+
+* RESTORE
+* One master_restore device, gate at vss, feeding a node held at half the supply.
+vrestore rfeed 0 {vdd/2}
+xrestore vdd 0 rfeed vdd sky130_fd_pr__pfet_01v8_lvt @MASTER_RESTORE@
+
 .control
 set num_threads=1
 op
 let write_na = -i(vrail) * 1e9
 let keeper_na = i(vkeep) * 1e9
 let ratio = write_na / keeper_na
-print write_na keeper_na ratio
+let preset_na = -i(vpreset) * 1e9
+let restore_na = i(vrestore) * 1e9
+let preset_keeper_ratio = preset_na / keeper_na
+let preset_restore_ratio = preset_na / (keeper_na + restore_na)
+print write_na keeper_na ratio preset_na restore_na preset_keeper_ratio preset_restore_ratio
 .endc
 .end

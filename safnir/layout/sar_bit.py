@@ -63,14 +63,16 @@ TABLE = (
     ("xmwt1", "mvt", "vss", "wt1", "plvt", "master_weak"),
     ("xmwt2", "wt1", "vss", "wt2", "plvt", "master_weak"),
     ("xmwt3", "wt2", "vss", "wt3", "plvt", "master_weak"),
-    ("xmwt4", "wt3", "vss", "vdd", "plvt", "master_weak"),
+    ("xmwt4", "wt3", "vss", "wt4", "plvt", "master_weak"),
+    ("xmkt", "wt4", "mgb", "vdd", "plvt", "master_cut"),
     ("xmwf1", "mvf", "vss", "wf1", "plvt", "master_weak"),
     ("xmwf2", "wf1", "vss", "wf2", "plvt", "master_weak"),
     ("xmwf3", "wf2", "vss", "wf3", "plvt", "master_weak"),
     ("xmwf4", "wf3", "vss", "vdd", "plvt", "master_weak"),
 
     # RESTORE DELAY
-    ("xdtn", "mtd", "mfb", "vss", "n", "restore_trigger"),
+    ("xdtn", "mtd", "mfb", "te", "n", "restore_trigger"),
+    ("xdte", "te", "preset_n", "vss", "n", "restore_enable"),
     ("xdtp", "mtd", "mfb", "vdd", "plvt", "master_delay_p"),
     ("xdfn", "mfd", "mtb", "vss", "n", "restore_trigger"),
     ("xdfp", "mfd", "mtb", "vdd", "plvt", "master_delay_p"),
@@ -100,15 +102,29 @@ TABLE = (
 )
 
 
-# the bit 9 variant presets the false master rail instead of the true one
-TABLE_SET = tuple(("xpd1", "mf", *row[2:]) if row[0] == "xpd1" else row for row in TABLE)
+# The bit 9 variant presets the false master rail instead of the true one, so the keeper cut
+# and the restore enable move to the false rail with it.
+def _set_variant(table):
+    moved = {
+        "xpd1": ("xpd1", "mf", "hg", "p1", "n", "preset_pull"),
+        "xmwt4": ("xmwt4", "wt3", "vss", "vdd", "plvt", "master_weak"),
+        "xmkt": ("xmkf", "wf4", "mgb", "vdd", "plvt", "master_cut"),
+        "xmwf4": ("xmwf4", "wf3", "vss", "wf4", "plvt", "master_weak"),
+        "xdtn": ("xdtn", "mtd", "mfb", "vss", "n", "restore_trigger"),
+        "xdte": ("xdfe", "fe", "preset_n", "vss", "n", "restore_enable"),
+        "xdfn": ("xdfn", "mfd", "mtb", "fe", "n", "restore_trigger"),
+    }
+    return tuple(moved.get(row[0], row) for row in table)
+
+
+TABLE_SET = _set_variant(TABLE)
 CELL_SET = "sar_bit_set"
 TABLES = {CELL: TABLE, CELL_SET: TABLE_SET}
 
 # Placement weights
 # In um2 of search cost per um of wire. The latch, clock and output nets set
 # the clock-to-q delay; every other net has the generator's default.
-CRITICAL_NETS = ("mt", "mf", "mtb", "mfb", "st", "sf", "ck", "ckn", "mg", "b", "b_n", "mvt", "mvf", "xt", "xf", "yt", "yf")
+CRITICAL_NETS = ("mt", "mf", "mtb", "mfb", "st", "sf", "ck", "ckn", "mg", "mgb", "b", "b_n", "mvt", "mvf", "xt", "xf", "yt", "yf")
 WIRE_WEIGHTS = {net: 1.0 for net in CRITICAL_NETS}
 
 # PMOS wider than 2 um and NMOS wider than 3 um (the 6 um data path) are drawn as fingers,

@@ -3,15 +3,15 @@ log = "slice_late tt_27c_0v55 vdd=0.55 mismatch: 1 of 4 runs failed: ngspice: ER
 
 [[sample]]
 seed = 1
-post = "capture_ok = 1\ncapture_ns = 215.5\nclock_to_q_ns = 37.8\n"
+post = "capture_ok = 1\ncapture_ns = 215.5\nclock_to_q_ns = 37.8\npreset_ns = 301.5\n"
 
 [[sample]]
 seed = 2
-post = "capture_ok = 1\ncapture_ns = 230.5\nclock_to_q_ns = 43.9\n"
+post = "capture_ok = 1\ncapture_ns = 230.5\nclock_to_q_ns = 43.9\npreset_ns = 296\n"
 
 [[sample]]
 seed = 3
-post = "capture_ok = 0\ncapture_ns = 500\n"
+post = "capture_ok = 0\ncapture_ns = 500\npreset_ns = 310\n"
 
 [[sample]]
 seed = 4

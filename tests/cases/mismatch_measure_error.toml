@@ -3,7 +3,7 @@ log = "slice_late tt_27c_0v55 vdd=0.55 mismatch: 1 of 2 runs failed: the post of
 
 [[sample]]
 seed = 1
-post = "capture_ok = 1\ncapture_ns = 215.5\nclock_to_q_ns = 37.8\n"
+post = "capture_ok = 1\ncapture_ns = 215.5\nclock_to_q_ns = 37.8\npreset_ns = 301.5\n"
 
 [[sample]]
 seed = 2

@@ -1,14 +1,14 @@
-# mean 434.5 ns, sigma 10 ns, mean plus 4.5 sigma 479.5 ns
-log = "slice_late tt_27c_0v55 vdd=0.55 mismatch: capture_ok=1, capture_ns=424.5..444.5(sigma 10), clock_to_q_ns=40..40(sigma 0)"
+# capture_ns mean 374.5 ns, sigma 10 ns, mean plus 4.5 sigma 419.5 ns, under the 420 ns of slice_late
+log = "slice_late tt_27c_0v55 vdd=0.55 mismatch: capture_ok=1, capture_ns=364.5..384.5(sigma 10), clock_to_q_ns=40..40(sigma 0), preset_ns=300..300(sigma 0)"
 
 [[sample]]
 seed = 1
-post = "capture_ok = 1\ncapture_ns = 424.5\nclock_to_q_ns = 40\n"
+post = "capture_ok = 1\ncapture_ns = 364.5\nclock_to_q_ns = 40\npreset_ns = 300\n"
 
 [[sample]]
 seed = 2
-post = "capture_ok = 1\ncapture_ns = 434.5\nclock_to_q_ns = 40\n"
+post = "capture_ok = 1\ncapture_ns = 374.5\nclock_to_q_ns = 40\npreset_ns = 300\n"
 
 [[sample]]
 seed = 3
-post = "capture_ok = 1\ncapture_ns = 444.5\nclock_to_q_ns = 40\n"
+post = "capture_ok = 1\ncapture_ns = 384.5\nclock_to_q_ns = 40\npreset_ns = 300\n"

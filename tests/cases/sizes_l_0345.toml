@@ -72,8 +72,16 @@ l = 0.5
 w = 0.5
 l = 1.0
 
+[sar_bit.master_cut]
+w = 1.0
+l = 0.5
+
 # Standard threshold, so that the restore turns on only once the written rail is near ground.
 [sar_bit.restore_trigger]
+w = 0.42
+l = 0.35
+
+[sar_bit.restore_enable]
 w = 0.42
 l = 0.35
 
