@@ -39,9 +39,9 @@ cbn b_n 0 20f
 
 .control
 set num_threads=1
-* The largest internal step is set to 5 ns, checked against a 1 ns run. ngspice otherwise
-* caps the step at the print step, and a 1 ns step spends most of the run in idle half periods.
-tran 5n 15.2u 0 5n
+* The step stays at 1 ns. With 2 to 5 ns the late capture at ss, which the keeper alone
+* finishes on a shallow slope, moved its slack by 1.9 to 5.4 ns against the 1 ns run.
+tran 1n 15.2u 0 1n
 wrdata slice.txt v(vdd) v(clk) v(preset_n) v(nz) v(cmp) v(b_up) v(b) v(b_n) v(xdut.xff.mt) v(xdut.xff.mf)
 .endc
 .end

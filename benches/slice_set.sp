@@ -40,9 +40,9 @@ cbn b_n 0 20f
 
 .control
 set num_threads=1
-* The largest internal step is set to 5 ns, checked against a 1 ns run. ngspice otherwise
+* The largest internal step is set to 3 ns, checked against a 1 ns run. ngspice otherwise
 * caps the step at the print step, and a 1 ns step spends most of the run in idle half periods.
-tran 5n 16.2u 0 5n
+tran 3n 16.2u 0 3n
 * The flip-flop is wired with its rails crossed, so its false rail holds b.
 wrdata slice.txt v(vdd) v(clk) v(preset_n) v(nz) v(cmp) v(b_up) v(b) v(b_n) v(xdut.xff.mf) v(xdut.xff.mt)
 .endc

@@ -59,7 +59,8 @@ cbn b_n 0 20f
 
 .control
 set num_threads=1
-tran 10n 220u
+* The largest internal step is 10 ns, checked against a 1 ns run.
+tran 10n 220u 0 10n
 
 * READ WINDOWS
 * The last 2 us of each held state (name, start and stop in seconds)

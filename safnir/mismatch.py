@@ -19,6 +19,7 @@ BOUNDS_NS = {
 }
 
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
+NUMBER = re.compile(r"[-+]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|inf|nan)")
 SEED_LINE = re.compile(r"^\.options?\b.*?\bseed\s*=\s*(\S+)", re.IGNORECASE)
 FAILED_RUNS = re.compile(r"\bmismatch: (\d+) of (\d+) runs failed")
 
@@ -101,10 +102,11 @@ def read_figures(path):
                 notes.append(line.strip())
             continue
         name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise MismatchError(f"{path}: cannot read '{line.strip()}'") from None
+
+        # float() would also take forms that no post prints, such as 3_01
+        if not NUMBER.fullmatch(text):
+            raise MismatchError(f"{path}: cannot read '{line.strip()}'")
+        value = float(text)
         if name in figures:
             raise MismatchError(f"{path}: {name} is printed twice")
         figures[name] = value

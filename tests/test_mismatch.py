@@ -167,7 +167,7 @@ def test_a_failing_case_is_listed_and_not_met(tmp_path):
 
 # INPUTS THAT MUST FAIL
 
-@pytest.mark.parametrize("case", ["garbled", "preset_garbled", "no_seed", "hidden_failure"])
+@pytest.mark.parametrize("case", ["garbled", "preset_garbled", "underscore", "no_seed", "hidden_failure"])
 def test_unreadable_case_fails(tmp_path, case):
     out, log, count, bench = sim_folder(tmp_path, case)
     with pytest.raises(mismatch.MismatchError):
