@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first review of the plan found ten faults, and the plan now carries their fixes. A second review of the plan raised three more cases, and the bit-slice work found seven of its own in simulation. Two reviewers who had no part in the slice then worked cases against its extracted netlist and found six more. The master rework closed three of them, and its own section below adds the nine findings of the review of the plan's section Master write and the cases that the rework found in simulation. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test comes with a later part of the work, the row names the part, and the part stands in ``signoff/pending``.
+The first review of the plan found ten faults, and the plan now carries their fixes. A second review of the plan raised three more cases, and the bit-slice work found seven of its own in simulation. Two reviewers who had no part in the slice then worked cases against its extracted netlist and found six more. The master rework closed three of them, and its own section below adds the nine findings of the review of the plan's section Master write and the cases that the rework found in simulation. The last section holds the preset lost in a mismatch sample at review and what its repair found. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test comes with a later part of the work, the row names the part, and the part stands in ``signoff/pending``.
 
 The kit's corner sections are named as they load: the section ``fs`` of the combined model library gives slow NMOS and fast PMOS (nfet_01v8 at 1.3e-7 A/um against 3.3e-7 A/um at tt, pfet_01v8_lvt at L = 1 um at 2.5e-6 A/um against 1.0e-6 A/um), and ``sf`` the reverse.
 
@@ -232,3 +232,41 @@ The plan's section Master write was rewritten before this work, and the plan's d
      - Out of reach for a ratioed master within the flavour rule
      - The same three attempts failed at both points. The faster master gate brought the capture at ss and 0.6 V from 144.5 to 127.5 ns but left both cold points unsettled, because the write at ss and the low-threshold rise at sf each use most of the half period on their own.
      - ``ss_0c_0v55_*`` and ``sf_0c_0v55_*`` in ``signoff/pending``.
+
+Preset under mismatch
+---------------------
+
+A new draw of 100 mismatch samples of ``slice_late`` at tt and 0.55 V lost the preset of ``sar_bit`` in sample 26120090, and the repair found four more cases. The figures of the first two rows come from the design before the repair (commit 47c8df7), the others from the repaired cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 32 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Sample 26120090 lost the clear from a stored one with every capture correct. In the first low phase of the preset mt fell to 0.19 V while mf rose only to 0.13 V. The master buffer then turned the restore trigger on, mtd fell to 0 V within 25 ns, the restore lifted mvt from 0.38 to 0.52 V, and mt returned to 0.52 V with the preset still asserted. The preset stack carries 0.08 to 0.26 times the current of the keeper and restore together at tt, ss and ff and at tt and 0.55 V (``make write-ratio``), so once the restore is on the preset cannot win.
+     - Blocks the mismatch yield (about one conversion in ten at 0.55 V)
+     - Fixed. On the rail that the preset pulls down, a standard NMOS gated by preset_n is in series with the restore trigger, and a low-threshold PMOS gated by mgb opens the keeper, so nothing feeds the rail while preset_n is low. Of the two, the trigger alone fixed the sample, and with the keeper cut as well the preset's mean plus 4.5 sigma fell from 359 to 269 ns on the same 200 seeds (bit-slice note, section Preset).
+     - ``slice_preset`` and ``slice_set_preset`` at tt, ss and ff, and ``make slice-mismatch`` with 26120090 as a fixed case.
+   * - The slice benches start from the operating point with preset asserted. In 14 of 200 ``slice_late`` samples and 5 of 200 ``slice_set`` samples that point was a half-written master held by its restore against the preset stack (mt at 0.35 V and mf at 0.18 V in seed 1), which cleared only in the second low phase. The old figures read b after the preset and passed these samples.
+     - A steady fight under preset with the clock stopped low, and a first preset period that leaves b wrong
+     - Fixed by the same change. The preset time is measured from the start of the first low phase under preset, and a preset that settles only later counts as lost.
+     - ``slice_preset`` rows (the power-up preset of each slice bench) and ``make slice-mismatch``.
+   * - The first placement of the repaired 70-device cell lost ``slice_late`` at sf, 27 °C and 0.6 V, a row met before. With the keeper cut on mgb, the placement search gave mgb 19.8 fF and mg 18.0 fF of wiring against 8.9 and 10.7 fF before, and the master gate opened about 10 ns later. The 70 ns of the old comparator value then pulled mt only to 0.38 V, which neither flips the latch nor turns the restore on, and the keeper alone (14 nA at sf and 0.6 V) had not lifted it into its band by the edge (430 ns).
+     - Fails a crossing row that held before the repair
+     - mgb is weighted as a critical net in the placement cost, which brought it back to 9.0 fF and mg to 9.8 fF. The capture at that crossing is 178.4 ns. The weakness stays in the design: a partial write between the restore threshold and the latch trip point is recovered by the keeper alone, which is weakest at sf.
+     - ``sf_27c_0v6_slice_late_capture_ok`` in ``sar_bit_crossings``.
+   * - At fs and 0 °C and 0.6 V the preset lost both presets of ``sar_bit`` before the repair, because the preset stack carries only 0.54 times the keeper's current there (0.33 at fs and 0.55 V).
+     - The register does not clear on such a die
+     - Fixed by the keeper cut, because the preset no longer fights the keeper. Both presets now settle (233.9 ns for ``sar_bit`` and 218.8 ns for ``sar_bit_set``), and every capture of ``sar_bit`` there is now correct, although the worst takes 477.7 ns.
+     - ``fs_0c_0v6_slice_preset`` and ``fs_0c_0v6_slice_set_preset``. The capture rows of that crossing stay listed.
+   * - Every slice bench ran with ``tran 1n``, whose print step is also the largest internal step, so most of each run went into idle half periods.
+     - Costs CI time, and the mismatch runs of 400 samples
+     - Each bench sets its largest step (5 ns for ``slice`` and ``slice_vlate``, 3 ns for ``slice_set``, 10 ns for ``slice_standby``), and the readers interpolate the settling time between time points. Every figure of every bench at every corner of both configurations lies within 1% or 1 ns of its 1 ns run. ``slice_late`` keeps 1 ns, because its late capture at ss moved by up to 5.4 ns with a larger step.
+     - The step table in ``doc/ci_budget.md``; ``test_settle_time_does_not_move_with_the_step``.
+   * - The restore trigger of the preset rail starts only when preset_n is released, and it is slow by design (a standard 0.42/0.35 um pull-down), so the first capture after a preset that raises that rail rises through the keeper. In mismatch seed 104 at tt and 0.55 V mtd was still at 0.17 V 300 ns after the release, and that capture took 282.5 ns against 162 to 164 ns for the later ones. It is the worst capture of the nominal benches at tt and 0.55 V (180.5 against 160.5 ns) and at fs, 0 °C, 0.6 V (477.7 against 407.3 ns).
+     - Low: within every bound (the mean plus 4.5 sigma of ``slice_late`` is 280.0 ns against 420 ns), but it widens the capture spread
+     - Not fixed. A second standard NMOS gated by ck in parallel with the restore enable would let the trigger run in the high phases of the preset, after the first low phase has flipped the latch, so that the restore is ready at the release. It is left to the sizing search, which must hold this capture with the rest.
+     - ``make slice-mismatch`` (capture spread of ``slice_late``); the capture rows at tt and 0.55 V in the sizing search (not built).

@@ -114,12 +114,12 @@ def test_a_sample_without_a_finite_preset_fails(tmp_path):
     assert "| Samples measured | 3 of 3 | 1 of 3 |" in text
 
 
-
 def test_a_sample_without_preset_counts_as_unfinished(tmp_path):
     out, log, count, bench = sim_folder(tmp_path, "no_preset")
     log.write_text("slice_late tt_27c_0v55 vdd=0.55 mismatch: 1 of 3 runs failed: the post of bench slice_late"
                    " exited with 1; see sim/spec/slice_late/tt_27c_0v55_vdd_0.55_sample_2/post.log\n")
     assert [sample.seed for sample in mismatch.read_samples(out, bench, count, log)] == [1, 2, 3]
+
 
 def test_a_post_that_printed_no_figure_fails_the_sample(tmp_path):
     summary = summary_of(tmp_path, "measure_error")

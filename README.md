@@ -11,13 +11,13 @@ Two commands set up a fresh machine and run everything:
 
 Both install the Python packages first (`pip install ".[test]"`), so they need no other preparation.
 
-The configurations are `signoff/sar_register.toml` (the register's locked rows, the bit-slice rows at tt, ss and ff, the slice area rows and the four-slice tiling layout `sar_bit_tiles`), `signoff/sar_bit_crossings.toml` (the bit-slice benches at the corner crossings) and `signoff/sram8t.toml`. The first two include `signoff/sar_bit.common.toml`, which holds the slice cells and the benches that both run, and the crossings also include `signoff/crossings.common.toml`, their corners. `make pictures` exports the schematics to `build/figures`, and the register's run compares them with the copies in `doc/figures`. Three targets run outside CI:
+The configurations are `signoff/sar_register.toml` (the register's locked rows, the bit-slice rows at tt, ss and ff on the slices extracted with wire resistance and capacitance, the slice area rows and the four-slice tiling layout `sar_bit_tiles`), `signoff/sar_bit_crossings.toml` (the bit-slice benches at the corner crossings, on the same slices extracted with wiring capacitance only) and `signoff/sram8t.toml`. The first two include `signoff/sar_bit.common.toml`, which holds the slice benches that both run, and the crossings also include `signoff/crossings.common.toml`, their corners. `make pictures` exports the schematics to `build/figures`, and the register's run compares them with the copies in `doc/figures`. Three targets run outside CI:
 
-    make slice-mismatch SEEDS=200 JOBS=2    # slice_late on the extracted bit slice at tt and 0.55 V, one seed a sample
-    make write-ratio                        # DC write and keeper currents of the master at each corner and crossing
+    make slice-mismatch SEEDS=200 JOBS=2    # slice_late on sar_bit and slice_set on sar_bit_set at tt and 0.55 V, one seed a sample, and the fixed case 26120090
+    make write-ratio                        # DC currents of the master write, the preset stack, the keeper and the restore at each corner and crossing
     make study-static JOBS=2                # the static-master study cells on their schematics (signoff/studies)
 
-The first writes `build/mismatch/report.md` with the failing samples and their seeds, the mean and sigma of the capture time, and whether the mean plus 4.5 sigma stays within the 480 ns before the capturing edge. The study cells break the flavour rule, so they are never signed off. `doc/bit_slice.md` gives their figures beside the slice's.
+The first writes a report for each bench and one for the fixed case in `build/mismatch/`, with the failing samples and their seeds, and the mean and sigma of the capture and preset times. Each mean plus 4.5 sigma must stay within the time left before the capturing edge: 420 ns for the captures of slice_late, whose comparator changes 70 ns after the falling edge, and 480 ns for the presets and for the captures of slice_set. The study cells break the flavour rule, so they are never signed off. `doc/bit_slice.md` gives their figures beside the slice's.
 
 ## Tools
 
