@@ -59,8 +59,8 @@ cbn b_n 0 20f
 
 .control
 set num_threads=1
-* The largest internal step is 10 ns, checked against a 1 ns run.
-tran 10n 220u 0 10n
+* The largest internal step is 50 ns, checked against a 1 ns run.
+tran 50n 220u 0 50n
 
 * READ WINDOWS
 * The last 2 us of each held state (name, start and stop in seconds)

@@ -264,7 +264,7 @@ A new draw of 100 mismatch samples of ``slice_late`` at tt and 0.55 V lost the p
      - ``fs_0c_0v6_slice_preset`` and ``fs_0c_0v6_slice_set_preset``. The capture rows of that crossing stay listed.
    * - Every slice bench ran with ``tran 1n``, whose print step is also the largest internal step, so most of each run went into idle half periods.
      - Costs CI time, and the mismatch runs of 400 samples
-     - Each bench sets its largest step (5 ns for ``slice`` and ``slice_vlate``, 3 ns for ``slice_set``, 10 ns for ``slice_standby``), and the readers interpolate the settling time between time points. Every figure of every bench at every corner of both configurations lies within 1% or 1 ns of its 1 ns run. ``slice_late`` keeps 1 ns, because its late capture at ss moved by up to 5.4 ns with a larger step.
+     - Each bench sets its largest step (5 ns for ``slice`` and ``slice_vlate``, 3 ns for ``slice_set``, 50 ns for ``slice_standby``), and the readers interpolate the settling time between time points. Every figure of every bench at every corner of both configurations lies within 1% or 1 ns of its 1 ns run. ``slice_late`` keeps 1 ns, because its late capture at ss moved by up to 5.4 ns with a larger step.
      - The step table in ``doc/ci_budget.md``; ``test_settle_time_does_not_move_with_the_step``.
    * - The restore trigger of the preset rail starts only when preset_n is released, and it is slow by design (a standard 0.42/0.35 um pull-down), so the first capture after a preset that raises that rail rises through the keeper. In mismatch seed 104 at tt and 0.55 V mtd was still at 0.17 V 300 ns after the release, and that capture took 282.5 ns against 162 to 164 ns for the later ones. It is the worst capture of the nominal benches at tt and 0.55 V (180.5 against 160.5 ns) and at fs, 0 °C, 0.6 V (477.7 against 407.3 ns).
      - Low: within every bound (the mean plus 4.5 sigma of ``slice_late`` is 280.0 ns against 420 ns), but it widens the capture spread

@@ -86,7 +86,7 @@ The slice bench (`benches/slice.sp`, and `benches/slice_set.sp` for the set vari
 
 The settling times are interpolated between time points. The late-comparator bench (`benches/slice_late.sp`) is the slice bench with cmp changing 70 ns after each falling edge, so the master first sees the old decision and must take the new one. The very-late bench (`benches/slice_vlate.sp`) moves the change to 400 ns, 90 ns before the rising edge, and adds the setup margin (`slice_vlate.slack_ns`, the capturing edge less the time the master settles on the expected bit). The standby bench (`benches/slice_standby.sp`, read by `python3 -m safnir.standby`) ramps vdd over 8 us and holds eight states with the clock stopped: power-up without preset, each stored bit with the clock low and high, cmp moved twice with the clock low, and preset with the clock high. It prints the mean supply current of each state over a 2 us window late in the state, and the worst of them.
 
-Each bench sets the largest step that ngspice may take: 5 ns for `slice` and `slice_vlate`, 3 ns for `slice_set`, 10 ns for `slice_standby`, and 1 ns for `slice_late`. Every figure of every bench at every corner of both configurations lies within 1% or 1 ns of a run of the same deck at 1 ns (`doc/ci_budget.md`).
+Each bench sets the largest step that ngspice may take: 5 ns for `slice` and `slice_vlate`, 3 ns for `slice_set`, 50 ns for `slice_standby`, and 1 ns for `slice_late`. Every figure of every bench at every corner of both configurations lies within 1% or 1 ns of a run of the same deck at 1 ns (`doc/ci_budget.md`).
 
 The figures at 0.6 V below come from `signoff run signoff/sar_register.toml` on the slices extracted with wire resistance and capacitance, 70 devices a cell in the schematic, and the row at 0.55 V from `signoff sim signoff/sar_bit_crossings.toml slice slice_set slice_late --corner tt_27c_0v55 --at vdd=0.55 --samples 0` on the same slices extracted with wiring capacitance only, both at the commit that closes the preset repair. The simulations use ngspice's KLU solver in place of its default sparse one, because it runs the extracted slices with wire resistance three times faster (one comparison at tt, given in the notes of the track layout).
 
