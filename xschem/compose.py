@@ -273,7 +273,7 @@ def flip_flop():
             f.wire((520, y - 30), (520, y - 70))
             f.wlabel(520, y - 50, f"{wk}{k + 1}", 0, 1)
         if row == 0:
-            # the preset rail's keeper opens while preset_n is low
+            # keeper cut on the preset rail
             f.mos("xmkt", "plvt", "master_cut", 500, -1080 + dy); f.gate(500, -1080 + dy, "mgb")
             f.wire((520, -1010 + dy), (520, -1050 + dy)); f.wlabel(520, -1030 + dy, "wt4", 0, 1)
             f.wire((520, -1110 + dy), (520, -1130 + dy)); f.label(520, -1130 + dy, "vdd", 3, 0)
@@ -285,7 +285,7 @@ def flip_flop():
         inp, out = f.inverter(delay_p, "plvt", "master_delay_p", delay_n, "n", "restore_trigger", 1260, -800 + dy,
                               ground=None if row == 0 else "vss")
         if row == 0:
-            # the preset rail's restore trigger is off while preset_n is low
+            # restore enable on the preset rail
             f.wire((1280, -670 + dy), (1280, -640 + dy)); f.wlabel(1280, -655 + dy, "te", 0, 1)
             f.mos("xdte", "n", "restore_enable", 1260, -610 + dy); f.gate(1260, -610 + dy, "preset_n")
             f.wire((1280, -580 + dy), (1280, -560 + dy)); f.label(1280, -560 + dy, "vss", 1, 0)

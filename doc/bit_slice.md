@@ -148,7 +148,7 @@ The preset lost in mismatch sample 26120090 at review was traced on the extracte
 | sf, 0.6 V, 27 °C | 904 | 14.4 | 642 | 62.7 | 1.38 |
 | fs, 0.6 V, 27 °C | 218 | 275 | 5206 | 0.79 | 0.04 |
 
-Once the restore is on, the preset cannot win anywhere but at sf, and against the keeper alone it loses at every fs point. A stronger stack would need some twelve times the current at tt and 0.55 V, so the repair takes the fight away instead. On the rail that the preset pulls down, the restore trigger has a standard NMOS gated by preset_n in series (`restore_enable`, 0.42/0.35 um), and the keeper stack has a low-threshold PMOS gated by mgb at its top (`master_cut`, 1.0/0.5 um). mgb is high whenever the clock is high, when the header feeds the rail, and in the low phase only under preset. The two devices were first tried on the extracted netlists of commit 47c8df7 with the devices added by hand, on the same 200 seeds of each bench at tt and 0.55 V (capacitance only, 5 ns step), before the layout was drawn:
+Once the restore is on, the preset cannot win anywhere but at sf, and against the keeper alone it loses at every fs point. A stronger stack would need some twelve times the current at tt and 0.55 V, so the repair takes the fight away instead. On the rail that the preset pulls down, the restore trigger has a standard NMOS gated by preset_n in series (`restore_enable`, 0.42/0.35 um), and the keeper stack has a low-threshold PMOS gated by mgb at its top (`master_cut`, 1.0/0.5 um). mgb is high whenever the clock is high, when the header feeds the rail, and in the low phase only under preset. The two devices were first tried on the extracted netlists of commit 47c8df7, with the devices written into the netlist text by a script outside the tree, on the same 200 seeds of each bench at tt and 0.55 V (capacitance only, 5 ns step), before the layout was drawn:
 
 | Design | slice_late failing | Preset mean, sigma (ns) | Preset mean plus 4.5 sigma (ns) | slice_set failing | Preset mean plus 4.5 sigma (ns) |
 |---|---|---|---|---|---|
