@@ -132,7 +132,7 @@ Resistance moved clock-to-q and the preset by less than 1 ns, and the worst capt
 
 ## Preset
 
-The preset lost in mismatch sample 26120090 at review was traced on the extracted `sar_bit` of commit 47c8df7 (the sample's deck with more probes, 1 ns step). In the first low phase of the preset mt fell from 0.55 to 0.19 V in 200 ns, while mf rose only to 0.13 V. The master buffer of mt then switched, mtd fell to 0 V within 25 ns, the restore lifted mvt from 0.38 to 0.52 V, and mt returned to 0.52 V with preset_n still low. The second low phase repeated it. The restore is meant to turn on once its rail is near ground, ready for the next rising write, but under preset it turned on before the latch had flipped. `make write-ratio` gives the DC currents of one rail's paths, each with its far end at half the supply:
+The preset lost in mismatch sample 26120090 at review was traced on the extracted `sar_bit` of commit 47c8df7 (the sample's deck with more probes, 1 ns step). In the first low phase of the preset mt fell from 0.55 to 0.19 V in 200 ns, while mf rose only to 0.13 V. The master buffer of mt then switched, mtd fell to 0 V within 25 ns, the restore lifted mvt from 0.38 to 0.52 V, and mt returned to 0.52 V with preset_n still low. The second low phase repeated it. The restore is meant to turn on once its rail is near ground, ready for the next rising write, but under preset it turned on before the latch had flipped. `make write-ratio` (run at commit da9b499, whose sizes for these paths are those of commit 47c8df7) gives the DC currents of one rail's paths, each with its far end at half the supply. The preset stack carries 0.61 times the write path's current at tt and 0.6 V, near the 4 to 6 ratio of their widths:
 
 | Corner | Preset stack (nA) | Keeper (nA) | Restore (nA) | Preset over keeper | Preset over keeper and restore |
 |---|---|---|---|---|---|
