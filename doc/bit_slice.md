@@ -88,7 +88,7 @@ The settling times are interpolated between time points. The late-comparator ben
 
 Each bench sets the largest step that ngspice may take: 5 ns for `slice` and `slice_vlate`, 3 ns for `slice_set`, 50 ns for `slice_standby`, and 1 ns for `slice_late`. Every figure of every bench at every corner of both configurations lies within 1% or 1 ns of a run of the same deck at 1 ns (`doc/ci_budget.md`).
 
-The figures at 0.6 V below come from `signoff run signoff/sar_register.toml` on the slices extracted with wire resistance and capacitance, 70 devices a cell in the schematic, and the row at 0.55 V from `signoff sim signoff/sar_bit_crossings.toml slice slice_set slice_late --corner tt_27c_0v55 --at vdd=0.55 --samples 0` on the same slices extracted with wiring capacitance only, both at the commit that closes the preset repair. The simulations use ngspice's KLU solver in place of its default sparse one, because it runs the extracted slices with wire resistance three times faster (one comparison at tt, given in the notes of the track layout).
+The figures at 0.6 V below come from `signoff run signoff/sar_register.toml` on the slices extracted with wire resistance and capacitance, 70 devices a cell in the schematic, and the row at 0.55 V from `signoff sim signoff/sar_bit_crossings.toml slice slice_set slice_late --corner tt_27c_0v55 --at vdd=0.55 --samples 0` on the same slices extracted with wiring capacitance only, both at commit 37d6bbf. The simulations use ngspice's KLU solver in place of its default sparse one, because it runs the extracted slices with wire resistance three times faster (one comparison at tt, given in the notes of the track layout).
 
 | Corner | sar_bit capture_ok | capture (ns) | clock-to-q (ns) | preset (ns) | sar_bit_set capture_ok | capture (ns) | clock-to-q (ns) | preset (ns) |
 |---|---|---|---|---|---|---|---|---|
@@ -105,7 +105,7 @@ The figures at 0.6 V below come from `signoff run signoff/sar_register.toml` on 
 
 The late capture at ss takes 343.1 ns because the 70 ns of the old value pull the true rail part of the way down without flipping the latch or turning its restore on, and the rail then returns through its keeper alone. With the change at 400 ns, the old value has already flipped the master at ss, and the write back cannot settle in the 90 ns left, so the comparator captures of `slice_vlate` fail at ss. It is a stretch row. The master is sized for a comparator change up to 70 ns after the falling edge. The worst standby state at tt is the stored one with the clock high (1.41 nA); the other seven lie between 1.31 and 1.41 nA, and preset with the clock high draws 1.33 nA, so no held state shows a write fighting a restore.
 
-The crossings run in CI as rows of `signoff/sar_bit_crossings.toml`, on the slices extracted with wiring capacitance only. The figures come from `signoff run signoff/sar_bit_crossings.toml`. A capture or preset that does not settle within its low phase is printed as the 500 ns window (490 ns where the data change 10 ns after the edge).
+The crossings run in CI as rows of `signoff/sar_bit_crossings.toml`, on the slices extracted with wiring capacitance only. The figures come from `signoff run signoff/sar_bit_crossings.toml` at commit 37d6bbf. A capture or preset that does not settle within its low phase is printed as the 500 ns window (490 ns where the data change 10 ns after the edge).
 
 | Crossing | sar_bit capture_ok | capture (ns) | clock-to-q (ns) | preset (ns) | sar_bit_set capture_ok | capture (ns) | clock-to-q (ns) | preset (ns) | slice_late capture_ok |
 |---|---|---|---|---|---|---|---|---|---|
