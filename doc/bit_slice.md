@@ -117,7 +117,7 @@ The crossings run in CI as rows of `signoff/sar_bit_crossings.toml`, on the slic
 | sf, 0.6 V, 27 °C | 1 | 178.4 | 36.5 | 149.7 | 1 | 179.5 | 38.0 | 143.3 | 1 |
 | fs, 0.6 V, 27 °C | 1 | 181.9 | 30.1 | 145.2 | 1 | 179.9 | 31.0 | 136.7 | 1 |
 
-The crossings that held before the preset repair still hold (ff at 70 °C and 0.55 V, and sf and fs at 27 °C and 0.6 V), with their presets within 245 ns. At fs, 0 °C, 0.6 V both presets of `sar_bit` were lost before and both now settle, and every capture of `sar_bit` there is correct, but the slowest takes 477.7 ns against the row's 245 ns. At fs and 0.55 V the preset reads 0 ns because no capture changes the stored bit, so the second preset starts from the preset level. At ss and sf at 0 °C and 0.55 V the presets do not settle in the first low phase either. The failing rows stand in `signoff/pending`, and the design review gives the analysis and the attempts behind each.
+The crossings that held before the preset repair still hold (ff at 70 °C and 0.55 V, and sf and fs at 27 °C and 0.6 V), with their presets within 245 ns. At fs, 0 °C, 0.6 V both presets of `sar_bit` were lost before and both now settle, and every capture of `sar_bit` there is correct, but the slowest takes 477.7 ns against the row's 245 ns. At fs and 0.55 V the preset reads 0 ns because no capture changes the stored bit, so the second preset starts from the preset level. At ss and sf at 0 °C and 0.55 V the second preset of each variant does not settle in its first low phase either, while the power-up preset starts settled. The failing rows stand in `signoff/pending`, and the design review gives the analysis and the attempts behind each.
 
 Wire resistance was compared at two crossings by simulating the same benches on the slices extracted with resistance (`signoff sim` with the crossing corners on a configuration outside the tree that differs from the crossings configuration only in `parasitics = "rc"`):
 
@@ -294,7 +294,7 @@ No area is set aside for routing. All 17 levels of met2 tracks (10 over the NMOS
 
 ## Open points
 
-- Four crossings fail: ss, 0 °C, 0.55 V and sf, 0 °C, 0.55 V, where no capture that changes the bit and no preset settles in its low phase, and fs at 0.55 V and at 0 °C and 0.6 V, where the standard NMOS write is weaker than the keeper. At fs, 0 °C, 0.6 V the presets now hold and every capture of `sar_bit` is correct, but late. They are out of reach for a ratioed master within the flavour rule, as the design review shows.
+- Four crossings fail: ss, 0 °C, 0.55 V and sf, 0 °C, 0.55 V, where no capture that changes the bit and no second preset settles in its low phase, and fs at 0.55 V and at 0 °C and 0.6 V, where the standard NMOS write is weaker than the keeper. At fs, 0 °C, 0.6 V the presets now hold and every capture of `sar_bit` is correct, but late. They are out of reach for a ratioed master within the flavour rule, as the design review shows.
 - At ss with 30 ns clock edges and a second slice on b, clock-to-bit is 53.6 ns on the repaired slices, against 50.3 ns on the track layout before the repair and 54.3 ns on the earlier one (one run outside CI each, the slice deck of `signoff run` at ss with the clock edges changed and a second `sar_bit` loading b and b_n through its shift inputs, at 1 ns step).
 - The first capture after a preset that raises the preset rail waits for its restore trigger, which only starts at the release. It sets the tail of the capture times of `slice_late` under mismatch.
 - On the master rework's layout `slack_ns` read a coupling dip of about 60 mV on a master rail of `sar_bit_set` at sf and 0.6 V as a master not yet settled (-23.5 ns). On the repaired slices it reads 314.6 ns there, and the reading of such a dip is not changed.
