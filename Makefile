@@ -3,9 +3,9 @@ PDK ?= sky130A
 CONFIGS := signoff/sar_register.toml signoff/sar_bit_crossings.toml signoff/sram8t.toml
 CELLS := sar_bit sar_bit_set
 
-.PHONY: all setup netlists layouts FORCE signoff slice-mismatch write-ratio study-static pictures test check lock clean
+.PHONY: all setup fits fit-plots netlists layouts FORCE signoff slice-mismatch write-ratio study-static pictures test check lock clean
 
-all: netlists layouts signoff
+all: fits netlists layouts signoff
 
 # PYTHON PACKAGES
 setup: build/.setup
@@ -13,6 +13,21 @@ setup: build/.setup
 build/.setup: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[test]"
 	mkdir -p build && touch $@
+
+# DEVICE SWEEPS AND FITS
+# Every corner and temperature is swept again on every run, one ngspice process each on all cores,
+# and the register's sign-off compares the fit table with data/fits.csv. After a change that
+# moves it, renew the copy with cp build/fits/fits.csv data/fits.csv.
+SWEEPS := build/sweeps
+FITS := build/fits
+
+fits: build/.setup
+	$(PYTHON) -m safnir.sweep --out $(SWEEPS)
+	$(PYTHON) -m safnir.fit --sweeps $(SWEEPS) --out $(FITS)/fits.csv --report $(FITS)/report.md
+
+# Outside CI, with pip install ".[plots]": the fit plots of doc/device_fits.md
+fit-plots: fits
+	$(PYTHON) -m safnir.fit --sweeps $(SWEEPS) --out $(FITS)/fits.csv --plots doc/figures
 
 # NETLISTS AND LAYOUTS
 # Both are written again on every run, so CI always checks what the sources give.
@@ -50,7 +65,7 @@ pictures:
 	rm -rf build/figures/home
 
 # SIGN-OFF
-signoff: netlists layouts pictures
+signoff: fits netlists layouts pictures
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # SLICE MISMATCH
@@ -76,6 +91,24 @@ slice-mismatch: netlists layouts
 	done; \
 	$(PYTHON) -m safnir.mismatch $(MISMATCH)/case --bench slice_late --samples $(CASE_SAMPLES) --case $(CASE_SEED) --log $(MISMATCH)/case.log --report $(MISMATCH)/case.md || status=1; \
 	exit $$status
+
+# FINGERS
+# Outside CI. Drain currents at tt, 27 C and L = 0.35 um of parallel fingers against single
+# instances, at VGS = VDS = 0.6 V and at VGS = 0, VDS = 0.6 V. Without ngbehavior=hsa ngspice
+# reads w=4 nf=2 otherwise, so the run folder gets a .spiceinit of its own and the run fails
+# if ngspice did not take it.
+FINGERS := build/fingers
+
+.PHONY: fingers
+fingers:
+	rm -rf $(FINGERS) && mkdir -p $(FINGERS)
+	printf 'set ngbehavior=hsa\nset num_threads=1\n' > $(FINGERS)/.spiceinit
+	sed -e "s|@LIB@|$(PDK_ROOT)/$(PDK)/libs.tech/combined|g" benches/studies/fingers.sp > $(FINGERS)/fingers.sp
+	cd $(FINGERS) && ngspice -b fingers.sp > fingers.out 2>&1 || { cat fingers.out; exit 1; }
+	grep -q 'Compatibility modes selected: hs a' $(FINGERS)/fingers.out || { echo "$(FINGERS)/.spiceinit was not read" >&2; exit 1; }
+	test $$(grep -c '^[a-d]_' $(FINGERS)/fingers.out) -eq 8 || { echo "$(FINGERS)/fingers.out: rows missing" >&2; exit 1; }
+	grep -E '^(case|[a-d]_)' $(FINGERS)/fingers.out | awk '{ printf "%-16s %5s %12s %12s %14s\n", $$1, $$2, $$3, $$4, $$5 }' > $(FINGERS)/table.txt
+	cat $(FINGERS)/table.txt
 
 # WRITE AND PRESET AGAINST KEEPER AND RESTORE
 # Outside CI. DC currents of the master write path, the preset stack, one keeper stack and one

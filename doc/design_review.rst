@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first review of the plan found ten faults, and the plan now carries their fixes. A second review of the plan raised three more cases, and the bit-slice work found seven of its own in simulation. Two reviewers who had no part in the slice then worked cases against its extracted netlist and found six more. The master rework closed three of them, and its own section below adds the nine findings of the review of the plan's section Master write and the cases that the rework found in simulation. The last section holds the preset lost in a mismatch sample at review and what its repair found. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test comes with a later part of the work, the row names the part, and the part stands in ``signoff/pending``.
+The first review of the plan found ten faults, and the plan now carries their fixes. A second review of the plan raised three more cases, and the bit-slice work found seven of its own in simulation. Two reviewers who had no part in the slice then worked cases against its extracted netlist and found six more. The master rework closed three of them, and its own section below adds the nine findings of the review of the plan's section Master write and the cases that the rework found in simulation. The section Preset under mismatch holds the preset lost in a mismatch sample at review and what its repair found, and the last section the cases that the device sweeps and fits found. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test comes with a later part of the work, the row names the part, and the part stands in ``signoff/pending``.
 
 The kit's corner sections are named as they load: the section ``fs`` of the combined model library gives slow NMOS and fast PMOS (nfet_01v8 at 1.3e-7 A/um against 3.3e-7 A/um at tt, pfet_01v8_lvt at L = 1 um at 2.5e-6 A/um against 1.0e-6 A/um), and ``sf`` the reverse.
 
@@ -35,15 +35,15 @@ Plan review
    * - With uCox free in each fit, a VT computed from Celsius taken as kelvin is absorbed by n.
      - Breaks the planted-fault acceptance
      - The fit stores n, Vth0, eta and uCox, and the estimator computes VT from the corner's temperature. A fit with n outside 1 to 2 is refused.
-     - The fault entry on ``crosscheck_leakage``, with the estimator (not built).
+     - The fault entry on ``crosscheck_leakage``, with the estimator (not built). The n bound is held by ``test_n_past_bound_refused`` and ``test_n_under_bound_taken`` in ``tests/test_fit.py``.
    * - ngspice's default gmin of 1e-12 S adds 0.6 pA per junction at 0.6 V, more than the off-current of the standard devices.
      - Blocks ``crosscheck_leakage``
      - gmin is 1e-15 S in every deck and sweep.
-     - ``[spice]`` of both signoff configurations and the ``.option`` line of every bench deck, held by a unit test; the sweep decks get the same test when they are written.
+     - ``[spice]`` of both signoff configurations and the ``.option`` line of every bench deck, held by the tests of ``tests/test_configuration.py``. Every sweep deck is held by ``test_deck_of_each_corner`` in ``tests/test_sweep.py``.
    * - The low-threshold PMOS is past weak inversion at VGS = 0 at ff, so a sweep from 0 V leaves the fit window empty.
      - Blocks the cross-check at ff
-     - Sweeps start at VGS = -0.4 V, and a window of fewer than 20 points is refused.
-     - Unit tests with the sweeps and fits (not built).
+     - Sweeps start at VGS = -0.4 V, and a window of fewer than 20 points is refused. The ff pfet_01v8_lvt curve at L = 0.35 um and W = 0.42 um has a window of 50 points from -0.4 V and only 16 from 0 V.
+     - ``test_ff_lvt_pmos_fitted_from_the_negative_sweep``, ``test_ff_lvt_pmos_swept_from_zero_refused``, ``test_window_of_19_points_refused`` and ``test_window_of_20_points_taken`` in ``tests/test_fit.py``.
    * - C vdd^2 charged on every transition counts the falling edge too.
      - Blocks ``crosscheck_energy``
      - C vdd^2 per rising transition only, checked against 72 fJ for ten rising transitions into 20 fF at 0.6 V.
@@ -190,8 +190,8 @@ The plan's section Master write was rewritten before this work, and the plan's d
      - The CI time table in ``doc/ci_budget.md``.
    * - A fit moved from 27 °C to 0 °C by VT alone is 2 to 3 times optimistic for the standard PMOS at ss.
      - Every constraint away from 27 °C is sized optimistically
-     - Every corner is to be swept and fitted at 0, 27 and 70 °C.
-     - The device sweeps and fits (not built).
+     - Every corner is swept and fitted at 0, 27 and 70 °C, and the estimator takes the fit of the nearest swept temperature. The 27 °C fit moved to 0 °C by VT alone puts the standard PMOS's on-current at ss 4.5 times too high at the worst length and width.
+     - The temperature table in ``doc/device_fits.md``; ``test_nearest_temperature_the_colder_on_a_tie`` and ``test_fit_moved_in_temperature_by_vt_alone`` in ``tests/test_fit.py``; the cross-check rows at each corner, with the estimator (not built).
    * - A rule that would let the register take the static master broke the statement of work's route for an out-of-reach row.
      - The register could end with no deliverable version
      - The rule was dropped. Each unmet crossing stands in ``signoff/pending`` with its best figure, and the analysis and attempts are below.
@@ -270,3 +270,37 @@ A new draw of 100 mismatch samples of ``slice_late`` at tt and 0.55 V lost the p
      - Low: within every bound (the mean plus 4.5 sigma of ``slice_late`` is 280.0 ns against 420 ns), but it widens the capture spread
      - Not fixed. A second standard NMOS gated by ck in parallel with the restore enable would let the trigger run in the high phases of the preset, after the first low phase has flipped the latch, so that the restore is ready at the release. It is left to the sizing search, which must hold this capture with the rest.
      - ``make slice-mismatch`` (capture spread of ``slice_late``); the capture rows at tt and 0.55 V in the sizing search (not built).
+
+Device sweeps and fits
+----------------------
+
+The device sweeps and fits found these cases. Their figures come from ``make fits`` and ``make fingers`` on the commit that added the section, and are given in ``doc/device_fits.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 32 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The schematic netlists wrote the 6 um data path, the 4 um preset pull-down and the 4 um clock and gate drivers as single wide instances, while the layout draws them as 3 um and 2 um fingers. The kit's models are binned in width, and two 3 um NMOS fingers carry 0.80 times the current of one 6 um instance at tt, and two 2 um PMOS fingers 1.81 times that of one 4 um instance.
+     - Schematic runs and the estimator would use other bins than the signed-off extraction
+     - The netlists write the layout's fingers as repeated instances, and netlist and layout take the fold rule from one place. The layouts are unchanged, and LVS matches. Signed-off figures do not move, because every bench runs on the extracted netlists.
+     - ``tests/test_netlist.py`` (the fingers of each width, and the committed netlist's fingers against the layout's); LVS in both configurations.
+   * - The off-current of the standard PMOS at VGS = 0 is nearly all drain-junction leakage and gmin, which the subthreshold model does not carry, so the channel model alone reads up to 100% low. The same floor is up to 48% of the standard NMOS off-current at fs.
+     - The leakage estimate and ``crosscheck_leakage`` would miss the standard devices
+     - The table keeps a floor current per finger at VDS = 0.6 V, what the channel model leaves of the sweep at VGS = -0.4 V. With it, every standard device lies within 9.3% of its sweep at VGS = 0.
+     - The error table in ``doc/device_fits.md``; ``crosscheck_leakage``, with the estimator (not built).
+   * - The low-threshold devices at VGS = 0.6 V are in moderate to strong inversion, and at VDS = 0.05 V in the linear region, which the model does not describe. The on-current misses 10% by up to 23.3% for the low-threshold PMOS, and the current at VDS = 0.05 V by up to 3.9 times. Near VGS = 0 the short low-threshold PMOS at ff and fs misses by up to 75%.
+     - ``crosscheck_delay`` and ``crosscheck_leakage`` may miss 25% on the low-threshold paths
+     - Not fixed. The continuation is fitted on the curves at VDS = 0.3 and 0.6 V with the on-current points weighted five times. A trial fit during this work that used all three curves with equal weights missed the low-threshold PMOS's on-current by up to 45% at tt and 27 °C alone. A further term is left until the estimator's cross-check shows which one it needs.
+     - The error table in ``doc/device_fits.md``; ``crosscheck_delay`` and ``crosscheck_leakage``, with the estimator (not built).
+   * - The steepest-decade search took a running maximum from the first point of the sweep, so a curve that starts more than a decade above its minimum found a false decade and was refused. No sweep of the kit has such a foot (at most 0.03 decades), so no fit was affected.
+     - A good curve refused
+     - The search now looks only after each start point.
+     - ``test_leakage_at_the_foot_does_not_hide_the_slope`` in ``tests/test_fit.py``.
+   * - The table reader took a device point given twice, the later row winning, and the writer wrote a fit without floor or capacitances as ``nan``, which the reader then refused.
+     - A table whose lookup depends on row order, or one that cannot be read back
+     - The reader refuses a repeated point, and the writer refuses a missing value.
+     - ``test_point_given_twice_refused`` and ``test_table_text_writes_only_what_load_reads`` in ``tests/test_fit.py``.

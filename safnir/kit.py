@@ -19,6 +19,7 @@ class Kit:
     root: Path
     xschemrc: Path
     symbols: Path
+    models: Path
 
 
 def kit(name):
@@ -31,9 +32,10 @@ def kit(name):
     if not root:
         raise KitError(f"PDK_ROOT is not set; it must point at the folder holding {process}")
     xschem = Path(root) / process / "libs.tech" / "xschem"
-    found = Kit(name, process, Path(root), xschem / "xschemrc", xschem / "sky130_fd_pr")
+    models = Path(root) / process / "libs.tech" / "combined" / "sky130.lib.spice"
+    found = Kit(name, process, Path(root), xschem / "xschemrc", xschem / "sky130_fd_pr", models)
 
-    needed = [found.xschemrc] + [found.symbols / f"{symbol}.sym" for symbol in DEVICE_SYMBOLS]
+    needed = [found.xschemrc, found.models] + [found.symbols / f"{symbol}.sym" for symbol in DEVICE_SYMBOLS]
     missing = [str(path) for path in needed if not path.is_file()]
     if missing:
         raise KitError(f"kit {name} lacks {', '.join(missing)}")

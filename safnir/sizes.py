@@ -11,6 +11,12 @@ W_MIN_NM = 420
 L_MIN_NM = 350
 TOLERANCE_UM = 1e-9
 
+# Widest single finger in um by polarity. Wider devices are drawn as equal parallel fingers,
+# which keeps the NMOS row 3 um and the PMOS row 2 um high (the 6 um data path is two fingers).
+# The netlist writes the same fingers because the kit's models are binned in width, so one
+# 6 um device and two 3 um fingers differ in current near threshold.
+FOLD_UM = {"n": 3.0, "p": 2.0}
+
 
 class SizesError(ValueError):
     """A sizes file that is missing, unreadable or holds a size the kit cannot build."""
@@ -38,6 +44,20 @@ def um_text(nm):
     """Nanometres as a plain micron number: 4000 -> 4, 420 -> 0.42."""
     whole, part = divmod(nm, 1000)
     return f"{whole}.{part:03d}".rstrip("0") if part else str(whole)
+
+
+def fingers(w_nm, polarity, fold=FOLD_UM):
+    """(count, finger width in nm) of a device of polarity "n" or "p"; one finger up to the fold."""
+    if polarity not in fold:
+        return 1, w_nm
+    count = -(-w_nm // round(fold[polarity] * 1000))
+    if count <= 1:
+        return 1, w_nm
+    width, rest = divmod(w_nm, count)
+    if rest or width % GRID_NM:
+        raise SizesError(f"W = {um_text(w_nm)} um does not split into {count} equal fingers "
+                         f"on the {GRID_NM} nm grid")
+    return count, width
 
 
 def to_nm(value, where):

@@ -5,6 +5,7 @@ import random
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from ..sizes import SizesError, fingers
 from . import primitives as p
 from . import tech as t
 from .primitives import LayoutError
@@ -112,18 +113,14 @@ def folded(devices, fold):
     """Devices with those wider than their row's limit split into equal parallel fingers."""
     result = []
     for device in devices:
-        limit = fold.get(t.MODELS[device.model][0])
-        if limit is None or device.w <= limit + 1e-9:
+        try:
+            count, width = fingers(t.dbu(device.w), t.MODELS[device.model][0], fold)
+        except (ValueError, SizesError) as error:
+            raise LayoutError(f"{device.name}: {error}") from None
+        if count == 1:
             result.append(device)
             continue
-        count = math.ceil(device.w / limit - 1e-9)
-        width = device.w / count
-        try:
-            t.dbu(width)
-        except ValueError:
-            raise LayoutError(f"{device.name}: W={device.w} um does not split into {count} fingers "
-                              f"on the {t.GRID * t.DBU:g} um grid") from None
-        result += [replace(device, name=f"{device.name}.{k}", w=width) for k in range(1, count + 1)]
+        result += [replace(device, name=f"{device.name}.{k}", w=width / 1000) for k in range(1, count + 1)]
     return result
 
 

@@ -1,5 +1,6 @@
 """Device list of the sar_bit layout, kept apart from the schematic so that LVS compares two descriptions."""
 
+from ..sizes import FOLD_UM
 from .rows import Device
 
 CELL = "sar_bit"
@@ -127,9 +128,9 @@ TABLES = {CELL: TABLE, CELL_SET: TABLE_SET}
 CRITICAL_NETS = ("mt", "mf", "mtb", "mfb", "st", "sf", "ck", "ckn", "mg", "mgb", "b", "b_n", "mvt", "mvf", "xt", "xf", "yt", "yf")
 WIRE_WEIGHTS = {net: 1.0 for net in CRITICAL_NETS}
 
-# PMOS wider than 2 um and NMOS wider than 3 um (the 6 um data path) are drawn as fingers,
-# which keeps the rows 2 and 3 um high. LVS merges the fingers back into the schematic's device.
-FOLD = {"p": 2.0, "n": 3.0}
+# Fingers
+# The reference netlist writes the same fingers, so both take the rule from sizes.
+FOLD = FOLD_UM
 
 # Tiling
 # Clock and preset run through every slice of the register on met4, and both variants have

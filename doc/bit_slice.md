@@ -240,7 +240,7 @@ The plan's table of master designs quotes, for an earlier schematic study with 1
 
 ### How the slice is drawn
 
-- **Rows.** The NMOS row lies over the p-tap strip and the vss rail, the PMOS row under the n-tap strip and the vdd rail, and the gates of both rows are contacted in a band 1.28 um high between them. The standard NMOS wider than 3 um (the 6 um data path and the 4 um preset pull-down) and the PMOS wider than 2 um are drawn as equal fingers, as after the master rework, so the NMOS row is 3 um high and the PMOS row 2 um. Columns are not on a grid: each contact or gate column keeps the met1 pitch (0.40 um) from the next, a diffusion break costs 0.60 um from contact to contact, and a step in width adds only what poly.4 and poly.7 ask. A node that joins two devices and nothing else carries no contact where the search puts the two side by side, and their gates keep 0.21 um of poly spacing. Gates on one net across such nodes are joined in poly along the contact band and share one contact. In `sar_bit` these are the three inner nodes of each keeper stack, whose four gates on vss share a contact, and the inner node of the master gate enable. `sar_bit_set` has one such node fewer in its false keeper stack. On the track layout before the preset repair the NMOS row had 21 breaks in `sar_bit` and the PMOS row 6.
+- **Rows.** The NMOS row lies over the p-tap strip and the vss rail, the PMOS row under the n-tap strip and the vdd rail, and the gates of both rows are contacted in a band 1.28 um high between them. The standard NMOS wider than 3 um (the 6 um data path and the 4 um preset pull-down) and the PMOS wider than 2 um are drawn as equal fingers, as after the master rework, so the NMOS row is 3 um high and the PMOS row 2 um. The schematic netlists write the same fingers as repeated instances, so that schematic and layout use the same model bins (device fit note, section Fingers and model bins). Columns are not on a grid: each contact or gate column keeps the met1 pitch (0.40 um) from the next, a diffusion break costs 0.60 um from contact to contact, and a step in width adds only what poly.4 and poly.7 ask. A node that joins two devices and nothing else carries no contact where the search puts the two side by side, and their gates keep 0.21 um of poly spacing. Gates on one net across such nodes are joined in poly along the contact band and share one contact. In `sar_bit` these are the three inner nodes of each keeper stack, whose four gates on vss share a contact, and the inner node of the master gate enable. `sar_bit_set` has one such node fewer in its false keeper stack. On the track layout before the preset repair the NMOS row had 21 breaks in `sar_bit` and the PMOS row 6.
 - **Tracks over the rows.** Every met2 track lies over a device row, at a pitch of 0.35 um. An NMOS column reaches only tracks at or below the NMOS poly contacts and a PMOS column only tracks at or above the PMOS ones, so the two rows never meet in met1 and the tracks of one zone need no order. Vias on neighbouring tracks keep 0.51 um apart along the row. The columns of a net in one zone form a piece, split where two columns lie more than 9 um apart, and each piece has a track.
 - **Straps and lines.** A net with one piece in each zone has a met3 strap from one track to the other. A net with more pieces has a met4 line along the cell and a strap from each piece to it. The gates of the keeper stacks, on vss in the PMOS row, have a strap from their track to the vss rail. Clock and preset have met4 lines across the whole width. Straps keep 0.32 um from the cell's sides and met4 lines 0.75 um from its top and bottom, so that a neighbour or a mirrored copy keeps its own apart.
 - **Search.** As before, annealing over the order and orientation of the devices in each row, from the greedy chains, with seeds 1, 2 and 3 and 80 moves per device, so the layout is the same on every run. The cost is the area, plus each net's wire (weighted five times more on the latch, clock and output nets and on mgb), plus 50 um2 for each met4 line that finds no room and for each track level between the contact rows. Both variants allow none there, so both are 8.3 um high and abut in the register's row.
