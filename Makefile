@@ -113,22 +113,27 @@ fingers:
 # WRITE AND PRESET AGAINST KEEPER AND RESTORE
 # Outside CI. DC currents of the master write path, the preset stack, one keeper stack and one
 # restore device at each locked corner and crossing, from the kit's combined corner sections.
+# A device wider than the fold rule is written with nf as the layout's fingers. Under
+# ngbehavior=hsa, which the run folder's .spiceinit sets, w is then the total width, and make
+# fingers shows nf equal to repeated fingers in on-current.
 RATIO := build/write_ratio
-size = $(shell $(PYTHON) -c 'import sys, tomllib; group = tomllib.load(open("sizes/sar_register.toml", "rb"))["sar_bit"][sys.argv[1]]; print("w=%g l=%g" % (group["w"], group["l"]))' $(1))
+size = $(shell $(PYTHON) -c 'import sys, tomllib; from safnir.sizes import fingers; group = tomllib.load(open("sizes/sar_register.toml", "rb"))["sar_bit"][sys.argv[1]]; print("w=%g l=%g nf=%d" % (group["w"], group["l"], fingers(round(group["w"] * 1000), sys.argv[2])[0]))' $(1) $(2))
 RATIO_POINTS := tt:0.6:27 ss:0.6:27 ff:0.6:27 tt:0.55:27 ss:0.55:0 ff:0.55:70 sf:0.55:0 fs:0.55:27 fs:0.6:0 sf:0.6:27 fs:0.6:27
 
 write-ratio:
 	rm -rf $(RATIO) && mkdir -p $(RATIO)
+	printf 'set ngbehavior=hsa\nset num_threads=1\n' > $(RATIO)/.spiceinit
 	for point in $(RATIO_POINTS); do \
 	  corner=$${point%%:*}; rest=$${point#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
 	  deck=$(RATIO)/$${corner}_$${vdd}_$${temp}.sp; \
 	  sed -e "s|@LIB@|$(PDK_ROOT)/$(PDK)/libs.tech/combined|g" -e "s|@CORNER@|$$corner|g" \
-	      -e "s|@VDD@|$$vdd|" -e "s|@TEMP@|$$temp|" -e "s|@SELECT_N@|$(call size,select_n)|" \
-	      -e "s|@MASTER_GATE_N@|$(call size,master_gate_n)|" -e "s|@HOLD@|$(call size,hold)|" \
-	      -e "s|@MASTER_WEAK@|$(call size,master_weak)|" -e "s|@PRESET_PULL@|$(call size,preset_pull)|" \
-	      -e "s|@MASTER_RESTORE@|$(call size,master_restore)|" benches/studies/write_ratio.sp > $$deck; \
-	  test $$(grep -c ' w=[0-9.]* l=[0-9.]*$$' $$deck) -eq 11 || { echo "$$deck: device sizes missing" >&2; exit 1; }; \
-	  ngspice -b $$deck > $${deck%.sp}.out 2>&1 || exit 1; \
+	      -e "s|@VDD@|$$vdd|" -e "s|@TEMP@|$$temp|" -e "s|@SELECT_N@|$(call size,select_n,n)|" \
+	      -e "s|@MASTER_GATE_N@|$(call size,master_gate_n,n)|" -e "s|@HOLD@|$(call size,hold,n)|" \
+	      -e "s|@MASTER_WEAK@|$(call size,master_weak,p)|" -e "s|@PRESET_PULL@|$(call size,preset_pull,n)|" \
+	      -e "s|@MASTER_RESTORE@|$(call size,master_restore,p)|" benches/studies/write_ratio.sp > $$deck; \
+	  test $$(grep -c ' w=[0-9.]* l=[0-9.]* nf=[0-9]*$$' $$deck) -eq 11 || { echo "$$deck: device sizes missing" >&2; exit 1; }; \
+	  (cd $(RATIO) && ngspice -b $$(basename $$deck)) > $${deck%.sp}.out 2>&1 || exit 1; \
+	  grep -q 'Compatibility modes selected: hs a' $${deck%.sp}.out || { echo "$(RATIO)/.spiceinit was not read" >&2; exit 1; }; \
 	  printf '%s %s V %s C: ' $$corner $$vdd $$temp; grep -E '^(write_na|keeper_na|ratio|preset_na|restore_na|preset_keeper_ratio|preset_restore_ratio) =' $${deck%.sp}.out | tr '\n' ' '; echo; \
 	done > $(RATIO)/table.txt; status=$$?; cat $(RATIO)/table.txt; exit $$status
 
