@@ -148,7 +148,7 @@ The reviewers were given the statement of work, the plan, the bit-slice note, th
      - ``slice_capture_ok`` and ``slice_set_capture_ok``, whose benches start from power-up.
    * - At fs and 0.6 V below about 18 °C no capture that sets the bit completes, because the standard NMOS lose to the weak stack.
      - The register returns all zeros on such a die inside the stated range
-     - Still open after the master rework. The write current at fs, 0 °C and 0.6 V is 0.9 times that of the keeper stack.
+     - Still open after the master rework. The write current at fs, 0 °C and 0.6 V is 0.75 times that of the keeper stack (``make write-ratio`` at commit 2e883dd).
      - The crossing rows ``fs_0c_0v6_*`` of ``sar_bit_crossings``, listed in ``signoff/pending``.
    * - At ss with 30 ns clock edges and the next slice's inputs on b, clock-to-bit reaches 51.7 ns.
      - Low: the row is stated at 10 ns edges, but the register's clock spine will be slower
@@ -224,9 +224,9 @@ The plan's section Master write was rewritten before this work, and the plan's d
      - Low: a false low slack figure for the set variant
      - Not fixed. Only ``slice_vlate_slack`` of ``sar_bit`` is a row, and it is a stretch row.
      - Named in the closing note of the master rework.
-   * - At fs and 0.55 V no capture that changes the bit completes, and at fs, 0 °C and 0.6 V captures take 490 to 500 ns and some read wrong. A DC deck of three series 6/0.35 um standard NMOS against the four 0.5/1.0 um keeper devices, each at half the supply (``make write-ratio``, outside CI), gives a write-to-keeper ratio of 16.7 at ss and 0.6 V, 4.1 at tt and 0.55 V, 0.9 at fs, 0 °C and 0.6 V and 0.6 at fs and 0.55 V. A hand estimate from the plan's device survey (3.3e-7 A/um for the NMOS and 1.0e-6 A/um for the low-threshold PMOS at L = 1 um, tt, full supply across each path) gives about 660 and 125 nA at tt and 0.6 V, against 744 and 98 nA from the deck.
+   * - At fs and 0.55 V no capture that changes the bit completes, and at fs, 0 °C and 0.6 V captures take 490 to 500 ns and some read wrong. A DC deck of three series 6/0.35 um standard NMOS against the four 0.5/1.0 um keeper devices, each at half the supply (``make write-ratio``, outside CI, at commit 2e883dd with the 6 um devices as the layout's 3 um fingers), gives a write-to-keeper ratio of 13.6 at ss and 0.6 V, 3.4 at tt and 0.55 V, 0.75 at fs, 0 °C and 0.6 V and 0.46 at fs and 0.55 V. With single 6 um instances the deck gave 16.7, 4.1, 0.9 and 0.6. A hand estimate from the plan's device survey (3.3e-7 A/um for the NMOS and 1.0e-6 A/um for the low-threshold PMOS at L = 1 um, tt, full supply across each path) gives about 660 and 125 nA at tt and 0.6 V, against 616 and 98 nA from the deck.
      - Out of reach for a ratioed master within the flavour rule
-     - The ratio must exceed 1 with margin at fs and stay low enough at ss for an abandoned write to recover, and the two points are 28 times apart. Three recorded attempts on the extracted slice failed at both fs crossings: the keeper at 0.42, 0.5 and 0.6 um, the standard-threshold restore trigger, and a faster master gate (its PMOS at L = 0.5 um, then with 3 um clock and NAND devices). Earlier schematic attempts (keeper stacks of six and eight, a 4 um data path) failed at fs and 0.55 V too.
+     - The ratio must exceed 1 with margin at fs and stay low enough at ss for an abandoned write to recover, and the two points are 30 times apart. Three recorded attempts on the extracted slice failed at both fs crossings: the keeper at 0.42, 0.5 and 0.6 um, the standard-threshold restore trigger, and a faster master gate (its PMOS at L = 0.5 um, then with 3 um clock and NAND devices). Earlier schematic attempts (keeper stacks of six and eight, a 4 um data path) failed at fs and 0.55 V too.
      - ``fs_27c_0v55_*`` and ``fs_0c_0v6_slice*capture*`` in ``signoff/pending``.
    * - At ss, 0 °C and 0.55 V and at sf, 0 °C and 0.55 V no capture that changes the bit settles within the half period. The master gate opens 150 to 200 ns after the falling edge, because the low-threshold PMOS of the clock inverter and of the mg driver are slow there. At ss the write then takes about 250 ns (82 nA against 507 nA at ss and 0.6 V), and at sf the rising rail takes about 400 ns.
      - Out of reach for a ratioed master within the flavour rule
@@ -246,7 +246,7 @@ A new draw of 100 mismatch samples of ``slice_late`` at tt and 0.55 V lost the p
      - Severity
      - Fix, or reason for none
      - Covered by
-   * - Sample 26120090 lost the clear from a stored one with every capture correct. In the first low phase of the preset mt fell to 0.19 V while mf rose only to 0.13 V. The master buffer then turned the restore trigger on, mtd fell to 0 V within 25 ns, the restore lifted mvt from 0.38 to 0.52 V, and mt returned to 0.52 V with the preset still asserted. The preset stack carries 0.08 to 0.26 times the current of the keeper and restore together at tt, ss and ff and at tt and 0.55 V (``make write-ratio``), so once the restore is on the preset cannot win.
+   * - Sample 26120090 lost the clear from a stored one with every capture correct. In the first low phase of the preset mt fell to 0.19 V while mf rose only to 0.13 V. The master buffer then turned the restore trigger on, mtd fell to 0 V within 25 ns, the restore lifted mvt from 0.38 to 0.52 V, and mt returned to 0.52 V with the preset still asserted. The preset stack carries 0.07 to 0.23 times the current of the keeper and restore together at tt, ss and ff and at tt and 0.55 V (``make write-ratio`` at commit 2e883dd, with the layout's fingers), so once the restore is on the preset cannot win.
      - Blocks the mismatch yield (about one conversion in ten at 0.55 V)
      - Fixed. On the rail that the preset pulls down, a standard NMOS gated by preset_n is in series with the restore trigger, and a low-threshold PMOS gated by mgb opens the keeper, so nothing feeds the rail while preset_n is low. Of the two, the trigger alone fixed the sample, and with the keeper cut as well the preset's mean plus 4.5 sigma fell from 359 to 269 ns on the same 200 seeds (bit-slice note, section Preset).
      - ``slice_preset`` and ``slice_set_preset`` at tt, ss and ff, and ``make slice-mismatch`` with 26120090 as a fixed case.
@@ -258,7 +258,7 @@ A new draw of 100 mismatch samples of ``slice_late`` at tt and 0.55 V lost the p
      - Fails a crossing row that held before the repair
      - mgb is weighted as a critical net in the placement cost, which brought it back to 9.0 fF and mg to 9.8 fF. The capture at that crossing is 178.4 ns. The weakness stays in the design: a partial write between the restore threshold and the latch trip point is recovered by the keeper alone, which is weakest at sf.
      - ``sf_27c_0v6_slice_late_capture_ok`` in ``sar_bit_crossings``.
-   * - At fs and 0 °C and 0.6 V the preset lost both presets of ``sar_bit`` before the repair, because the preset stack carries only 0.54 times the keeper's current there (0.33 at fs and 0.55 V).
+   * - At fs and 0 °C and 0.6 V the preset lost both presets of ``sar_bit`` before the repair, because the preset stack carries only 0.49 times the keeper's current there (0.30 at fs and 0.55 V, both with the layout's fingers).
      - The register does not clear on such a die
      - Fixed by the keeper cut, because the preset no longer fights the keeper. Both presets now settle (233.9 ns for ``sar_bit`` and 218.8 ns for ``sar_bit_set``), and every capture of ``sar_bit`` there is now correct, although the worst takes 477.7 ns.
      - ``fs_0c_0v6_slice_preset`` and ``fs_0c_0v6_slice_set_preset``. The capture rows of that crossing stay listed.

@@ -2,10 +2,8 @@
 
 import argparse
 import math
-import os
 import re
 import sys
-import tempfile
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -14,6 +12,7 @@ from scipy.optimize import least_squares
 
 from safnir import sweep
 from safnir.kit import KitError, kit as find_kit
+from safnir.netlist import write_whole
 
 BOLTZMANN_V_PER_K = 8.617333262e-5
 KELVIN_AT_0C = 273.15
@@ -196,15 +195,19 @@ def fit_device(vgs, currents, w_um, l_um, temp_c, where=""):
 
 
 # SWEEP FILES
+def lines_of(path, what, error=SweepFileError):
+    try:
+        return Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise error(f"{path}: {what} not found") from None
+    except (OSError, UnicodeDecodeError) as problem:
+        raise error(f"{path}: unreadable ({problem})") from None
+
+
 def read_sweep(path):
     """VGS points and the curves of one device file: {(l, w): {vds: current}}."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise SweepFileError(f"{path}: sweep file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise SweepFileError(f"{path}: unreadable ({error})") from None
+    lines = lines_of(path, "sweep file")
     if not lines or not lines[0].strip():
         raise SweepFileError(f"{path}: empty sweep file")
     header = lines[0].split(",")
@@ -247,13 +250,8 @@ def read_sweep(path):
 
 def read_capacitances(path):
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise SweepFileError(f"{path}: capacitance file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise SweepFileError(f"{path}: unreadable ({error})") from None
-    if not lines or lines[0] != "l_um,w_um,cg0_f_per_um2,cg1_f_per_um2,cj_f_per_um":
+    lines = lines_of(path, "capacitance file")
+    if not lines or lines[0] != sweep.CAPACITANCE_HEADER:
         raise SweepFileError(f"{path}: not a capacitance file of the sweep")
     table = {}
     for number, line in enumerate(lines[1:], 2):
@@ -306,20 +304,6 @@ def table_text(fits):
     return "\n".join(lines) + "\n"
 
 
-def write_whole(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
-
-
 class FitTable:
     def __init__(self, fits, origin="fit table"):
         self.origin = origin
@@ -328,10 +312,7 @@ class FitTable:
     @classmethod
     def load(cls, path):
         path = Path(path)
-        try:
-            lines = path.read_text().splitlines()
-        except FileNotFoundError:
-            raise FitError(f"{path}: fit table not found") from None
+        lines = lines_of(path, "fit table", FitError)
         if len(lines) < 3 or lines[0] != HEADER_LINE or lines[1] != ",".join(COLUMNS):
             raise FitError(f"{path}: not a fit table written by safnir.fit")
         fits = []
@@ -586,9 +567,9 @@ def main(argv=None):
     except (KitError, FitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    write_whole(args.out, text)
+    write_whole(Path(args.out), text)
     if summary:
-        write_whole(args.report, summary)
+        write_whole(Path(args.report), summary)
     if args.plots:
         for path in plots(results, args.plots):
             print(path)

@@ -29,6 +29,7 @@ CAP_VDS_V = 0.3  # capacitances are read at half the supply
 DIFFUSION_UM = 0.375
 
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
+CAPACITANCE_HEADER = "l_um,w_um,cg0_f_per_um2,cg1_f_per_um2,cj_f_per_um"
 
 
 class SweepError(RuntimeError):
@@ -172,7 +173,7 @@ def write_corner(folder, vgs, currents, capacitances):
         rows = np.column_stack([vgs] + [currents[curve] for curve in own])
         np.savetxt(folder / f"{device}.csv", rows, delimiter=",", header=header, comments="", fmt="%.9g")
 
-        lines = ["l_um,w_um,cg0_f_per_um2,cg1_f_per_um2,cj_f_per_um"]
+        lines = [CAPACITANCE_HEADER]
         for (name, l_um, w_um), (cg0, cg1, cj) in capacitances.items():
             if name == device:
                 lines.append(f"{l_um:g},{w_um:g},{cg0:.6g},{cg1:.6g},{cj:.6g}")

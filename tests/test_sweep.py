@@ -1,8 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from safnir import fit, sweep
 
+ROOT = Path(__file__).resolve().parents[1]
 MODELS = "/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 
 
@@ -119,3 +122,17 @@ def test_written_corner_read_by_fit(tmp_path):
         for curve in sweep.curves():
             if curve.device == device:
                 assert curves[(curve.l_um, curve.w_um)][curve.vds_v] == pytest.approx(currents[curve], rel=1e-8)
+
+
+# COVERAGE
+# Every finger of the signed-off slices lies on the swept widths, and its length is swept or
+# is a stack of 1 um devices.
+@pytest.mark.parametrize("cell", ["sar_bit", "sar_bit_set"])
+def test_slice_fingers_are_swept(cell):
+    text = (ROOT / "cells" / f"{cell}.spice").read_text()
+    sizes = {tuple(float(word.split("=")[1]) for word in line.split() if word.startswith(("w=", "l=")))
+             for line in text.splitlines() if "sky130_fd_pr__" in line}
+    assert sizes
+    for w_um, l_um in sizes:
+        assert w_um in sweep.WIDTHS_UM
+        assert l_um in sweep.LENGTHS_UM or (l_um > max(sweep.LENGTHS_UM) and float(l_um).is_integer())

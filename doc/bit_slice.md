@@ -132,23 +132,23 @@ Resistance moved clock-to-q and the preset by less than 1 ns, and the worst capt
 
 ## Preset
 
-The preset lost in mismatch sample 26120090 at review was traced on the extracted `sar_bit` of commit 47c8df7 (the sample's deck with more probes, 1 ns step). In the first low phase of the preset mt fell from 0.55 to 0.19 V in 200 ns, while mf rose only to 0.13 V. The master buffer of mt then switched, mtd fell to 0 V within 25 ns, the restore lifted mvt from 0.38 to 0.52 V, and mt returned to 0.52 V with preset_n still low. The second low phase repeated it. The restore is meant to turn on once its rail is near ground, ready for the next rising write, but under preset it turned on before the latch had flipped. `make write-ratio` (run at commit da9b499, whose sizes for these paths are those of commit 47c8df7) gives the DC currents of one rail's paths, each with its far end at half the supply. The preset stack carries 0.61 times the write path's current at tt and 0.6 V, near the 4 to 6 ratio of their widths:
+The preset lost in mismatch sample 26120090 at review was traced on the extracted `sar_bit` of commit 47c8df7 (the sample's deck with more probes, 1 ns step). In the first low phase of the preset mt fell from 0.55 to 0.19 V in 200 ns, while mf rose only to 0.13 V. The master buffer of mt then switched, mtd fell to 0 V within 25 ns, the restore lifted mvt from 0.38 to 0.52 V, and mt returned to 0.52 V with preset_n still low. The second low phase repeated it. The restore is meant to turn on once its rail is near ground, ready for the next rising write, but under preset it turned on before the latch had flipped. `make write-ratio` (run at commit 2e883dd, whose sizes for these paths are those of commit 47c8df7, with the 6 um and 4 um devices as the layout's fingers) gives the DC currents of one rail's paths, each with its far end at half the supply. The preset stack carries 0.67 times the write path's current at tt and 0.6 V, near the 4 to 6 ratio of their widths:
 
 | Corner | Preset stack (nA) | Keeper (nA) | Restore (nA) | Preset over keeper | Preset over keeper and restore |
 |---|---|---|---|---|---|
-| tt, 0.6 V, 27 °C | 455 | 97.8 | 2581 | 4.65 | 0.17 |
-| ss, 0.6 V, 27 °C | 305 | 30.4 | 1142 | 10.0 | 0.26 |
-| ff, 0.6 V, 27 °C | 668 | 212 | 4434 | 3.15 | 0.14 |
-| tt, 0.55 V, 27 °C | 149 | 60.2 | 1744 | 2.48 | 0.08 |
-| ss, 0.55 V, 0 °C | 49.5 | 6.66 | 337 | 7.43 | 0.14 |
-| ff, 0.55 V, 70 °C | 466 | 218 | 4261 | 2.14 | 0.10 |
-| sf, 0.55 V, 0 °C | 185 | 2.35 | 137 | 78.8 | 1.33 |
-| fs, 0.55 V, 27 °C | 67.8 | 205 | 4016 | 0.33 | 0.02 |
-| fs, 0.6 V, 0 °C | 122 | 227 | 4584 | 0.54 | 0.03 |
-| sf, 0.6 V, 27 °C | 904 | 14.4 | 642 | 62.7 | 1.38 |
-| fs, 0.6 V, 27 °C | 218 | 275 | 5206 | 0.79 | 0.04 |
+| tt, 0.6 V, 27 °C | 410 | 97.8 | 2581 | 4.19 | 0.15 |
+| ss, 0.6 V, 27 °C | 272 | 30.4 | 1157 | 8.94 | 0.23 |
+| ff, 0.6 V, 27 °C | 609 | 213 | 4460 | 2.86 | 0.13 |
+| tt, 0.55 V, 27 °C | 135 | 60.2 | 1744 | 2.24 | 0.07 |
+| ss, 0.55 V, 0 °C | 44.6 | 6.66 | 347 | 6.70 | 0.13 |
+| ff, 0.55 V, 70 °C | 424 | 218 | 4288 | 1.94 | 0.09 |
+| sf, 0.55 V, 0 °C | 168 | 2.35 | 137 | 71.4 | 1.20 |
+| fs, 0.55 V, 27 °C | 61.4 | 205 | 4016 | 0.30 | 0.01 |
+| fs, 0.6 V, 0 °C | 111 | 227 | 4584 | 0.49 | 0.02 |
+| sf, 0.6 V, 27 °C | 814 | 14.4 | 642 | 56.5 | 1.24 |
+| fs, 0.6 V, 27 °C | 197 | 275 | 5206 | 0.72 | 0.04 |
 
-Once the restore is on, the preset cannot win anywhere but at sf, and against the keeper alone it loses at every fs point. A stronger stack would need some twelve times the current at tt and 0.55 V, so the repair takes the fight away instead. On the rail that the preset pulls down, the restore trigger has a standard NMOS gated by preset_n in series (`restore_enable`, 0.42/0.35 um), and the keeper stack has a low-threshold PMOS gated by mgb at its top (`master_cut`, 1.0/0.5 um). mgb is high whenever the clock is high, when the header feeds the rail, and in the low phase only under preset. The two devices were first tried on the extracted netlists of commit 47c8df7, with the devices written into the netlist text by a script outside the tree, on the same 200 seeds of each bench at tt and 0.55 V (capacitance only, 5 ns step), before the layout was drawn:
+Once the restore is on, the preset cannot win anywhere but at sf, and against the keeper alone it loses at every fs point. A stronger stack would need some thirteen times the current at tt and 0.55 V, so the repair takes the fight away instead. On the rail that the preset pulls down, the restore trigger has a standard NMOS gated by preset_n in series (`restore_enable`, 0.42/0.35 um), and the keeper stack has a low-threshold PMOS gated by mgb at its top (`master_cut`, 1.0/0.5 um). mgb is high whenever the clock is high, when the header feeds the rail, and in the low phase only under preset. The two devices were first tried on the extracted netlists of commit 47c8df7, with the devices written into the netlist text by a script outside the tree, on the same 200 seeds of each bench at tt and 0.55 V (capacitance only, 5 ns step), before the layout was drawn:
 
 | Design | slice_late failing | Preset mean, sigma (ns) | Preset mean plus 4.5 sigma (ns) | slice_set failing | Preset mean plus 4.5 sigma (ns) |
 |---|---|---|---|---|---|

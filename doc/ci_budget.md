@@ -1,20 +1,22 @@
 # CI budget
 
-CI must end within 60 minutes on a two-core machine. The times below come from one run of `bash .ci/run` in a fresh clone of commit 599a65d, pinned to two cores (`taskset -c 0,1`) with an empty HOME and the lock folder beside it, while the other six cores were idle. Each stage's time is read from the time stamps of the lines that the run printed. They are wall-clock seconds, against the plan's budget in CPU minutes. On two cores a wall-clock second costs at most two CPU seconds, and the two signoff runs were also timed alone with `/usr/bin/time` on the same two cores for their CPU time.
+CI must end within 60 minutes on a two-core machine. The times below come from one run of `bash .ci/run` in a fresh clone of commit 7d6ec1e, pinned to two cores (`taskset -c 0,1`) with an empty HOME and the lock folder beside it, while the other six cores were idle. Each stage's time is read from the time stamps of the lines that the run printed. They are wall-clock seconds, against the plan's budget in CPU minutes. On two cores a wall-clock second costs at most two CPU seconds. The CPU column comes from `/usr/bin/time` on the same two cores in the same clone, after the CI run.
 
 | Stage | Command | Measured (s) | CPU (s) | Plan's budget (CPU min) |
 |---|---|---|---|---|
-| Python packages | `make setup` | 5.6 | | |
-| Unit tests | `python3 -m pytest -q` | 13.0 | | 2 |
-| Netlists | `make netlists` | 0.8 | | 5, with sweeps, fits and layouts |
-| Layouts, both slices searched at once, and the tiling layout | `make layouts` | 50.6 | | (same) |
-| Schematic pictures | `make pictures` | 1.3 | | |
-| Register sign-off: DRC, LVS and extraction of both slices (resistance and capacitance) and of the tiling layout (capacitance), the slice benches at tt, ss and ff, the standby bench at tt and ff, and the pictures against their copies | `signoff run signoff/sar_register.toml` | 135.9 | 256.6 | 8 for DRC, LVS and extraction of both blocks; 6 for the slice benches with the crossings |
-| Bit-slice crossings: DRC, LVS and extraction with capacitance only, and three slice benches at seven crossings | `signoff run signoff/sar_bit_crossings.toml` | 61.2 | 120.0 | (same) |
-| 8T sign-off (nothing built yet) | `signoff run signoff/sram8t.toml` | 0.1 | | 8 |
-| Whole run | `bash .ci/run` | 268.5 | | 100 |
+| Python packages | `make setup` | 6 | | |
+| Unit tests | `python3 -m pytest -q` | 17 | | 2 |
+| Device sweeps, 15 ngspice runs, two at a time | `python3 -m safnir.sweep` | 88 | 211 to 250 | 5, with fits, netlists and layouts |
+| Fits of 3600 fingers | `python3 -m safnir.fit` | 10 | 18 | (same) |
+| Netlists | `make netlists` | 1 | 116, with the layouts | (same) |
+| Layouts, both slices searched at once, and the tiling layout | `make layouts` | 55 | (with the netlists) | (same) |
+| Schematic pictures | `make pictures` | 1 | | |
+| Register sign-off: DRC, LVS and extraction of both slices (resistance and capacitance) and of the tiling layout (capacitance), the fit table and the pictures against their copies, the slice benches at tt, ss and ff, and the standby bench at tt and ff | `signoff run signoff/sar_register.toml` | 128 | | 8 for DRC, LVS and extraction of both blocks; 6 for the slice benches with the crossings |
+| Bit-slice crossings: DRC, LVS and extraction with capacitance only, and three slice benches at seven crossings | `signoff run signoff/sar_bit_crossings.toml` | 60 | | (same) |
+| 8T sign-off (nothing built yet) | `signoff run signoff/sram8t.toml` | 1 | | 8 |
+| Whole run | `bash .ci/run` | 367 | | 100 |
 
-The slice benches now take 5.9 CPU minutes, within the 6 of the plan, against about 15.7 before. That is the two signoff runs' CPU time less that of `--only drc,lvs,pex` on the same commit (13.9 and 7.5 CPU s). The crossings alone took 110 and 120 CPU s in two runs of the same configuration, so the margin is small. Three changes made the difference. Each bench caps ngspice's internal step at the largest value that passes the check below, where before the 1 ns print step capped it. The crossings run on the slices extracted with wiring capacitance only, and the slices at tt, ss and ff keep resistance. The crossing configuration still repeats DRC, LVS and extraction, because signoff runs each configuration whole. The stages that the plan budgets for the register, its mismatch run and the planted faults do not exist yet, so they took no time. The slice mismatch run (`make slice-mismatch`) and the static-master study stay outside CI. Each later landing measures this table again.
+The sweeps, fits, netlists and layouts took 154 s of wall clock in the CI run, at most 5.1 CPU minutes, against the plan's 5. The machine's speed moved by about 1.5 times within the hour: the tt, 27 °C sweep deck took 9.8 CPU s in one run and 14.9 s in a later one. The CPU column's sweep figures come from two runs after CI (211 and 250 CPU s), and with them the stage comes to 5.8 to 6.4 CPU minutes. The stage therefore stands in `signoff/pending` as `budget:sweeps_fits_cpu`. Each sweep deck spends about half its time reading the kit's model library, which every corner and temperature loads again because each runs as its own process. The signoff runs were not timed alone for their CPU time in this landing. Their wall-clock times are within 8 s of the last landing's, whose slice benches took 5.9 CPU minutes against the plan's 6 (commit 599a65d), and the benches have not changed since. The stages that the plan budgets for the register, its mismatch run and the planted faults do not exist yet, so they took no time. The slice mismatch run (`make slice-mismatch`), the static-master study and the finger and write-ratio studies stay outside CI. Each later landing measures this table again.
 
 ## Step limits
 

@@ -36,7 +36,7 @@ The kit's models are binned in width, so a fit is made for each finger width and
 | nfet_01v8, two 3 um fingers against one 6 um | 0 | 0.000484 | 0.000447 | 0.923 |
 | pfet_01v8, two 2 um fingers against one 4 um | 0 | 1.07e-5 | 2.14e-5 | 2.002 |
 
-Repeated instances add exactly, so a device is modelled as its finger's fit times the finger count. A 6 um NMOS and two 3 um fingers lie in different bins and differ by 20% when on, and a 4 um PMOS carries 0.55 times the current of two 2 um fingers. With `ngbehavior=hsa`, `w=4 nf=2` simulates as two 2 um fingers. In a side run without it, ngspice gave 6.76 nA for the same line, which matches neither, so every deck of the package sets it.
+Repeated instances add exactly, so a device is modelled as its finger's fit times the finger count. The on-currents also equal the sweep's own curves at tt and 27 °C: four times the swept 0.42 um finger is 961.5 nA, two swept 3 um fingers 1951 nA, the swept 6 um finger 2432 nA, two swept 2 um PMOS fingers 5.174 nA and the swept 4 um PMOS finger 2.860 nA. The off-currents of the finger deck are lower than the sweep's, because it gives no drain area and the sweep does. A 6 um NMOS and two 3 um fingers lie in different bins and differ by 20% when on, and a 4 um PMOS carries 0.55 times the current of two 2 um fingers. With `ngbehavior=hsa`, `w=4 nf=2` simulates as two 2 um fingers. In a side run without it, ngspice gave 6.76 nA for the same line, which matches neither, so every deck of the package sets it.
 
 The layout has always drawn NMOS wider than 3 um and PMOS wider than 2 um as equal fingers, and the extracted netlists simulate those fingers. Until this change the schematic netlists in `cells/` wrote one wide instance instead (the 6 um data path, the 4 um preset pull-down, and the 4 um clock and gate drivers), so schematic and layout used different bins. `safnir.netlist` now writes the same fingers as repeated instances (`xsct_1`, `xsct_2`), and the layout takes its rule from the same place (`safnir.sizes.FOLD_UM`). The layouts are unchanged, and LVS matches both slices and the tiling cell. Signed-off figures do not move, because every bench runs on the extracted netlists. Schematic runs such as `make study-static` will now read the fingers' bins. Those runs were not repeated.
 
@@ -112,7 +112,7 @@ Gate capacitance at VGS of 0 and 0.6 V and drain-junction capacitance at tt and 
 | pfet_01v8_lvt | 0.35 | 2.25 | 5.74 | 0.602 | 0 |
 | pfet_01v8_lvt | 1.0 | 2.14 | 4.70 | 0.602 | 0.763 |
 
-Both kinds were compared once with other sources. An AC run at 1 MHz of the same models, outside the package, read 39.74 fF into the gate of a 7/1 um nfet_01v8_lvt at VGS = 0.6 V and VDS = 0.3 V, against 39.81 fF from the table. It read 1.330 fF into a 1/0.35 um nfet_01v8 at VGS = 0, against 1.330 fF. The drain of that device read 0.936 fF, which is the table's 0.690 fF of junction plus the model's drain overlap of 0.245 fF. By hand, from the model card's junction parameters at 0.3 V of reverse bias, the area term gives 0.435 fF, the gate-edge sidewall 0.188 fF and the outer sidewall 0.065 fF, 0.688 fF in all.
+Both kinds were compared once with other sources. An AC run at 1 MHz of the same models, outside the package, read 39.74 fF into the gate of a 7/1 um nfet_01v8_lvt at VGS = 0.6 V and VDS = 0.3 V, against 39.81 fF from the table. It read 1.330 fF into a 1/0.35 um nfet_01v8 at VGS = 0, against 1.330 fF. The drain of that device read 0.936 fF, which is the table's 0.690 fF of junction plus the model's drain overlap of 0.245 fF. Worked from the model card's junction parameters at 0.3 V of reverse bias (cj, cjsws and cjswgs with their grading and built-in voltages), the area term gives 0.435 fF, the gate-edge sidewall 0.188 fF and the outer sidewall 0.065 fF, 0.688 fF in all.
 
 ## Fit error
 
@@ -200,8 +200,10 @@ One plot per device, drawn by `make fit-plots` (`python3 -m safnir.fit --plots d
 - A missing, empty or garbled sweep file, a non-increasing VGS, the kit name nokit and a width or length with no fit are refused with clear messages, and nothing is written.
 - The ff low-threshold PMOS curve of the sweep, committed in `tests/fixtures/`, is fitted from -0.4 V with a window of at least 20 points, and the same curve cut to start at 0 V is refused.
 - Every sweep deck sets gmin to 1e-15 S and one thread, and its `.spiceinit` sets `ngbehavior=hsa`.
+- Every finger of both slices' netlists lies on a swept width, and its length is swept or a whole number of micrometres (the 4 um restore delay, a stack of four 1 um devices in the estimator).
+- The capacitance figures and the current per um were compared with other runs once, as given in their sections. The fit figures are judged against the sweep by the error tables above, which `python3 -m safnir.fit --report` writes on every CI run into `build/fits/report.md`. CI does not compare that report with this note.
 
 ## Open points
 
 - The window and the moderate-inversion misses above are the model's. A fitted threshold temperature coefficient, a linear-region term or a slope that varies in the window would each add a parameter to the table, and none is planned before the estimator's cross-check shows which one it needs.
-- The write-ratio study deck (`make write-ratio`) still writes the data path and the preset pull-down as single 6 um and 4 um instances, and the study's figures in the bit-slice note come from that deck.
+- The write-ratio study (`make write-ratio`) wrote the data path and the preset pull-down as single 6 um and 4 um instances, without `ngbehavior=hsa`. It now writes them with nf as the layout's fingers and sets hsa, and its figures in the bit-slice note and the design review were renewed at commit 2e883dd. The write current fell by 17% (744 to 616 nA at tt and 0.6 V), and the write-to-keeper ratio at fs, 0 °C and 0.6 V from 0.90 to 0.75. hsa on its own moved the low-threshold PMOS restore device at ss by 1.3% (1142 to 1157 nA) and left the NMOS paths unchanged. signoff and the sweeps both run with hsa.
