@@ -274,7 +274,7 @@ A new draw of 100 mismatch samples of ``slice_late`` at tt and 0.55 V lost the p
 Device sweeps and fits
 ----------------------
 
-The device sweeps and fits found these cases. Their figures come from ``make fits`` and ``make fingers`` on the commit that added the section, and are given in ``doc/device_fits.md``.
+The device sweeps and fits found these cases. Their figures come from ``make fits`` and ``make fingers`` at commit 7d6ec1e and ``make write-ratio`` at commit 2e883dd, and are given in ``doc/device_fits.md``.
 
 .. list-table::
    :header-rows: 1
