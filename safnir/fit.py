@@ -90,7 +90,7 @@ class DeviceFit:
 
 
 # SLOPE AND WINDOW
-def steepest_decade(vgs, current):
+def steepest_decade(vgs, current, where=""):
     """Start index and ln-slope per volt of the decade of current crossed in the least VGS."""
     decades = np.log10(current)
     count = len(vgs)
@@ -106,7 +106,7 @@ def steepest_decade(vgs, current):
         if 0 < width < best_width:
             best_width, best_start = width, int(start)
     if best_start is None:
-        raise WindowTooShort("the sweep never rises by a decade")
+        raise WindowTooShort(f"{where}the sweep never rises by a decade")
     return best_start, math.log(10) / best_width
 
 
@@ -132,7 +132,7 @@ def window(vgs, current, slope, start):
 
 def slope_factor(vgs, current, vt, where=""):
     """n and the window (first, last) of one curve, refused if the window or n is out of bounds."""
-    start, slope = steepest_decade(vgs, current)
+    start, slope = steepest_decade(vgs, current, where)
     first, last = window(vgs, current, slope, start)
     points = last - first + 1
     if points < WINDOW_POINTS_MIN:
