@@ -2,7 +2,7 @@
 
 The sizing package models the four devices of the flavour rule (nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt) with the subthreshold model of the register paper, Section II.B. We sweep each device in batch ngspice and fit the model to every device, length, finger width, corner and temperature. The fits go into `data/fits.csv`, which the estimator and the sizing search will read. CI sweeps and fits again from source on every run (`make fits`), and the register's sign-off compares the new table with the committed one.
 
-Every figure in this note comes from `make fits` (`build/fits/report.md`) and `make fingers` at commit 7d6ec1e, unless its paragraph names another run. Later commits up to 6e3bca2 rebuilt the same table.
+Every figure in this note comes from `make fits` (`build/fits/report.md`) and `make fingers` at commit 7d6ec1e, unless its paragraph names another run. Commit e5e8276 converged the continuation fit further, which moved 20 of the 3600 rows of the table in their sixth digit and no figure of this note.
 
 ## Sweeps
 
