@@ -29,6 +29,7 @@ CAP_VDS_V = 0.3  # capacitances are read at half the supply
 DIFFUSION_UM = 0.375
 
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
+HSA_NOTE = "Compatibility modes selected: hs a"
 CAPACITANCE_HEADER = "l_um,w_um,cg0_f_per_um2,cg1_f_per_um2,cj_f_per_um"
 
 
@@ -193,6 +194,10 @@ def run_corner(corner, temp_c, models, out):
         if result.returncode != 0 or "sweep done" not in result.stdout:
             raise SweepError(f"{corner} {temp_c} C: ngspice failed (exit {result.returncode}), "
                              f"see {final}.failed/ngspice.log")
+        # Without hsa, nf and the low-threshold PMOS at ss read otherwise, so such a run is refused
+        if HSA_NOTE not in result.stdout + result.stderr:
+            raise SweepError(f"{corner} {temp_c} C: ngspice did not take ngbehavior=hsa from the run folder's "
+                             f".spiceinit, see {final}.failed/ngspice.log")
         vgs, currents = read_currents(work / "currents.txt")
         capacitances = read_capacitances(result.stdout)
         write_corner(work, vgs, currents, capacitances)

@@ -136,3 +136,23 @@ def test_slice_fingers_are_swept(cell):
     for w_um, l_um in sizes:
         assert w_um in sweep.WIDTHS_UM
         assert l_um in sweep.LENGTHS_UM or (l_um > max(sweep.LENGTHS_UM) and float(l_um).is_integer())
+
+
+# RUN FOLDER
+class Finished:
+    def __init__(self, stdout):
+        self.returncode, self.stdout, self.stderr = 0, stdout, ""
+
+
+def test_run_without_hsa_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep.subprocess, "run", lambda *args, **kwargs: Finished("sweep done\n"))
+    with pytest.raises(sweep.SweepError, match="did not take ngbehavior=hsa"):
+        sweep.run_corner("tt", 27, "/pdk/models.spice", tmp_path)
+    assert [path.name for path in tmp_path.iterdir()] == ["tt_27c.failed"]
+
+
+def test_run_without_its_end_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep.subprocess, "run", lambda *args, **kwargs: Finished(sweep.HSA_NOTE + "\n"))
+    with pytest.raises(sweep.SweepError, match="ngspice failed"):
+        sweep.run_corner("tt", 27, "/pdk/models.spice", tmp_path)
+    assert not (tmp_path / "tt_27c").exists()
