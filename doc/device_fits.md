@@ -17,7 +17,7 @@ Every figure in this note comes from `make fits` (`build/fits/report.md`) and `m
 | VDS | 0.05, 0.3 and 0.6 V |
 
 - PMOS curves are mirrored, with source and body at 0.6 V, so VGS and VDS are magnitudes for both polarities.
-- gmin is 1e-15 S in every deck, and the run folder's `.spiceinit` sets `ngbehavior=hsa` as signoff does.
+- gmin is 1e-15 S in every deck, and the run folder's `.spiceinit` sets `ngbehavior=hsa` as signoff does. A run whose log does not show hsa is refused.
 - Drain and source areas and perimeters follow the extracted slices for an unshared finger (ad = 0.375 W, pd = 2 (W + 0.375) um), so the junction figures match the layout.
 - Capacitances come from two operating points of the same deck, at VDS = 0.3 V and VGS of 0 and 0.6 V. The gate capacitance is the model's Cgg plus its overlap capacitances (cgso, cgdo and cgbo), per um2 of drawn gate. The drain junction capacitance is the model's capbd per um of width.
 - The curves go to `build/sweeps/CORNER_TEMPc/DEVICE.csv` and the capacitances to `DEVICE_caps.csv` beside them. Nothing there is committed.
