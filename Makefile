@@ -3,7 +3,7 @@ PDK ?= sky130A
 CONFIGS := signoff/sar_register.toml signoff/sar_bit_crossings.toml signoff/sram8t.toml
 CELLS := sar_bit sar_bit_set
 
-.PHONY: all setup fits fit-plots netlists layouts FORCE signoff slice-mismatch write-ratio study-static pictures test check lock clean
+.PHONY: all setup fits fit-plots netlists layouts FORCE signoff slice-mismatch write-ratio study-static pictures test check lock clean calibrate estimate-speed
 
 all: fits netlists layouts signoff
 
@@ -47,6 +47,19 @@ build/gds/%.gds: FORCE
 	$(PYTHON) -m safnir.layout $* --sizes sizes/sar_register.toml --out $@
 
 FORCE:
+
+# DELAY CONSTANTS
+# Outside CI. One constant per threshold flavour, from its inverter chain in ngspice and in the
+# estimator at tt and 27 C, into data/delay_constants.toml, which is committed.
+calibrate: build/.setup
+	$(PYTHON) -m safnir.calibrate
+
+# ESTIMATE SPEED
+# Outside CI. Processor time of one estimate of the slice against one ngspice transient of its
+# bench at tt, on the slice extracted with wire resistance by the register's last sign-off run.
+estimate-speed: build/.setup
+	test -s build/signoff/sar_register/netlists/sar_bit.spice || { echo "run signoff on signoff/sar_register.toml first" >&2; exit 1; }
+	$(PYTHON) -m safnir.speed sar_bit --netlist build/signoff/sar_register/netlists/sar_bit.spice
 
 # SCHEMATIC PICTURES
 # xschem exports each schematic in batch into build/figures; CI compares them with the copies in

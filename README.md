@@ -13,13 +13,15 @@ Both install the Python packages first (`pip install ".[test]"`), so they need n
 
 Before the netlists, both sweep the four devices of the flavour rule at every corner and temperature (`python3 -m safnir.sweep`, into `build/sweeps`) and fit the subthreshold model to each device, length and finger width (`python3 -m safnir.fit`, into `build/fits`). The register's sign-off compares the new fit table with the committed `data/fits.csv`. After a change that moves it, renew the copy with `cp build/fits/fits.csv data/fits.csv`. `doc/device_fits.md` gives the fits and their errors.
 
-The configurations are `signoff/sar_register.toml` (the register's locked rows, the bit-slice rows at tt, ss and ff on the slices extracted with wire resistance and capacitance, the slice area rows and the four-slice tiling layout `sar_bit_tiles`), `signoff/sar_bit_crossings.toml` (the bit-slice benches at the corner crossings, on the same slices extracted with wiring capacitance only) and `signoff/sram8t.toml`. The first two include `signoff/sar_bit.common.toml`, which holds the slice benches that both run, and the crossings also include `signoff/crossings.common.toml`, their corners. `make pictures` exports the schematics to `build/figures`, and the register's run compares them with the copies in `doc/figures`. Five targets run outside CI:
+The configurations are `signoff/sar_register.toml` (the register's locked rows, the bit-slice rows at tt, ss and ff on the slices extracted with wire resistance and capacitance, the estimator's cross-check on the slice, the slice area rows and the four-slice tiling layout `sar_bit_tiles`), `signoff/sar_bit_crossings.toml` (the bit-slice benches at the corner crossings, on the same slices extracted with wiring capacitance only) and `signoff/sram8t.toml`. The first two include `signoff/sar_bit.common.toml`, which holds the slice benches that both run, and the crossings also include `signoff/crossings.common.toml`, their corners. `make pictures` exports the schematics to `build/figures`, and the register's run compares them with the copies in `doc/figures`. The estimator (`python3 -m safnir.estimate sar_bit`) predicts the slice's clock-to-b and capture delays, its energy per clock cycle and its leakage in each held state from the fits alone, and names the stages of each path. The register's configuration runs `python3 -m safnir.crosscheck sar_bit` as a bench at each corner, which holds the estimate against ngspice on the extracted slice. `doc/estimator.md` gives the method and the errors. Seven targets run outside CI:
 
     make slice-mismatch SEEDS=200 JOBS=2    # slice_late on sar_bit and slice_set on sar_bit_set at tt and 0.55 V, one seed a sample, and the fixed case 26120090
     make write-ratio                        # DC currents of the master write, the preset stack, the keeper and the restore at each corner and crossing
     make study-static JOBS=2                # the static-master study cells on their schematics (signoff/studies)
     make fingers                            # parallel fingers against single instances at one point of the kit's model bins
     make fit-plots                          # the fit plots in doc/figures, with pip install ".[plots]"
+    make calibrate                          # the estimator's delay constant of each flavour, from its inverter chain, into data/delay_constants.toml
+    make estimate-speed                     # processor time of one estimate of the slice against one ngspice transient of its bench
 
 The first writes a report for each bench and one for the fixed case in `build/mismatch/`, with the failing samples and their seeds, and the mean and sigma of the capture and preset times. Each mean plus 4.5 sigma must stay within the time left before the capturing edge: 420 ns for the captures of slice_late, whose comparator changes 70 ns after the falling edge, and 480 ns for the presets and for the captures of slice_set. The study cells break the flavour rule, so they are never signed off. `doc/bit_slice.md` gives their figures beside the slice's.
 
@@ -43,15 +45,15 @@ Python packages: numpy, scipy, pandas, jinja2, klayout and pytest, and matplotli
 | Path | Contents |
 |---|---|
 | `xschem/` | schematics and symbols, and `compose.py`, which lays out all of them but the input select |
-| `safnir/` | the sizing package: device sweeps (`sweep.py`), fits and their lookup (`fit.py`), netlists, layouts and the measurements that benches print |
-| `data/` | `fits.csv`, the fit table written by `python3 -m safnir.fit` |
+| `safnir/` | the sizing package: device sweeps (`sweep.py`), fits and their lookup (`fit.py`), the estimator (`estimate.py`) with its calibration (`calibrate.py`), cross-check (`crosscheck.py`) and timing (`speed.py`), netlists, layouts and the measurements that benches print |
+| `data/` | `fits.csv`, the fit table written by `python3 -m safnir.fit`, and `delay_constants.toml`, written by `python3 -m safnir.calibrate` |
 | `sizes/` | device sizes of every cell, and in `sizes/studies/` the groups that study cells add |
 | `cells/` | SPICE netlists written by `python3 -m safnir.netlist`, the LVS references, with devices wider than the fold rule as the layout's fingers, and `sar_bit_tiles.spice`, written by `python3 -m safnir.layout.tiles` |
 | `safnir/layout/` | own primitives (MOS, contacts, taps, vias, guard ring), the row generator with its track router (`tracks.py`), and the four-slice tiling test (`tiles.py`) |
-| `benches/` | ngspice testbenches run by signoff, and in `benches/studies/` decks that make targets run outside CI |
+| `benches/` | ngspice testbenches run by signoff, the inverter chains of the delay constants in `benches/calibration/`, and in `benches/studies/` decks that make targets run outside CI |
 | `signoff/` | signoff configurations, the locked limits and the open list, and in `signoff/studies/` configurations that only make targets use |
 | `doc/` | design notes, the design review table, the CI budget, and schematic pictures in `doc/figures/` |
-| `tests/` | unit tests, with inputs in `tests/cases/` and tool-written inputs in `tests/fixtures/` |
+| `tests/` | unit tests, with inputs in `tests/cases/`, tool-written inputs in `tests/fixtures/` and the patches of the planted faults in `tests/faults/` |
 
 Built files (sweeps, GDS, extracted netlists, waveforms, logs) go to `build/` and are never committed.
 
