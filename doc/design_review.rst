@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first review of the plan found ten faults, and the plan now carries their fixes. A second review of the plan raised three more cases, and the bit-slice work found seven of its own in simulation. Two reviewers who had no part in the slice then worked cases against its extracted netlist and found six more. The master rework closed three of them, and its own section below adds the nine findings of the review of the plan's section Master write and the cases that the rework found in simulation. The section Preset under mismatch holds the preset lost in a mismatch sample at review and what its repair found, and the last section the cases that the device sweeps and fits found. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test comes with a later part of the work, the row names the part, and the part stands in ``signoff/pending``.
+The first review of the plan found ten faults, and the plan now carries their fixes. A second review of the plan raised three more cases, and the bit-slice work found seven of its own in simulation. Two reviewers who had no part in the slice then worked cases against its extracted netlist and found six more. The master rework closed three of them, and its own section below adds the nine findings of the review of the plan's section Master write and the cases that the rework found in simulation. The section Preset under mismatch holds the preset lost in a mismatch sample at review and what its repair found, the section Device sweeps and fits the cases that the sweeps and fits found, and the last section those that the estimator and its cross-check found. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test comes with a later part of the work, the row names the part, and the part stands in ``signoff/pending``.
 
 The kit's corner sections are named as they load: the section ``fs`` of the combined model library gives slow NMOS and fast PMOS (nfet_01v8 at 1.3e-7 A/um against 3.3e-7 A/um at tt, pfet_01v8_lvt at L = 1 um at 2.5e-6 A/um against 1.0e-6 A/um), and ``sf`` the reverse.
 
@@ -23,7 +23,7 @@ Plan review
    * - The estimator treated a pass device as a pull-down from the rail (13 ns predicted, 611 ns simulated).
      - Breaks the 25% estimate requirement
      - Pass devices are evaluated with the source at the moving node, and the delay cross-check covers capture as well as clock-to-bit delay.
-     - ``crosscheck_delay``, with the estimator (not built).
+     - ``slice_crosscheck_delay`` at tt, ss and ff, which compares the estimated capture as well as clock-to-b with ngspice; ``crosscheck_delay`` with the register (not built).
    * - With preset_n low for one period, nz reached mid-supply after the first capture edge at tt and 0.55 V.
      - Blocks the mismatch yield
      - preset_n is held low for two periods, and the search holds the preset path at tt and 0.55 V.
@@ -35,7 +35,7 @@ Plan review
    * - With uCox free in each fit, a VT computed from Celsius taken as kelvin is absorbed by n.
      - Breaks the planted-fault acceptance
      - The fit stores n, Vth0, eta and uCox, and the estimator computes VT from the corner's temperature. A fit with n outside 1 to 2 is refused.
-     - The fault entry on ``crosscheck_leakage``, with the estimator (not built). The n bound is held by ``test_n_past_bound_refused`` and ``test_n_under_bound_taken`` in ``tests/test_fit.py``.
+     - The fault entry ``fit_temperature``, which fails ``slice_crosscheck_leakage`` (``crosscheck_leakage`` with the register, not built). The n bound is held by ``test_n_past_bound_refused`` and ``test_n_under_bound_taken`` in ``tests/test_fit.py``.
    * - ngspice's default gmin of 1e-12 S adds 0.6 pA per junction at 0.6 V, more than the off-current of the standard devices.
      - Blocks ``crosscheck_leakage``
      - gmin is 1e-15 S in every deck and sweep.
@@ -47,11 +47,11 @@ Plan review
    * - C vdd^2 charged on every transition counts the falling edge too.
      - Blocks ``crosscheck_energy``
      - C vdd^2 per rising transition only, checked against 72 fJ for ten rising transitions into 20 fF at 0.6 V.
-     - Unit test with the estimator (not built).
+     - ``test_ten_rising_transitions_into_20_ff_are_72_fj`` and ``test_falling_transitions_draw_nothing`` in ``tests/test_estimate.py``; ``slice_crosscheck_energy``.
    * - One calibration constant for all flavours put predicted over simulated drive current at 0.32, 1.03 and 0.60.
      - Blocks ``crosscheck_delay``
      - One constant per flavour, each calibrated on its own inverter chain at tt.
-     - ``crosscheck_delay``, with the estimator (not built).
+     - ``slice_crosscheck_delay`` at tt, ss and ff; ``crosscheck_delay`` with the register (not built).
    * - On the plan's figures CI took about 66 minutes on two cores.
      - Breaks the 60-minute CI limit
      - Capture slack replaces the highest-clock search, the supply search takes at most four steps, and the stage budget is measured.
@@ -191,7 +191,7 @@ The plan's section Master write was rewritten before this work, and the plan's d
    * - A fit moved from 27 °C to 0 °C by VT alone is 2 to 3 times optimistic for the standard PMOS at ss.
      - Every constraint away from 27 °C is sized optimistically
      - Every corner is swept and fitted at 0, 27 and 70 °C, and the estimator takes the fit of the nearest swept temperature. The 27 °C fit moved to 0 °C by VT alone puts the standard PMOS's on-current at ss 4.5 times too high at the worst length and width.
-     - The temperature table in ``doc/device_fits.md``; ``test_nearest_temperature_the_colder_on_a_tie`` and ``test_fit_moved_in_temperature_by_vt_alone`` in ``tests/test_fit.py``; the cross-check rows at each corner, with the estimator (not built).
+     - The temperature table in ``doc/device_fits.md``; ``test_nearest_temperature_the_colder_on_a_tie`` and ``test_fit_moved_in_temperature_by_vt_alone`` in ``tests/test_fit.py``; the slice's cross-check rows at tt, ss and ff, all at 27 °C (the corners away from 27 °C wait for the sizing search and the crossings of the register).
    * - A rule that would let the register take the static master broke the statement of work's route for an out-of-reach row.
      - The register could end with no deliverable version
      - The rule was dropped. Each unmet crossing stands in ``signoff/pending`` with its best figure, and the analysis and attempts are below.
@@ -207,7 +207,7 @@ The plan's section Master write was rewritten before this work, and the plan's d
    * - A 0.84/3 um keeper lies outside the swept lengths.
      - A size that the estimator cannot model
      - The keeper is a stack of four 0.5/1.0 um devices, and the 0.42/4.0 um delay PMOS is read as four 1.0 um devices in series.
-     - The sizes file and the estimator's stack model (not built).
+     - The sizes file; the estimator reads the 4.0 um delay PMOS as four 1.0 um devices (``test_long_device_is_a_stack_of_one_um_devices`` in ``tests/test_estimate.py``).
    * - The first extracted run of the reworked master lost ``slice_late`` at ss. The 70 ns of the old comparator value pulled the true rail to 0.41 V without flipping the latch, and the rail then recovered through the keeper alone, reaching 0.539 V at the edge (0.540 V needed).
      - Fails a binding row at a locked corner
      - Each keeper device was widened from 0.42 to 0.5 um. On the extracted netlist 0.42, 0.5 and 0.6 um gave ``slice_late`` at ss as failed, 293.5 ns and 209.5 ns, while 0.6 um lost ``slice_late`` at sf and 0.6 V (430 ns).
@@ -291,11 +291,11 @@ The device sweeps and fits found these cases. Their figures come from ``make fit
    * - The off-current of the standard PMOS at VGS = 0 is nearly all drain-junction leakage and gmin, which the subthreshold model does not carry, so the channel model alone reads up to 100% low. The same floor is up to 48% of the standard NMOS off-current at fs.
      - The leakage estimate and ``crosscheck_leakage`` would miss the standard devices
      - The table keeps a floor current per finger at VDS = 0.6 V, what the channel model leaves of the sweep at VGS = -0.4 V. With it, every standard device lies within 9.3% of its sweep at VGS = 0.
-     - The error table in ``doc/device_fits.md``; ``crosscheck_leakage``, with the estimator (not built).
+     - The error table in ``doc/device_fits.md``; ``slice_crosscheck_leakage`` at tt, ss and ff.
    * - The low-threshold devices at VGS = 0.6 V are in moderate to strong inversion, and at VDS = 0.05 V in the linear region, which the model does not describe. The on-current misses 10% by up to 23.3% for the low-threshold PMOS, and the current at VDS = 0.05 V by up to 3.9 times. Near VGS = 0 the short low-threshold PMOS at ff and fs misses by up to 75%.
      - ``crosscheck_delay`` and ``crosscheck_leakage`` may miss 25% on the low-threshold paths
-     - Not fixed. The continuation is fitted on the curves at VDS = 0.3 and 0.6 V with the on-current points weighted five times. A trial fit during this work that used all three curves with equal weights missed the low-threshold PMOS's on-current by up to 45% at tt and 27 °C alone. A further term is left until the estimator's cross-check shows which one it needs.
-     - The error table in ``doc/device_fits.md``; ``crosscheck_delay`` and ``crosscheck_leakage``, with the estimator (not built).
+     - The continuation is fitted on the curves at VDS = 0.3 and 0.6 V with the on-current points weighted five times. A trial fit during this work that used all three curves with equal weights missed the low-threshold PMOS's on-current by up to 45% at tt and 27 °C alone. The estimator continues the fit as a forward less a reverse current against the body, which adds no parameter, and misses the current at VDS = 0.05 V by at most 53% (see the section Estimator below).
+     - The error table in ``doc/device_fits.md``; the on-current table in ``doc/estimator.md``; ``slice_crosscheck_delay`` and ``slice_crosscheck_leakage`` at tt, ss and ff.
    * - The steepest-decade search took a running maximum from the first point of the sweep, so a curve that starts more than a decade above its minimum found a false decade and was refused. No sweep of the kit has such a foot (at most 0.03 decades), so no fit was affected.
      - A good curve refused
      - The search now looks only after each start point.
@@ -304,3 +304,50 @@ The device sweeps and fits found these cases. Their figures come from ``make fit
      - A table whose lookup depends on row order, or one that cannot be read back
      - The reader refuses a repeated point, and the writer refuses a missing value.
      - ``test_point_given_twice_refused`` and ``test_table_text_writes_only_what_load_reads`` in ``tests/test_fit.py``.
+
+Estimator
+---------
+
+The estimator and its cross-check found these cases while they were built. Their figures come from ``signoff run signoff/sar_register.toml`` and ``make calibrate`` at commit 677f42c and are given in ``doc/estimator.md``, except where a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 32 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - With a step input, the standard inverter chain's falling stages read 39 ns against 280 ns in ngspice, because the NMOS turns on only at the top of the slow ramp that the standard PMOS drives. No single constant could fit both edges.
+     - ``slice_crosscheck_delay``; a chain constant biased by its own input ramps
+     - Each stage's drive follows the ramp of the node that caused it, from the gated device's current along that ramp. Both chains then fit within 5.1% on every stage edge with one constant each.
+     - ``make calibrate`` (``worst_stage_error_pct`` in ``data/delay_constants.toml``); ``tests/test_calibrate.py``.
+   * - The fit's drain term (1 - exp(-VDS/VT)) put the master's restore stack, two low-threshold PMOS in series, at 1.64 uA against 1.02 uA in ngspice, so every write and rising rail of the master read fast.
+     - ``slice_crosscheck_delay``
+     - The estimator takes a forward less a reverse current, each against the body, which adds no parameter and gives the linear region and the body effect of a stacked device from the fitted n. The stack then reads 1.07 uA.
+     - The Jacobian test of the current model in ``tests/test_estimate.py``; ``slice_crosscheck_delay``.
+   * - A steady state put the master's data rail at 0.6 V where ngspice has it at 0.30 V when the master opens, and backward Euler at long steps settled a latch on its balanced point (the slave at 0.39 V on both sides).
+     - Wrong states, and so wrong inner charges, energies and leakage
+     - Each group's state is marched over the time until the next clock edge. A latch found balanced is tipped along its unstable mode. The step growth was lowered from 4 to 1.4 times, after which events moved by at most 1.2% against a growth of 2.
+     - ``slice_crosscheck_delay``, ``slice_crosscheck_energy`` and ``slice_crosscheck_leakage``.
+   * - The inner charge of the master's write crossed the master gate's narrow standard PMOS, which carries a few nA, and counted the data rail's charge in the write.
+     - Inner charge counted through a device that cannot carry it, so captures read slow
+     - A device that carries less than a tenth of the stage's current joins no inner node.
+     - ``slice_crosscheck_delay``.
+   * - The planted fault made the estimator stop at ss with an unconverged state, because a Newton step of 0.1 V is 43 thermal voltages under the fault, and a crash is no catch.
+     - The fault ``fit_temperature`` would not be caught
+     - Newton steps are limited to four thermal voltages (0.1 V at 27 °C). The fault now reads the leakage 99.97% to 100% low at every corner.
+     - The fault entry ``fit_temperature`` on ``slice_crosscheck_leakage``.
+   * - The cross-check's comparison kept the row of a kind whose error could not be computed (a held-state current returned into vdd), and its report then stopped on a missing key. Its capture reader judged the master by mt alone.
+     - A crash in place of a named problem; a master flip on mf alone unread
+     - A kind that cannot be compared prints no figure and names the problem, and a phase counts when either rail flips.
+     - ``test_leakage_returned_into_vdd_is_reported_as_a_problem`` and ``test_rail_that_never_crosses_fails`` in ``tests/test_crosscheck.py``.
+   * - Single captures miss ngspice by up to 29% (ff, fast) and 28% (tt, slow), more than the worst-against-worst row shows. At ff the write path does not pull mt until the data rail and the node between the hold and master gates have fallen, and the master gate's rise lifts mt by 45 mV through its overlap.
+     - Our 10% goal is missed by the capture at tt and ff
+     - Not fixed. The rows hold 25% at every corner (19.6% at worst). The stages that carry the error are named in ``doc/estimator.md``.
+     - ``slice_crosscheck_delay``; the per-capture table in ``doc/estimator.md``.
+   * - One estimate of the slice takes 1/7.2 of an ngspice transient of its bench, where the plan asks for a thousandth.
+     - The sizing search evaluates fewer candidates than planned
+     - Not fixed. Listed as ``speed:estimate`` in ``signoff/pending``.
+     - ``make estimate-speed``, outside CI.
+

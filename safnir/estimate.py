@@ -168,8 +168,9 @@ def flatten(subcircuits, cell, nets, prefix=""):
         raise EstimateError(f"{cell} has {len(circuit.ports)} ports, {len(nets)} given")
     mapping = dict(zip(circuit.ports, nets))
 
+    # Node 0 is global in ngspice, so it stays ground inside every subcircuit.
     def net(name):
-        return mapping.get(name, prefix + name)
+        return "0" if name == "0" else mapping.get(name, prefix + name)
 
     devices = [Device(prefix + device.name, device.model, net(device.drain), net(device.gate), net(device.source),
                       device.w_um, device.l_um) for device in circuit.devices]
@@ -261,6 +262,9 @@ def read_deck(path, params, cells=()):
                 if net not in GROUND:
                     loads[net] = loads.get(net, 0.0) + farads
         elif keyword.startswith("x"):
+            if any("=" in word for word in words):
+                raise EstimateError(f"{where}: {words[0]} is a device at the top of the deck; the estimator "
+                                    f"reads devices inside subcircuits only")
             nets = [word.lower() for word in words[1:]]
             instances.append((keyword, nets[:-1], nets[-1]))
         else:
@@ -357,8 +361,11 @@ def load_constants(path=CONSTANTS):
         raise EstimateError(f"{path}: {error}") from None
     constants = {}
     for flavour in FLAVOURS:
-        value = table.get(flavour, {}).get("constant")
-        if not isinstance(value, float) or not 0 < value < 10:
+        section = table.get(flavour)
+        if not isinstance(section, dict):
+            raise EstimateError(f"{path}: flavour {flavour} has no table [{flavour}] with its constant")
+        value = section.get("constant")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 10:
             raise EstimateError(f"{path}: no constant between 0 and 10 for flavour {flavour}")
         constants[flavour] = value
     return constants
@@ -588,7 +595,7 @@ class Circuit:
         for _ in range(len(unknown) + 1):
             found = self.unstable(voltages, unknown)
             if found is None:
-                return voltages
+                return self.polish(voltages, unknown) if duration >= HOLD_S else voltages
             # Backward Euler at steps longer than a latch's time constant settles on its balanced
             # state, so the latch is tipped along its unstable mode, the same way for the same
             # netlist, and followed at short steps until it has fallen.
@@ -623,8 +630,16 @@ class Circuit:
             if fixed_step is None:
                 step *= STEP_GROWTH
 
+    def polish(self, voltages, unknown):
+        """The steady state near a long hold's end. The inner node of an off stack takes seconds to
+        settle, so the march alone leaves it short; where Newton fails the march's state stands."""
+        solved, converged = self.newton(voltages, unknown)
+        return solved if converged else voltages
+
     def unstable(self, voltages, unknown):
         """Rate and unit direction of the fastest growing mode of C dV/dt = -I(V), or None if every mode decays."""
+        if not len(unknown):
+            return None
         _, matrix = self.residual(voltages)
         jac = matrix[np.ix_(unknown, unknown)]
         rates, vectors = np.linalg.eig(-jac / self.cap[unknown][:, None])
@@ -974,6 +989,8 @@ class Result:
 
 def read_windows(path):
     """Held-state windows that a deck echoes as 'echo NAME START STOP'."""
+    if not Path(path).is_file():
+        raise EstimateError(f"{path}: no deck")
     text = Path(path).read_text()
     windows = {}
     for name, start, stop in re.findall(r"(?m)^echo\s+(\w+)\s+(\S+)\s+(\S+)\s*>", text):

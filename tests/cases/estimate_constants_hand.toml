@@ -1,0 +1,5 @@
+[standard]
+constant = 0.45
+
+[low_threshold]
+constant = 0.65

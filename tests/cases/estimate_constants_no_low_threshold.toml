@@ -1,0 +1,2 @@
+[standard]
+constant = 0.45
