@@ -5,7 +5,7 @@ CELLS := sar_bit sar_bit_set
 
 .PHONY: all setup fits fit-plots netlists layouts FORCE signoff slice-mismatch write-ratio study-static pictures test check lock clean calibrate estimate-speed
 
-all: fits netlists layouts signoff
+all: fits calibrate netlists layouts signoff
 
 # PYTHON PACKAGES
 setup: build/.setup
@@ -49,10 +49,11 @@ build/gds/%.gds: FORCE
 FORCE:
 
 # DELAY CONSTANTS
-# Outside CI. One constant per threshold flavour, from its inverter chain in ngspice and in the
-# estimator at tt and 27 C, into data/delay_constants.toml, which is committed.
+# One constant per threshold flavour, from its inverter chain in ngspice and in the estimator at
+# tt and 27 C. The register's sign-off compares the result with data/delay_constants.toml. After
+# a change that moves it, renew the copy with cp build/calibration/delay_constants.toml data/.
 calibrate: build/.setup
-	$(PYTHON) -m safnir.calibrate
+	$(PYTHON) -m safnir.calibrate --out build/calibration/delay_constants.toml --work build/calibration
 
 # ESTIMATE SPEED
 # Outside CI. Processor time of one estimate of the slice against one ngspice transient of its
@@ -78,7 +79,7 @@ pictures:
 	rm -rf build/figures/home
 
 # SIGN-OFF
-signoff: fits netlists layouts pictures
+signoff: fits calibrate netlists layouts pictures
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # SLICE MISMATCH

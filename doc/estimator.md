@@ -37,7 +37,7 @@ The estimator's on-current at VGS = 0.6 V misses the sweeps by at most these amo
 
 ## Delay constants
 
-One constant of proportionality k is used for each threshold flavour, the flavour of the device that carries most of the stage's current. Each is calibrated on its own inverter chain at tt and 27 °C (`make calibrate`, into `data/delay_constants.toml`, at commit 677f42c), and is used unchanged at every corner and on every block. The slice never calibrates it. Each chain has seven inverters, each loaded by the next and by 10 fF, and the constant minimises the squared log error of stages 3 to 6 on both edges.
+One constant of proportionality k is used for each threshold flavour, the flavour of the device that carries most of the stage's current. Each is calibrated on its own inverter chain at tt and 27 °C (`make calibrate` at commit 677f42c, whose result the register's sign-off compares with the committed `data/delay_constants.toml`), and is used unchanged at every corner and on every block. The slice never calibrates it. Each chain has seven inverters, each loaded by the next and by 10 fF, and the constant minimises the squared log error of stages 3 to 6 on both edges.
 
 | Flavour | Chain | k | Worst stage against ngspice |
 |---|---|---|---|
