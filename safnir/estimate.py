@@ -14,6 +14,7 @@ import numpy as np
 from . import fit as fits_module
 from . import sweep as sweep_module
 from .fit import FitError, FitTable
+from .netlist import logical_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 FITS = ROOT / "data" / "fits.csv"
@@ -60,17 +61,6 @@ def spice_value(text, params, where):
     return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
 
 
-def logical_lines(text):
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.split(";")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
-    return lines
-
-
 # NETLIST
 @dataclass(frozen=True)
 class Device:
@@ -108,8 +98,10 @@ class Deck:
 
 
 def read_subcircuits(text, origin, subcircuits=None):
-    """Subcircuits of a netlist by name, added to `subcircuits`."""
+    """Subcircuits of a netlist by name, added to `subcircuits`, and the lines outside them up to
+    the control section, each as (line number, words)."""
     subcircuits = {} if subcircuits is None else subcircuits
+    outside = []
     current = None
     for number, line in logical_lines(text):
         words = line.split()
@@ -126,16 +118,19 @@ def read_subcircuits(text, origin, subcircuits=None):
                 raise EstimateError(f"{where}: .ends without .subckt")
             subcircuits[current.name] = current
             current = None
-        elif current is not None:
-            if keyword.startswith("x"):
-                current_line(current, words, where)
-            elif keyword[0] in "cr":
-                raise EstimateError(f"{where}: {words[0]} is not a device; a cell netlist holds transistors only")
-            else:
-                raise EstimateError(f"{where}: cannot read {line.strip()!r}")
+        elif current is None:
+            if keyword == ".control":
+                break
+            outside.append((number, words))
+        elif keyword.startswith("x"):
+            current_line(current, words, where)
+        elif keyword[0] in "cr":
+            raise EstimateError(f"{where}: {words[0]} is not a device; a cell netlist holds transistors only")
+        else:
+            raise EstimateError(f"{where}: cannot read {line.strip()!r}")
     if current is not None:
         raise EstimateError(f"{origin}: .subckt {current.name} has no .ends")
-    return subcircuits
+    return subcircuits, outside
 
 
 def current_line(circuit, words, where):
@@ -224,27 +219,13 @@ def read_deck(path, params, cells=()):
         if not cell_path.is_file():
             raise EstimateError(f"{cell_path}: no cell netlist")
         read_subcircuits(cell_path.read_text(), str(cell_path), subcircuits)
-    read_subcircuits(text, str(path), subcircuits)
+    _, outside = read_subcircuits(text, str(path), subcircuits)
 
     params = {key.lower(): value for key, value in params.items()}
     instances, raw_sources, loads = [], {}, {}
-    inside = False
-    for number, line in logical_lines(text):
-        words = line.split()
+    for number, words in outside:
         where = f"{path} line {number}"
-        if not words or words[0].startswith("*"):
-            continue
         keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = True
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if inside:
-            continue
-        if keyword == ".control":
-            break
         if keyword.startswith(".") or keyword.startswith("r"):
             continue
         if keyword.startswith("v"):
@@ -268,7 +249,7 @@ def read_deck(path, params, cells=()):
             nets = [word.lower() for word in words[1:]]
             instances.append((keyword, nets[:-1], nets[-1]))
         else:
-            raise EstimateError(f"{where}: cannot read {line.strip()!r}")
+            raise EstimateError(f"{where}: cannot read {' '.join(words)!r}")
     if "vdd" not in raw_sources or raw_sources["vdd"][0] != "dc":
         raise EstimateError(f"{path}: no constant supply source on net vdd")
     vdd = raw_sources["vdd"][1][0]

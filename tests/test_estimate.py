@@ -249,7 +249,7 @@ def test_inner_nets_named_as_the_extraction_names_them():
     assert (gate.drain, gate.gate, gate.source) == ("xff_xslave_sf", "xff_ck", "xff_mfb")
     assert devices["xff_xslave_xdbp"].drain == "b"
 
-    subcircuits = estimate.read_subcircuits(CELLS.read_text(), str(CELLS))
+    subcircuits, _ = estimate.read_subcircuits(CELLS.read_text(), str(CELLS))
     ports = ["clk", "preset_n", "nz", "cmp", "b_up", "b_up_n", "b", "b_n", "vdd", "0"]
     flat = estimate.flatten(subcircuits, "sar_bit", ports, "x2_")
     nets = {net for device in flat for net in (device.drain, device.gate, device.source)}
