@@ -1,22 +1,23 @@
 # CI budget
 
-CI must end within 60 minutes on a two-core machine. The times below come from one run of `bash .ci/run` in a fresh clone of commit 7d6ec1e, pinned to two cores (`taskset -c 0,1`) with an empty HOME and the lock folder beside it, while the other six cores were idle. Each stage's time is read from the time stamps of the lines that the run printed. They are wall-clock seconds, against the plan's budget in CPU minutes. On two cores a wall-clock second costs at most two CPU seconds. The CPU column comes from `/usr/bin/time` on the same two cores in the same clone, after the CI run.
+CI must end within 60 minutes on a two-core machine. The times below come from one run of `bash .ci/run` in a fresh clone of commit 0e36edf, pinned to two cores (`taskset -c 0,1`) with an empty HOME and the lock folder beside it. Each stage's time is read from the time stamps of the lines that the run printed. They are wall-clock seconds, against the plan's budget in CPU minutes. On two cores a wall-clock second costs at most two CPU seconds. The CPU column comes from `/usr/bin/time` on the same two cores in the same clone, after the CI run, where a stage was timed alone.
 
 | Stage | Command | Measured (s) | CPU (s) | Plan's budget (CPU min) |
 |---|---|---|---|---|
-| Python packages | `make setup` | 6 | | |
+| Python packages | `make setup` | 5 | | |
 | Unit tests | `python3 -m pytest -q` | 17 | | 2 |
-| Device sweeps, 15 ngspice runs, two at a time | `python3 -m safnir.sweep` | 88 | 211 to 250 | 5, with fits, netlists and layouts |
-| Fits of 3600 fingers | `python3 -m safnir.fit` | 10 | 18 | (same) |
-| Netlists | `make netlists` | 1 | 116, with the layouts | (same) |
-| Layouts, both slices searched at once, and the tiling layout | `make layouts` | 55 | (with the netlists) | (same) |
+| Device sweeps, 15 ngspice runs, two at a time | `python3 -m safnir.sweep` | 93 | not timed alone | 5, with fits, netlists and layouts |
+| Fits of 3600 fingers | `python3 -m safnir.fit` | 18 | not timed alone | (same) |
+| Delay constants, two inverter chains | `make calibrate` | 15 | 17 | (same) |
+| Netlists | `make netlists` | 1 | not timed alone | (same) |
+| Layouts, both slices searched at once, and the tiling layout | `make layouts` | 55 | not timed alone | (same) |
 | Schematic pictures | `make pictures` | 1 | | |
-| Register sign-off: DRC, LVS and extraction of both slices (resistance and capacitance) and of the tiling layout (capacitance), the fit table and the pictures against their copies, the slice benches at tt, ss and ff, and the standby bench at tt and ff | `signoff run signoff/sar_register.toml` | 128 | | 8 for DRC, LVS and extraction of both blocks; 6 for the slice benches with the crossings |
-| Bit-slice crossings: DRC, LVS and extraction with capacitance only, and three slice benches at seven crossings | `signoff run signoff/sar_bit_crossings.toml` | 60 | | (same) |
+| Register sign-off: DRC, LVS and extraction of both slices (resistance and capacitance) and of the tiling layout (capacitance), the fit table, the delay constants and the pictures against their copies, the slice benches at tt, ss and ff, the standby bench at tt and ff, the estimator's cross-check at tt, ss and ff, and the fault `fit_temperature` | `signoff run signoff/sar_register.toml` | 200, of which the fault 38 | cross-check alone 58 | 8 for DRC, LVS and extraction of both blocks; 6 for the slice benches with the crossings; 8 for the planted faults |
+| Bit-slice crossings: DRC, LVS and extraction with capacitance only, and three slice benches at seven crossings | `signoff run signoff/sar_bit_crossings.toml` | 65 | | (same) |
 | 8T sign-off (nothing built yet) | `signoff run signoff/sram8t.toml` | 1 | | 8 |
-| Whole run | `bash .ci/run` | 367 | | 100 |
+| Whole run | `bash .ci/run` | 472 | | 100 |
 
-The sweeps, fits, netlists and layouts took 154 s of wall clock in the CI run, at most 5.1 CPU minutes, against the plan's 5. The machine's speed moved by about 1.5 times within the hour: the tt, 27 °C sweep deck took 9.8 CPU s in one run and 14.9 s in a later one. The CPU column's sweep figures come from two runs after CI (211 and 250 CPU s), and with them the stage comes to 5.8 to 6.4 CPU minutes. The stage therefore stands in `signoff/pending` as `budget:sweeps_fits_cpu`. Each sweep deck spends about half its time reading the kit's model library, which every corner and temperature loads again because each runs as its own process. The signoff runs were not timed alone for their CPU time in this landing. Their wall-clock times are within 8 s of the last landing's, whose slice benches took 5.9 CPU minutes against the plan's 6 (commit 599a65d), and the benches have not changed since. The stages that the plan budgets for the register, its mismatch run and the planted faults do not exist yet, so they took no time. The slice mismatch run (`make slice-mismatch`), the static-master study and the finger and write-ratio studies stay outside CI. Each later landing measures this table again.
+The register's sign-off took 200 s against 128 s at the last landing. The estimator's cross-check is a slice bench and took 58 CPU s at three corners (`signoff sim signoff/sar_register.toml slice_crosscheck`), of which the ngspice runs of the slice bench and the standby deck on the slice extracted with resistance are most. The slice benches took 5.9 CPU minutes at the last landing against the plan's 6 (commit 599a65d), and with the cross-check the line comes to about 6.9 CPU minutes. The line is listed in `signoff/pending` as `budget:slice_benches_cpu`. The fault reruns the cross-check at three corners on a patched copy, 38 s on two cores, against the plan's 8 CPU minutes for the planted faults. The delay constants add 17 CPU s to the line of sweeps, fits, netlists and layouts, which already stands in `signoff/pending` as `budget:sweeps_fits_cpu`. The sweeps, fits, netlists and layouts were not timed alone for their CPU time in this landing. Their wall-clock times are within 5 s of the last landing's. The stages that the plan budgets for the register and its mismatch run do not exist yet, so they took no time. The slice mismatch run (`make slice-mismatch`), the static-master study, the finger and write-ratio studies and the estimator's speed run stay outside CI. Each later landing measures this table again.
 
 ## Step limits
 
@@ -29,5 +30,14 @@ Every bench sets the largest step that ngspice may take as the fourth argument o
 | slice_late | 1 ns | not needed | at 5, 3 and 2 ns the slack at ss read 81.5, 82.0 and 85.0 ns against 86.9 ns | as slice at 1 ns |
 | slice_vlate | 5 ns | 15 | slack at ff: 45.4 against 45.9 ns | 11.3 and 43.6 |
 | slice_standby | 50 ns | 18 | preset with the clock high at tt: 1.3257 against 1.3258 nA | 10.3 and 439.2 |
+
+The estimator's cross-check reads the slice bench again with crossings at mid-supply, and runs its own standby deck. Both were checked once at tt against runs of the same decks at `tran 1n`, on the slice extracted with resistance by the sign-off run of commit 677f42c. The calibration chains were checked the same way against `tran 1n`.
+
+| Deck | Step limit | Figures compared | Worst against the 1 ns run |
+|---|---|---|---|
+| slice (cross-check's clock-to-b, captures and energy per cycle) | 5 ns | 10 | capture at 6.005 us: 56.87 against 57.86 ns; energy 95.74 against 95.97 fJ |
+| crosscheck_standby | 50 ns | 4 | every held state within 0.01% |
+| chain_standard | 2 ns | 8 | 0.07 ns |
+| chain_low_threshold | 0.2 ns | 8 | 0.06 ns |
 
 `slice_set` first had 5 ns, which put its capture at ff 1.13 ns from the 1 ns run (56.0 against 54.9 ns), and 3 ns brought it to 0.19 ns. `slice_late` keeps 1 ns because its late capture at ss is finished by the keeper alone on a shallow slope, so its settling time moves with any larger step. The CPU times come from single runs of the tt decks of the register's configuration (wire resistance), with other simulations running on the machine, and only their ratio is read. The slice mismatch runs outside CI use the same decks.
