@@ -47,7 +47,7 @@ Plan review
    * - C vdd^2 charged on every transition counts the falling edge too.
      - Blocks ``crosscheck_energy``
      - C vdd^2 per rising transition only, checked against 72 fJ for ten rising transitions into 20 fF at 0.6 V.
-     - ``test_ten_rising_transitions_into_20_ff_are_72_fj`` and ``test_falling_transitions_draw_nothing`` in ``tests/test_estimate.py``; ``slice_crosscheck_energy``.
+     - ``test_ten_rising_edges_into_20_ff_are_72_fj`` and ``test_falling_output_draws_no_switching_energy`` in ``tests/test_estimate.py``; ``slice_crosscheck_energy``.
    * - One calibration constant for all flavours put predicted over simulated drive current at 0.32, 1.03 and 0.60.
      - Blocks ``crosscheck_delay``
      - One constant per flavour, each calibrated on its own inverter chain at tt.
@@ -207,7 +207,7 @@ The plan's section Master write was rewritten before this work, and the plan's d
    * - A 0.84/3 um keeper lies outside the swept lengths.
      - A size that the estimator cannot model
      - The keeper is a stack of four 0.5/1.0 um devices, and the 0.42/4.0 um delay PMOS is read as four 1.0 um devices in series.
-     - The sizes file; the estimator reads the 4.0 um delay PMOS as four 1.0 um devices (``test_long_device_is_a_stack_of_one_um_devices`` in ``tests/test_estimate.py``).
+     - The sizes file; the estimator reads the 4.0 um delay PMOS as four 1.0 um devices (``test_long_device_stacked_short_device_kept`` in ``tests/test_estimate.py``).
    * - The first extracted run of the reworked master lost ``slice_late`` at ss. The 70 ns of the old comparator value pulled the true rail to 0.41 V without flipping the latch, and the rail then recovered through the keeper alone, reaching 0.539 V at the edge (0.540 V needed).
      - Fails a binding row at a locked corner
      - Each keeper device was widened from 0.42 to 0.5 um. On the extracted netlist 0.42, 0.5 and 0.6 um gave ``slice_late`` at ss as failed, 293.5 ns and 209.5 ns, while 0.6 um lost ``slice_late`` at sf and 0.6 V (430 ns).
@@ -325,7 +325,7 @@ The estimator and its cross-check found these cases while they were built. Their
    * - The fit's drain term (1 - exp(-VDS/VT)) put the master's restore stack, two low-threshold PMOS in series, at 1.64 uA against 1.02 uA in ngspice, so every write and rising rail of the master read fast.
      - ``slice_crosscheck_delay``
      - The estimator takes a forward less a reverse current, each against the body, which adds no parameter and gives the linear region and the body effect of a stacked device from the fitted n. The stack then reads 1.07 uA.
-     - The Jacobian test of the current model in ``tests/test_estimate.py``; ``slice_crosscheck_delay``.
+     - ``test_jacobian_matches_finite_differences`` and ``test_current_antisymmetric_in_drain_and_source`` in ``tests/test_estimate.py``; ``slice_crosscheck_delay``.
    * - A steady state put the master's data rail at 0.6 V where ngspice has it at 0.30 V when the master opens, and backward Euler at long steps settled a latch on its balanced point (the slave at 0.39 V on both sides).
      - Wrong states, and so wrong inner charges, energies and leakage
      - Each group's state is marched over the time until the next clock edge. A latch found balanced is tipped along its unstable mode. The step growth was lowered from 4 to 1.4 times, after which events moved by at most 1.2% against a growth of 2.
@@ -346,7 +346,7 @@ The estimator and its cross-check found these cases while they were built. Their
      - Our 10% goal is missed by the capture at tt and ff
      - Not fixed. The rows hold 25% at every corner (19.6% at worst). The stages that carry the error are named in ``doc/estimator.md``.
      - ``slice_crosscheck_delay``; the per-capture table in ``doc/estimator.md``.
-   * - One estimate of the slice takes 1/7.2 of an ngspice transient of its bench, where the plan asks for a thousandth.
+   * - One estimate of the slice takes 1/5.5 of an ngspice transient of its bench, where the plan asks for a thousandth.
      - The sizing search evaluates fewer candidates than planned
      - Not fixed. Listed as ``speed:estimate`` in ``signoff/pending``.
      - ``make estimate-speed``, outside CI.

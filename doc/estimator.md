@@ -16,7 +16,7 @@ The fit is continued as a forward less a reverse current, each taken from its te
 
 with VG, VS and VD measured from the body and I0 = uCox (W/L)(n - 1) VT^2. It adds no parameter. With the source on the body it is the fitted model in weak inversion, and over VGS from 0 to 0.6 V it lies within 0.03% of it at VDS = 0.6 V and within 12.3% at VDS = 0.3 V (the short low-threshold PMOS at fs and 70 °C, in its linear region there). It gives the linear region, which the drain term (1 - exp(-VDS/VT)) of the fit does not, and the body effect of a stacked device from the fitted n. For the restore stack of the master (two low-threshold PMOS of 1.0/0.5 and 0.84/0.5 um in series, tt, the lower drain at 0.3 V) it gives 1.07 uA, against 1.02 uA from one DC run of the two devices in ngspice outside the repository. The fit's own form gave 1.64 uA. Each diffusion terminal adds its fitted floor current (junction leakage and gmin) into the body.
 
-The estimator's on-current at VGS = 0.6 V misses the sweeps by at most these amounts over every corner, temperature, length and width (`python3 -m safnir.estimate sar_bit --on-errors build/sweeps`, on the sweeps of `make fits` at commit 677f42c). At VDS = 0.3 and 0.6 V the figures equal those of the fitted form in `doc/device_fits.md`, which misses the current at VDS = 0.05 V by up to 3.9 times.
+The estimator's on-current at VGS = 0.6 V misses the sweeps by at most these amounts over every corner, temperature, length and width (`python3 -m safnir.estimate sar_bit --on-errors build/sweeps`, on the sweeps of a `make fits` run whose table equals `data/fits.csv` at commit 677f42c). The worse of the figures at VDS = 0.3 and 0.6 V equals the fitted form's own in `doc/device_fits.md` for every device, while the fitted form misses the current at VDS = 0.05 V by up to 3.9 times.
 
 | Device | VDS 0.05 V | VDS 0.3 V | VDS 0.6 V |
 |---|---|---|---|
@@ -27,7 +27,7 @@ The estimator's on-current at VGS = 0.6 V misses the sweeps by at most these amo
 
 **States.** The deck's sources are read as a stimulus and grouped from one clock edge to the next. Each group's state is the circuit marched by backward Euler, in steps growing by 1.4 times from 0.1 ns, over the time until the next edge. A weakly driven node therefore keeps the level it has at the end of a phase. The data rail of the master, charged through the select's NMOS and its narrow standard PMOS, is at 0.30 V at tt when the master opens at 4.005 us, as in ngspice, where a hold of 1 ms puts it at 0.60 V. Backward Euler at long steps can settle a latch on its balanced point, so a latch found there is tipped along its unstable mode and followed at short steps.
 
-**Stages.** In each group, every node whose logic level changes is a stage. Its effective current is the mean of the net current into the node at its starting rail and at vdd/2, with the rest of its channel-connected group solved around it. The fight of a keeper is part of that net current, and a pass device carries its current with its source at the moving node, never at the rail. The stage ends when the charge delivered reaches k C vdd. The drive follows the ramp of the node that caused it, in the shape that the gated device's current takes along that ramp, and time is counted from the cause's mid-supply crossing. Inner nodes of the group that the same path must empty first add twice their charge, because they swing fully before the node reaches half its swing. Only devices that carry at least a tenth of the stage's current join them to the node. Each node takes the earliest arrival that any moment of the group gives it. C is the gate capacitance (the mean of the fits' Cgg at VGS = 0 and vdd) of every gate on the node, the junction capacitance of every diffusion on it, the wiring of the extracted netlist with its pieces summed, and the deck's loads.
+**Stages.** In each group, every node whose logic level changes is a stage. Its effective current is the mean of the net current into the node at its starting rail and at vdd/2, with the rest of its channel-connected group solved around it. The fight of a keeper is part of that net current, and a pass device carries its current with its source at the moving node, never at the rail. The stage ends when the charge delivered reaches k C vdd. The drive follows the ramp of the node that caused it, in the shape that the gated device's current takes along that ramp, and time is counted from the cause's mid-supply crossing. Inner nodes of the group that the same path must empty first add twice their charge, because they swing fully before the node reaches half its swing. Only devices that carry at least a tenth of the stage's current join them to the node. Each node takes the earliest arrival that any moment of the group gives it. C is the gate capacitance (the mean of the fitted gate capacitance at VGS = 0 and 0.6 V) of every gate on the node, the junction capacitance of every diffusion on it, the wiring of the extracted netlist with its pieces summed, and the deck's loads.
 
 **Paths.** For the slice, `clock to b` runs from a rising clock edge to b at mid-supply, and `data to master settled` from the later of the falling edge and the last data change (cmp, b_up, b_up_n or nz) to the later master rail at mid-supply. ngspice's side of the cross-check measures the same crossings. Its capture is therefore not the slice row's capture, which waits for both rails to settle within 10%.
 
@@ -90,4 +90,4 @@ At first the faulted estimator stopped with an unconverged state at ss, because 
 
 ## Speed
 
-One estimate of the slice (all 31 clock phases of the slice bench timed, and the standby deck) took 2.09 s of processor time, mean of 5. One ngspice transient of the slice bench on the slice extracted with wire resistance took 14.95 s with KLU, mean of 3, at tt. The ratio is 1/7.2, against the thousandth that the plan asks (`python3 -m safnir.speed sar_bit --netlist` on the extracted netlist of the same sign-off run, the command of `make estimate-speed`). Most of the time goes to the Newton solves of the marched states and of each stage's drive, in Python. The row stands in `signoff/pending` as `speed:estimate`.
+One estimate of the slice (all 31 clock phases of the slice bench timed, and the standby deck) took 2.61 s of processor time, mean of 5. One ngspice transient of the slice bench on the slice extracted with wire resistance took 14.28 s with KLU, mean of 3, at tt. The ratio is 1/5.5, against the thousandth that the plan asks. Both come from `make estimate-speed` at commit f3a427d, on the extracted netlist of the sign-off run of commit 677f42c. Most of the time goes to the Newton solves of the marched states and of each stage's drive, in Python. The row stands in `signoff/pending` as `speed:estimate`.
