@@ -176,6 +176,12 @@ def test_device_without_fit_refused(tmp_path, new, message):
         circuit_of(path)
 
 
+@pytest.mark.parametrize("name", ["fit_table_garbled.csv", "fit_table_short_row.csv", "no_fits.csv"])
+def test_bad_fit_table_refused(name):
+    with pytest.raises(estimate.EstimateError, match=name):
+        estimate.load_fits(CASES / name)
+
+
 def test_deck_without_windows_refused():
     with pytest.raises(estimate.EstimateError, match="estimate_bit.sp: the deck echoes no held-state window"):
         estimate.read_windows(CASES / "estimate_bit.sp")
@@ -231,13 +237,13 @@ def test_wiring_without_capacitors_refused():
 
 def test_long_device_stacked_short_device_kept():
     model = "sky130_fd_pr__pfet_01v8_lvt"
-    short = estimate.Device("xb", "sky130_fd_pr__nfet_01v8", "d", "g", "s", 0.42, 0.5)
-    found = estimate.stacked([estimate.Device("xa", model, "d", "g", "s", 0.42, 4.0), short])
+    short = estimate.Device("xb", "sky130_fd_pr__nfet_01v8", "d", "g", "s", "vss", 0.42, 0.5)
+    found = estimate.stacked([estimate.Device("xa", model, "d", "g", "s", "vdd", 0.42, 4.0), short])
     assert len(found) == 5 and found[4] == short
     assert [(device.drain, device.source) for device in found[:4]] == [
         ("d", "xa#1"), ("xa#1", "xa#2"), ("xa#2", "xa#3"), ("xa#3", "s")]
-    assert {(device.model, device.gate, device.w_um, device.l_um) for device in found[:4]} == {
-        (model, "g", 0.42, 1.0)}
+    assert {(device.model, device.gate, device.body, device.w_um, device.l_um) for device in found[:4]} == {
+        (model, "g", "vdd", 0.42, 1.0)}
 
 
 def test_inner_nets_named_as_the_extraction_names_them():
