@@ -336,7 +336,7 @@ The estimator and its cross-check found these cases while they were built. Their
      - ``slice_crosscheck_delay``.
    * - The planted fault made the estimator stop at ss with an unconverged state, because a Newton step of 0.1 V is 43 thermal voltages under the fault, and a crash is no catch.
      - The fault ``fit_temperature`` would not be caught
-     - Newton steps are limited to four thermal voltages (0.1 V at 27 °C). The fault now reads the leakage 99.97% to 100% low at every corner.
+     - Newton steps are limited to four thermal voltages (0.1 V at 27 °C), and states are marched in time, a long hold keeping the marched state where the steady-state solve fails. The fault now reads the leakage 99.97% to 100% low at every corner.
      - The fault entry ``fit_temperature`` on ``slice_crosscheck_leakage``.
    * - The cross-check's comparison kept the row of a kind whose error could not be computed (a held-state current returned into vdd), and its report then stopped on a missing key. Its capture reader judged the master by mt alone.
      - A crash in place of a named problem; a master flip on mf alone unread

@@ -86,7 +86,7 @@ The fault `fit_temperature` (`tests/faults/fit_temperature.patch`) makes the est
 | ss | 4.41e-5 | 0.1396 | 99.97% | 31.2% |
 | ff | 4.51e-5 | 16.50 | 100% | 39.3% |
 
-At first the faulted estimator stopped with an unconverged state at ss, because its Newton steps were limited to 0.1 V, which is 43 thermal voltages under the fault. A crash is no catch, so steps are now limited to four thermal voltages, which is 0.1 V at 27 °C.
+At first the faulted estimator stopped with an unconverged steady state at ss, and a crash is no catch. Its Newton steps were limited to 0.1 V, which is 43 thermal voltages under the fault. Steps are now limited to four thermal voltages (0.1 V at 27 °C), and states are marched in time, a long hold keeping the marched state where the steady-state solve fails. Limiting the steps alone did not end the crash.
 
 ## Speed
 
