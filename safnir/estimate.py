@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import fit as fits_module
+from . import flavour as flavour_rule
 from . import sweep as sweep_module
 from .fit import FitError, FitTable
 from .netlist import logical_lines
@@ -19,12 +20,9 @@ from .netlist import logical_lines
 ROOT = Path(__file__).resolve().parents[1]
 FITS = ROOT / "data" / "fits.csv"
 CONSTANTS = ROOT / "data" / "delay_constants.toml"
-MODELS = {
-    "sky130_fd_pr__nfet_01v8": (1, "standard"),
-    "sky130_fd_pr__nfet_01v8_lvt": (1, "low_threshold"),
-    "sky130_fd_pr__pfet_01v8": (-1, "standard"),
-    "sky130_fd_pr__pfet_01v8_lvt": (-1, "low_threshold"),
-}
+# model: polarity (+1 NMOS) and threshold flavour, from the flavour rule's table
+MODELS = {model: (1 if polarity == "nmos" else -1, "low_threshold" if low else "standard")
+          for model, (polarity, low) in flavour_rule.MODELS.items()}
 FLAVOURS = ("standard", "low_threshold")
 STACK_LENGTH_UM = 1.0  # a longer device is a stack of devices of this length
 GROUND = ("0", "vss", "gnd")
@@ -69,6 +67,7 @@ class Device:
     drain: str
     gate: str
     source: str
+    body: str
     w_um: float
     l_um: float
 
@@ -151,7 +150,7 @@ def current_line(circuit, words, where):
         raise EstimateError(f"{where}: {words[0]} has no w or no l")
     w_um = spice_value(sizes["w"], {}, where)
     l_um = spice_value(sizes["l"], {}, where)
-    circuit.devices.append(Device(words[0].lower(), nets[4], nets[0], nets[1], nets[2], w_um, l_um))
+    circuit.devices.append(Device(words[0].lower(), nets[4], nets[0], nets[1], nets[2], nets[3], w_um, l_um))
 
 
 def flatten(subcircuits, cell, nets, prefix=""):
@@ -168,7 +167,7 @@ def flatten(subcircuits, cell, nets, prefix=""):
         return "0" if name == "0" else mapping.get(name, prefix + name)
 
     devices = [Device(prefix + device.name, device.model, net(device.drain), net(device.gate), net(device.source),
-                      device.w_um, device.l_um) for device in circuit.devices]
+                      net(device.body), device.w_um, device.l_um) for device in circuit.devices]
     for name, inner_nets, inner_cell in circuit.instances:
         devices += flatten(subcircuits, inner_cell, [net(item) for item in inner_nets], f"{prefix}{name}_")
     return devices
@@ -188,7 +187,7 @@ def stacked(devices):
         nodes = [device.drain] + [f"{device.name}#{k}" for k in range(1, count)] + [device.source]
         for k in range(count):
             result.append(Device(f"{device.name}#{k}", device.model, nodes[k], device.gate, nodes[k + 1],
-                                 device.w_um, STACK_LENGTH_UM))
+                                 device.body, device.w_um, STACK_LENGTH_UM))
     return result
 
 
@@ -370,7 +369,7 @@ class Circuit:
 
         names = {"0"}
         for device in self.devices:
-            names.update((device.drain, device.gate, device.source))
+            names.update((device.drain, device.gate, device.source, device.body))
         names.update(deck.sources)
         names = sorted(names - {"vss", "gnd"})
         self.index = {name: k for k, name in enumerate(names)}
@@ -393,7 +392,10 @@ class Circuit:
         self.gate = np.array([self.index[device.gate] for device in self.devices])
         self.source = np.array([self.index[device.source] for device in self.devices])
         self.polarity = np.array([MODELS[device.model][0] for device in self.devices], float)
-        self.body = np.where(self.polarity > 0, self.index["0"], self.index[self.deck.supply])
+        self.body = np.array([self.index[device.body] for device in self.devices])
+        floating = sorted({device.body for device in self.devices if not self.fixed[self.index[device.body]]})
+        if floating:
+            raise EstimateError(f"device bodies on {', '.join(floating)}, which no source holds")
         self.flavour = [MODELS[device.model][1] for device in self.devices]
         values = np.zeros((count, 9))
         self.fit_of = []
