@@ -16,7 +16,6 @@ from .measure import MeasureError, crossings, read_wrdata
 from .standby import mean_drawn_current, read_windows
 from .sweep import HSA_NOTE, SPICEINIT
 
-ROOT = Path(__file__).resolve().parents[1]
 TIMING_COLUMNS = ("vdd", "vdd_current", "clk", "preset_n", "nz", "cmp", "b_up", "b_up_n", "b", "mt", "mf")
 STANDBY_COLUMNS = ("vdd", "vdd_current", "clk", "preset_n", "nz", "cmp", "b_up", "b", "b_n")
 SAMPLE_BEFORE_EDGE = 1e-9
@@ -51,10 +50,10 @@ def control_free(text):
 
 
 def tran_line(text, path):
-    match = re.search(r"(?im)^\s*tran\s+.*$", text)
-    if not match:
-        raise CrosscheckError(f"{path}: no tran line")
-    return match.group(0).strip()
+    try:
+        return estimate.tran_line(text, path)
+    except estimate.EstimateError as error:
+        raise CrosscheckError(str(error)) from None
 
 
 def run_deck(folder, name, header, netlist, deck, control):

@@ -260,12 +260,20 @@ def read_deck(path, params, cells=()):
     return Deck(subcircuits, instances, sources, loads, "vdd", vdd)
 
 
-def stop_time(text, path):
-    """Stop time of the deck's transient."""
-    match = re.search(r"(?im)^\s*tran\s+(\S+)\s+(\S+)", text)
+def tran_line(text, path):
+    """The deck's tran line."""
+    match = re.search(r"(?im)^\s*tran\s+.*$", text)
     if not match:
         raise EstimateError(f"{path}: no tran line")
-    return spice_value(match.group(2), {}, f"{path} tran line")
+    return match.group(0).strip()
+
+
+def stop_time(text, path):
+    """Stop time of the deck's transient."""
+    words = tran_line(text, path).split()
+    if len(words) < 3:
+        raise EstimateError(f"{path}: the tran line gives no stop time")
+    return spice_value(words[2], {}, f"{path} tran line")
 
 
 def points(kind, values, where, stop):

@@ -3,14 +3,12 @@
 import argparse
 import resource
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 from . import estimate
-from .crosscheck import control_free, tran_line
-from .sweep import SPICEINIT
+from .crosscheck import CrosscheckError, run_deck, tran_line
 from .kit import KitError, kit as find_kit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,25 +20,20 @@ def children_seconds():
 
 
 def transient_seconds(block, netlist, corner, temp_c, vdd, folder, runs):
-    """Mean processor time of ngspice on the block's timing bench, one thread."""
+    """Mean processor time of ngspice on the block's timing bench, one thread, as the cross-check runs it."""
     models = find_kit("sky130").models
     bench = block.timing_deck
-    text = "\n".join([f"* {bench.stem} timed at {corner}", f".lib {models} {corner}", f".temp {temp_c}",
-                      f".param vdd={vdd}", ".option gmin=1e-15 klu", f".include {Path(netlist).resolve()}",
-                      control_free(bench.read_text()), ".control", "set num_threads=1",
-                      tran_line(bench.read_text(), bench), ".endc", ".end", ""])
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(text)
+    header = folder / "header.spice"
+    header.write_text("\n".join([f"* {corner}", f".lib {models} {corner}", f".temp {temp_c}", f".param vdd={vdd}",
+                                 ".option gmin=1e-15 klu", ""]))
+    control = ["set num_threads=1", tran_line(bench.read_text(), bench)]
     spent = []
     for _ in range(runs):
         before = children_seconds()
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        run_deck(folder, "transient", header, Path(netlist).resolve(), bench, control)
         spent.append(children_seconds() - before)
-        if done.returncode != 0:
-            (folder / "ngspice.log").write_text(done.stdout + done.stderr)
-            raise estimate.EstimateError(f"ngspice failed on {folder / 'run.sp'}, see ngspice.log")
     return sum(spent) / len(spent)
 
 
@@ -71,7 +64,7 @@ def main(argv=None):
     try:
         simulated = transient_seconds(block, netlist, args.corner, args.temp, args.vdd, Path(args.work), args.runs)
         estimated = estimate_seconds(args.block, netlist, args.corner, args.temp, args.vdd, args.repeat)
-    except (KitError, estimate.EstimateError) as error:
+    except (KitError, CrosscheckError, estimate.EstimateError) as error:
         print(f"speed: {error}", file=sys.stderr)
         return 1
     print(f"ngspice transient of {block.timing_deck.name} on {netlist}: {simulated:.2f} s, mean of {args.runs}")
