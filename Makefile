@@ -1,9 +1,9 @@
 PYTHON ?= python3
 PDK ?= sky130A
-CONFIGS := signoff/sar_register.toml signoff/sar_bit_crossings.toml signoff/sram8t.toml
+CONFIGS := signoff/sar_register.toml signoff/sar_bit_crossings.toml signoff/sram8t.toml signoff/estimator.toml
 CELLS := sar_bit sar_bit_set
 
-.PHONY: all setup fits fit-plots netlists layouts FORCE signoff slice-mismatch write-ratio study-static pictures test check lock clean calibrate estimate-speed
+.PHONY: all setup fits fit-plots netlists layouts FORCE signoff slice-mismatch write-ratio study-static pictures test check lock clean calibrate calibrate-points estimate-speed
 
 all: fits calibrate netlists layouts signoff
 
@@ -54,6 +54,11 @@ FORCE:
 # a change that moves it, renew the copy with cp build/calibration/delay_constants.toml data/.
 calibrate: build/.setup
 	$(PYTHON) -m safnir.calibrate --out build/calibration/delay_constants.toml --work build/calibration
+
+# Outside CI. The same, and each chain's worst stage error at the generality set's eight points
+# with the constant of tt, 16 more ngspice runs.
+calibrate-points: build/.setup
+	$(PYTHON) -m safnir.calibrate --points --out build/calibration/delay_constants.toml --work build/calibration
 
 # ESTIMATE SPEED
 # Outside CI. Processor time of one estimate of the slice against one ngspice transient of its

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import estimate
-from .measure import MeasureError, crossings, read_wrdata
+from .measure import MeasureError, crossings, read_wrdata, settle_time
 from .standby import mean_drawn_current, read_windows
 from .sweep import HSA_NOTE, SPICEINIT
 
@@ -28,7 +28,8 @@ class CrosscheckError(RuntimeError):
 @dataclass
 class Figures:
     clock_to_b: dict  # edge time: seconds, b rising and falling
-    capture: dict  # falling edge time: seconds
+    capture: dict  # falling edge time: seconds, to both rails across mid-supply
+    capture_settled: dict  # falling edge time: seconds, to both rails within a tenth of the supply of their levels
     energy_j: float  # per cycle
     leakage: dict  # held state: amperes
 
@@ -90,11 +91,12 @@ def clock_to_b(waves, vdd):
 
 def captures(waves, vdd):
     """For each low clock phase in which the master changes: from the later of the falling edge and
-    the last data change to the later of the two rails crossing mid-supply."""
+    the last data change to the later of the two rails crossing mid-supply, and to both rails
+    settled as the slice rows read them."""
     time = waves["time"]
     half = vdd / 2
     rises = crossings(time, waves["clk"], half, True)
-    found = {}
+    found, settled = {}, {}
     for fall in crossings(time, waves["clk"], half, False):
         closing = rises[rises > fall]
         if not closing.size:
@@ -125,7 +127,9 @@ def captures(waves, vdd):
                                       f"never crosses mid-supply")
             ends.append(float(moved[-1]))
         found[float(fall)] = max(ends) - start
-    return found
+        targets = [("mt", vdd if after else 0.0), ("mf", 0.0 if after else vdd)]
+        settled[float(fall)] = settle_time(waves, targets, start, edge, vdd) - start
+    return found, settled
 
 
 def energy_per_cycle(waves, start, stop, cycles):
@@ -158,8 +162,9 @@ def simulated(cell, folder, header, netlist, vdd):
         leakage = {name: mean_drawn_current(standby, *span) for name, span in windows.items()}
     except (MeasureError, estimate.EstimateError) as error:
         raise CrosscheckError(str(error)) from None
-    return Figures(estimate.within(clock_to_b(timing, vdd), start, stop),
-                   estimate.within(captures(timing, vdd), start, stop),
+    mid, settled = captures(timing, vdd)
+    return Figures(estimate.within(clock_to_b(timing, vdd), start, stop), estimate.within(mid, start, stop),
+                   estimate.within(settled, start, stop),
                    energy_per_cycle(timing, start, stop, cycles), leakage)
 
 
@@ -199,6 +204,7 @@ def compare(predicted, simulated_figures):
     kinds = {
         "clock_to_b": (predicted.clock_to_b, simulated_figures.clock_to_b, 1e9, "ns", "clock-to-b edge"),
         "capture": (predicted.capture, simulated_figures.capture, 1e9, "ns", "capture"),
+        "settled": (predicted.capture_settled, simulated_figures.capture_settled, 1e9, "ns", "settled capture"),
         "leakage": (predicted.leakage, simulated_figures.leakage, 1e9, "na", "held state"),
     }
     rows, errors, problems = {}, {}, []
@@ -223,7 +229,7 @@ def compare(predicted, simulated_figures):
     figures = {}
     if "clock_to_b" in errors and "capture" in errors:
         figures["delay_error_pct"] = max(errors["clock_to_b"], errors["capture"])
-    for name in ("energy", "leakage"):
+    for name in ("settled", "energy", "leakage"):
         if name in errors:
             figures[f"{name}_error_pct"] = errors[name]
     return rows, figures, errors, problems
@@ -241,7 +247,9 @@ def report(rows, figures, errors, predicted, simulated_figures, paths):
         lines.append(f"{name}_simulated_na = {simulated_figures.leakage[name] * 1e9:.5g}")
     detail = ["event                    edge (us)  estimated (ns)  simulated (ns)"]
     for name, ours, theirs in (("clock to b", predicted.clock_to_b, simulated_figures.clock_to_b),
-                               ("data to master settled", predicted.capture, simulated_figures.capture)):
+                               ("data to master", predicted.capture, simulated_figures.capture),
+                               ("data to master settled", predicted.capture_settled,
+                                simulated_figures.capture_settled)):
         for when in sorted(set(np.round(list(ours) + list(theirs), 9))):
             mine = next((value for edge, value in ours.items() if abs(edge - when) < 1e-9), None)
             other = next((value for edge, value in theirs.items() if abs(edge - when) < 1e-9), None)
@@ -277,7 +285,8 @@ def main(argv=None):
         wiring_f = estimate.wiring(os.environ["SIGNOFF_NETLIST"])
         result = estimate.estimate_block(args.cell, estimate.load_fits(args.fits),
                                          estimate.load_constants(args.constants), corner, temp_c, vdd, wiring_f)
-        predicted = Figures(result.clock_to_output, result.capture, result.energy_j, result.leakage)
+        predicted = Figures(result.clock_to_output, result.capture, result.capture_settled, result.energy_j,
+                            result.leakage)
     except (CrosscheckError, estimate.EstimateError, ValueError) as error:
         print(f"crosscheck: {error}", file=sys.stderr)
         return 1

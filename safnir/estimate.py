@@ -39,6 +39,7 @@ VOLTAGE_TOLERANCE_V = 1e-7
 FIRST_STEP_S = 1e-10
 STEP_GROWTH = 1.4
 HOLD_S = 1e-3  # a hold this long stands for a steady state
+SETTLE_BAND = 0.1  # a node is settled within this fraction of the supply of its final level
 
 
 class EstimateError(ValueError):
@@ -675,29 +676,29 @@ class Circuit:
         return self.flavour[int(np.argmax(into))], int(np.argmax(into))
 
     def ramp_shape(self, state, node, cause, rising):
-        """Share of its full current that the device gated by `cause` carries into `node` as the cause
-        moves from its old level to its new one, or None if the cause gates no device of the group."""
+        """Levels of the cause from its old level to its new one, and the share of its full current
+        that the device gated by the cause carries into `node` at each, or None if the cause gates no
+        device of the group."""
         group = set(self.group_of[node].tolist())
         gated = [k for k in range(len(self.devices)) if self.gate[k] == cause
                  and (self.drain[k] in group or self.source[k] in group)]
         if not gated:
-            return None
+            return None, None
         current = np.abs(self.currents(state, derivatives=False))
         k = max(gated, key=lambda index: current[index])
         if current[k] <= 0:
-            return None
+            return None, None
         new = state[cause]
         old = 0.0 if new > self.vdd / 2 else self.vdd
         levels = np.linspace(old, new, RAMP_POINTS)
         sweep = np.repeat(state[None, :], RAMP_POINTS, axis=0)
         sweep[:, cause] = levels
         along = np.array([abs(self.currents(row, derivatives=False)[k]) for row in sweep])
-        return np.clip(along / current[k], 0.0, 1.0)
+        return levels, np.clip(along / current[k], 0.0, 1.0)
 
-    def inner_charge(self, voltages, state, node, cause, sense, effective):
-        """Charge that nodes of the group on the node's side of the cause must give up through the
-        node's path: those joined to it by devices already on, moving the way the node moves.
-        A device on but too weak to carry a tenth of the stage's current joins nothing."""
+    def side_of(self, voltages, node, effective):
+        """Nodes of the group joined to `node` by devices already on. A device on but too weak to
+        carry a tenth of the stage's current joins nothing."""
         group = set(self.group_of[node].tolist())
         gates = voltages[self.gate]
         on = np.where(self.polarity > 0, gates > self.vdd / 2, gates < self.vdd / 2)
@@ -714,11 +715,31 @@ class Circuit:
                     side.add(other)
                     frontier.append(other)
         side.discard(node)
-        members = np.array(sorted(side), int)
+        return np.array(sorted(side), int)
+
+    def inner_charge(self, voltages, state, node, sense, effective):
+        """Charge that nodes on the node's side must give up through the node's path before it
+        moves: their step from their levels to the state solved around the node's start. A node
+        that its own devices empty faster than the stage's current, towards nets off the side,
+        gives up that share of its charge alone."""
+        members = self.side_of(voltages, node, effective)
         if not members.size:
             return 0.0
         moves = np.clip(sense * (state[members] - voltages[members]), 0.0, None)
-        return float(np.sum(self.cap[members] * moves))
+        if not np.any(moves > 0):
+            return 0.0
+        current = self.currents(voltages, derivatives=False)
+        inside = set(members.tolist()) | {node}
+        outflow = np.zeros(len(self.names))
+        for k in range(len(self.devices)):
+            drain, source = int(self.drain[k]), int(self.source[k])
+            if drain in members and source not in inside:
+                outflow[drain] += current[k]
+            if source in members and drain not in inside:
+                outflow[source] -= current[k]
+        out = np.clip(-sense * outflow[members], 0.0, None)
+        share = np.where(out > effective, effective / np.where(out > 0, out, 1.0), 1.0)
+        return float(np.sum(self.cap[members] * moves * share))
 
     def fanin(self, node):
         """Nodes whose change can move `node`: its group and the gates of the devices in it."""
@@ -732,18 +753,90 @@ class Circuit:
 
 
 RAMP_POINTS = 24
+SWING_START_POINTS = 3
+SWING_MOST_POINTS = 129
+LEAD_V = 1e-3  # a node joined to the stage's node and this far ahead of it lies on the driving path
+SWING_TOLERANCE = 0.01  # the integral over the swing is refined until it moves by less than this
 
 
-def after_ramp(charge_time, ramp, shape):
-    """Time from a ramp's midpoint until a drive that follows it as `shape` has delivered charge_time
-    of its full current; shape holds the drive's share of its full value along the ramp."""
-    if ramp <= 0 or shape is None:
+class LostWrite(Exception):
+    """The net current into a node falls to zero or below before the node reaches its level."""
+
+    def __init__(self, level):
+        super().__init__(f"the net current stops at {level:.3f} V")
+        self.level = level
+
+
+def interval_times(levels, values, charges=None):
+    """dV / I over each interval between solved levels, ln I interpolated, each interval scaled by
+    the charge that moves with the node per volt of its own (at least 1)."""
+    step = np.abs(np.diff(levels))
+    rise = np.diff(np.log(values))
+    flat = np.abs(rise) < 1e-9
+    parts = np.where(flat, step / values[:-1], step * (1 / values[:-1] - 1 / values[1:]) / np.where(flat, 1.0, rise))
+    if charges is not None:
+        moved = np.abs(np.diff(charges))
+        parts = parts * np.maximum(1.0, moved / np.where(step > 0, step, 1.0))
+    return parts
+
+
+def swing_integral(current_at, start, target, tolerance=SWING_TOLERANCE, most=SWING_MOST_POINTS, charge_at=None):
+    """Integral of dV / I(V) from start to target, I being the net current in the direction of the
+    swing. ln I is interpolated between points, and the points are doubled until the integral moves
+    by less than `tolerance`. A current at or below zero at any point is a lost write. `charge_at`
+    gives the charge that moves with the node, in volts of the node's own capacitance."""
+    span = target - start
+    if span == 0:
+        return 0.0
+    known = {}
+
+    def current(level):
+        if level not in known:
+            value = current_at(level)
+            if not value > 0:
+                raise LostWrite(level)
+            known[level] = value
+        return known[level]
+
+    def integral(count):
+        levels = start + span * np.linspace(0.0, 1.0, count)
+        values = np.array([current(float(level)) for level in levels])
+        charges = None if charge_at is None else np.array([charge_at(float(level)) for level in levels])
+        return float(np.sum(interval_times(levels, values, charges)))
+
+    count = SWING_START_POINTS
+    found = integral(count)
+    while True:
+        count = 2 * count - 1
+        if count > most:
+            raise EstimateError(f"the integral over the swing from {start:.3f} to {target:.3f} V does not settle "
+                                f"within {most} points")
+        refined = integral(count)
+        if abs(refined - found) < tolerance * refined:
+            return refined
+        found = refined
+
+
+TRAJECTORY_POINTS = 64
+
+
+def after_cause(charge_time, times, levels, shape_levels, shape):
+    """Time from the cause's mid-supply crossing until a drive that follows the cause has delivered
+    charge_time of its full current. The cause passes `levels` at `times` (from its crossing), the
+    drive's share of its full current is `shape` at `shape_levels` of the cause, the drive is off
+    before the cause starts, and after the cause's last point it holds its last share."""
+    if shape is None or len(times) < 2 or times[-1] <= times[0]:
         return charge_time
-    steps = np.linspace(0.0, ramp, len(shape))
-    delivered = np.concatenate(([0.0], np.cumsum(0.5 * (shape[1:] + shape[:-1]) * np.diff(steps))))
+    grid = np.linspace(times[0], times[-1], TRAJECTORY_POINTS)
+    along = np.interp(grid, times, levels)
+    order = np.argsort(shape_levels)
+    shares = np.interp(along, np.asarray(shape_levels)[order], np.asarray(shape)[order])
+    delivered = np.concatenate(([0.0], np.cumsum(0.5 * (shares[1:] + shares[:-1]) * np.diff(grid))))
     if delivered[-1] >= charge_time:
-        return float(np.interp(charge_time, delivered, steps)) - ramp / 2
-    return ramp / 2 + charge_time - float(delivered[-1])
+        return float(np.interp(charge_time, delivered, grid))
+    if shares[-1] <= 0:
+        return math.inf
+    return float(grid[-1] + (charge_time - delivered[-1]) / shares[-1])
 
 
 @dataclass
@@ -756,7 +849,9 @@ class Stage:
     flavour: str
     current_a: float
     cap_f: float
-    ramp_s: float  # C vdd / I_eff, the full swing at the mean drive
+    trajectory: tuple = None  # times from the mid-supply crossing, and the node's levels at them
+    settled_s: float = None  # arrival within a tenth of the supply of the final level
+    stalled_v: float = None  # level at which the net current stops, for a lost write
 
 
 @dataclass
@@ -778,8 +873,9 @@ class Estimator:
         self.clock = clock
 
     def stimulus(self, stop_s):
-        """Input changes grouped from one clock edge to the next: start, stop, the time by which every
-        ramp of the group has ended, and each change's mid-supply crossing."""
+        """Input changes grouped from one clock edge to the next, or from one change to the next where
+        no clock is named: start, stop, the time by which every ramp of the group has ended, and each
+        change's mid-supply crossing."""
         half = self.circuit.vdd / 2
         changes = []
         for net, source in self.circuit.deck.sources.items():
@@ -789,7 +885,7 @@ class Estimator:
                 if when < stop_s:
                     changes.append((when, net, sense, ended, length))
         changes.sort()
-        edges = sorted({change[0] for change in changes if change[1] == self.clock})
+        edges = sorted({change[0] for change in changes if self.clock is None or change[1] == self.clock})
         groups = []
         bounds = [0.0] + edges + [stop_s]
         for start, stop in zip(bounds, bounds[1:]):
@@ -824,16 +920,18 @@ class Estimator:
         return history
 
     def time(self, group):
-        """Arrival of every node that changes in a group, each stage as k C vdd / I_eff."""
+        """Arrival of every node that changes in a group, each stage timed from its charge and drive."""
         circuit = self.circuit
         vdd = circuit.vdd
         half = vdd / 2
         before, after = group.before, group.after
+        self.final = after
         switched = {}
-        self.ramps = {}
+        self.trajectories = {}
         for net, (when, sense, length) in group.inputs.items():
             switched[circuit.index[net]] = when
-            self.ramps[circuit.index[net]] = length
+            levels = np.array([before[circuit.index[net]], after[circuit.index[net]]])
+            self.trajectories[circuit.index[net]] = (np.array([-length / 2, length / 2]), levels)
         current = before.copy()
         for net in group.inputs:
             current[circuit.index[net]] = after[circuit.index[net]]
@@ -852,7 +950,7 @@ class Estimator:
             stage = best.pop(node)
             group.stages[stage.node] = stage
             switched[node] = stage.arrival_s
-            self.ramps[node] = stage.ramp_s
+            self.trajectories[node] = stage.trajectory
             current[node] = after[node]
             pending.remove(node)
             # A node keeps the earliest arrival that any moment of the group gives it.
@@ -868,30 +966,83 @@ class Estimator:
     def candidate(self, node, voltages, rising, when, cause):
         """The stage of `node` if its drive, with the nodes as they are at `when`, moves it the right way.
 
-        The drive follows the cause's ramp, so the stage ends when the charge delivered since the
-        ramp began reaches k C vdd, k being the constant of the driving device's flavour. Inner
-        nodes that the same path must empty first add twice their charge, because they move
-        through their whole swing before the node reaches half of its own.
+        The stage's time is k times the charge moved by the net current over the swing, from the
+        node's level to mid-supply, k being the constant of the driving device's flavour. Nodes
+        between it and its driver, joined by devices already on, move with it as their solved
+        levels follow the node's, so their charge is moved by the same current, counted only
+        beyond both their present level and their level at the node's start. Inner nodes that the
+        same path must empty first add twice their step to the state solved around the node's
+        start, because they move through it before the node reaches half of its own swing. The
+        drive follows the cause along the cause's ramp. The settled arrival is the same integral
+        taken to within a tenth of the supply of the node's final level.
         """
         circuit = self.circuit
         vdd = circuit.vdd
-        start_level = 0.0 if rising else vdd
         sense = 1.0 if rising else -1.0
-        first, state = circuit.drive(voltages, node, start_level)
+        start = float(voltages[node])
+        first, state = circuit.drive(voltages, node, start)
         if sense * first <= 0:
             return None
-        middle, _ = circuit.drive(voltages, node, vdd / 2)
-        if sense * middle <= 0:
-            return None
-        effective = 0.5 * (sense * first + sense * middle)
+        known = {start: sense * first}
+        # Only nodes ahead of the node at mid-supply, and whose final level is ahead too, lie
+        # between it and its driver. Those level with it or behind hang beyond it and are timed
+        # as stages of their own, and one that ends behind is only pulled along by the held node.
+        side = circuit.side_of(voltages, node, sense * first)
+        if side.size and start != vdd / 2:
+            ahead = sense * (circuit.drive(voltages, node, vdd / 2)[1][side] - vdd / 2)
+            ends = sense * (self.final[side] - vdd / 2)
+            side = side[(ahead > LEAD_V) & (ends > LEAD_V)]
+        weights = circuit.cap[side] / circuit.cap[node]
+        base = sense * np.maximum(sense * voltages[side], sense * state[side])
+
+        def moved(solved):
+            return sense * float(np.sum(weights * np.clip(sense * (solved[side] - base), 0.0, None)))
+
+        charges = {start: start + moved(state)}
+
+        def current_at(level):
+            if level not in known:
+                current, solved = circuit.drive(voltages, node, level)
+                known[level] = sense * current
+                charges[level] = level + moved(solved)
+            return known[level]
+
+        def charge_at(level):
+            current_at(level)
+            return charges[level]
+
         flavour, _ = circuit.driver(state, node, rising)
-        inner = circuit.inner_charge(voltages, state, node, cause, sense, effective)
-        ramp = (circuit.cap[node] * vdd + inner) / effective
-        shape = circuit.ramp_shape(state, node, cause, rising)
-        charge_time = self.constants[flavour] * (circuit.cap[node] * vdd + 2 * inner) / effective
-        delay = after_ramp(charge_time, self.ramps.get(cause, 0.0), shape)
+        try:
+            crossing = swing_integral(current_at, start, vdd / 2, charge_at=charge_at)
+        except LostWrite as lost:
+            return Stage(circuit.names[node], rising, math.inf, math.inf, circuit.names[cause], flavour, 0.0,
+                         float(circuit.cap[node]), stalled_v=lost.level)
+        effective = abs(vdd / 2 - start) / crossing
+        inner = circuit.inner_charge(voltages, state, node, sense, effective)
+        scale = self.constants[flavour] * (circuit.cap[node] + 2 * inner / vdd)
+
+        # Later stages follow the node along a ramp over its full swing at the effective drive.
+        final = float(self.final[node])
+        ramp = scale * crossing * vdd / abs(vdd / 2 - start)
+        trajectory = (np.array([-ramp / 2, ramp / 2]), np.array([start, final]))
+        target = final - sense * SETTLE_BAND * vdd
+        settling = math.inf
+        if sense * (target - vdd / 2) > 0:
+            try:
+                settling = swing_integral(current_at, start, target, charge_at=charge_at)
+            except (LostWrite, EstimateError):
+                pass
+
+        shape_levels, shape = circuit.ramp_shape(state, node, cause, rising)
+        cause_times, cause_levels = self.trajectories.get(cause) or (np.zeros(1), np.zeros(1))
+        delay = after_cause(scale * crossing, cause_times, cause_levels, shape_levels, shape)
+        settled = math.inf
+        if sense * (target - start) <= 0 or sense * (target - vdd / 2) <= 0:
+            settled = when + delay
+        elif math.isfinite(settling):
+            settled = when + after_cause(scale * settling, cause_times, cause_levels, shape_levels, shape)
         return Stage(circuit.names[node], rising, when + delay, delay, circuit.names[cause], flavour, effective,
-                     float(circuit.cap[node]), ramp)
+                     float(circuit.cap[node]), trajectory, settled)
 
     def path(self, group, node):
         """Stages from the input to `node`, in order."""
@@ -971,6 +1122,7 @@ BLOCKS = {
 class Result:
     clock_to_output: dict  # rising clock edge: seconds, for each edge after which the output changes
     capture: dict  # falling clock edge: seconds, for each low phase in which the master changes
+    capture_settled: dict  # the same, to both rails within a tenth of the supply of their final levels
     energy_j: float  # per clock cycle over the energy window
     switching_j: float
     leakage: dict  # held state: amperes
@@ -1022,7 +1174,7 @@ def estimate_block(name, fits, constants, corner, temp_c, vdd, wiring_f=None):
     estimator = Estimator(circuit, constants)
     history = estimator.replay(stop_time(block.timing_deck.read_text(), block.timing_deck))
     start, stop, cycles = energy_window(deck, vdd)
-    clock, capture, paths = {}, {}, []
+    clock, capture, settled, paths = {}, {}, {}, []
     for group in history:
         edge = group.inputs.get("clk")
         if edge is None or not start - 1e-12 <= edge[0] <= stop + 1e-12:
@@ -1038,7 +1190,8 @@ def estimate_block(name, fits, constants, corner, temp_c, vdd, wiring_f=None):
             begun = max([when] + [group.inputs[net][0] for net in block.data if net in group.inputs])
             last = max(block.rails, key=lambda rail: group.stages[rail].arrival_s)
             capture[when] = group.stages[last].arrival_s - begun
-            paths.append(("data to master settled", when, estimator.path(group, last)))
+            settled[when] = max(group.stages[rail].settled_s for rail in block.rails) - begun
+            paths.append(("data to master", when, estimator.path(group, last)))
     switching, leaking = estimator.energy(history, start, stop)
 
     held_deck = read_deck(block.standby_deck, params, [block.netlist])
@@ -1050,7 +1203,7 @@ def estimate_block(name, fits, constants, corner, temp_c, vdd, wiring_f=None):
         if len(inside) != 1:
             raise EstimateError(f"held state {state} does not lie within one steady state of the estimate")
         leakage[state] = inside[0].leakage_a
-    return Result(clock, capture, (switching + leaking) / cycles, switching / cycles, leakage,
+    return Result(clock, capture, settled, (switching + leaking) / cycles, switching / cycles, leakage,
                   (start, stop, cycles), paths)
 
 
@@ -1064,7 +1217,8 @@ def worst(values, what):
 
 def summary(result):
     lines = []
-    for what, events in (("clock to output", result.clock_to_output), ("data to master settled", result.capture)):
+    for what, events in (("clock to output", result.clock_to_output), ("data to master", result.capture),
+                         ("data to master settled", result.capture_settled)):
         edge, value = worst(events, what)
         lines.append(f"{what}: worst {value * 1e9:.2f} ns at the edge at {edge * 1e6:.3f} us")
     lines.append(f"energy per cycle: {result.energy_j * 1e15:.2f} fJ, of which switching "

@@ -40,8 +40,9 @@ def test_gmin_reader_refuses_the_default():
     assert gmin("gmin=1e-12") == pytest.approx(1e-12)
 
 
-def test_both_blocks_and_the_crossings_have_a_configuration():
-    assert {path.stem for path in CONFIGS if path.parent.name == "signoff"} == {"sar_register", "sar_bit_crossings", "sram8t"}
+def test_both_blocks_the_crossings_and_the_estimator_have_a_configuration():
+    assert {path.stem for path in CONFIGS if path.parent.name == "signoff"} == {"sar_register", "sar_bit_crossings", "sram8t",
+                                                                               "estimator"}
 
 
 def test_studies_are_outside_ci():

@@ -52,10 +52,11 @@ EDGES = (2.505e-6, 3.505e-6)
 STATES = ("one_clock_low", "zero_clock_high")
 
 
-def figures(clock_to_b_ns=20.0, capture_ns=100.0, energy_fj=50.0, leakage_na=(1.0, 2.0)):
+def figures(clock_to_b_ns=20.0, capture_ns=100.0, energy_fj=50.0, leakage_na=(1.0, 2.0), settled_ns=150.0):
     """Two events of each kind, the second the worst, and two held states."""
     return crosscheck.Figures({EDGES[0]: 5e-9, EDGES[1]: clock_to_b_ns * 1e-9},
                               {EDGES[0] - 0.5e-6: 10e-9, EDGES[1] - 0.5e-6: capture_ns * 1e-9},
+                              {EDGES[0] - 0.5e-6: 20e-9, EDGES[1] - 0.5e-6: settled_ns * 1e-9},
                               energy_fj * 1e-15, {name: value * 1e-9 for name, value in zip(STATES, leakage_na)})
 
 
@@ -99,6 +100,25 @@ def test_delay_error_is_the_worse_of_both_kinds(clock_to_b_ns, capture_ns, expec
     assert errors["capture"] == pytest.approx(100 * (capture_ns - 100) / 100, rel=1e-12)
     assert result["energy_error_pct"] == 0
     assert result["leakage_error_pct"] == 0
+    assert result["settled_error_pct"] == 0
+
+
+@pytest.mark.parametrize("ours, theirs, expected", [(187.65, 150.0, 25.1), (150.0, 187.65, 100 * 37.65 / 187.65),
+                                                     (112.65, 150.0, 24.9)])
+def test_settled_error_of_the_worst_capture(ours, theirs, expected):
+    rows, result, errors, problems = crosscheck.compare(figures(settled_ns=ours), figures(settled_ns=theirs))
+    assert not problems
+    assert result["settled_error_pct"] == pytest.approx(expected, rel=1e-9)
+    assert "delay_error_pct" in result
+
+
+def test_settled_capture_lost_in_the_estimate_prints_no_figure():
+    predicted = figures()
+    predicted.capture_settled[EDGES[1] - 0.5e-6] = math.inf
+    rows, result, errors, problems = crosscheck.compare(predicted, figures())
+    assert "settled_error_pct" not in result
+    assert any("settled" in problem for problem in problems)
+    assert "delay_error_pct" in result
 
 
 def test_lost_timing_still_judges_energy_and_leakage():
@@ -118,7 +138,7 @@ def test_different_held_states_leave_leakage_out():
     rows, result, errors, problems = crosscheck.compare(figures(), simulated)
     assert "leakage_error_pct" not in result
     assert any("held states" in problem for problem in problems)
-    assert set(result) == {"delay_error_pct", "energy_error_pct"}
+    assert set(result) == {"delay_error_pct", "settled_error_pct", "energy_error_pct"}
 
 
 def test_leakage_returned_into_vdd_is_reported_as_a_problem():
@@ -139,9 +159,17 @@ def test_clock_to_b_counts_only_a_change_before_the_falling_edge():
 
 
 def test_capture_runs_from_the_data_change_to_the_later_rail():
-    found = crosscheck.captures(master_phases(), VDD)
+    found, settled = crosscheck.captures(master_phases(), VDD)
     assert list(found) == [pytest.approx(1.005e-6, abs=1e-15)]
     assert list(found.values()) == [pytest.approx(1.122e-6 - 1.015e-6, abs=1e-15)]
+
+
+def test_settled_capture_by_hand():
+    # mt falls over 100 ns centred on 1.070 us and is within 60 mV of 0 at 1.110 us; mf rises
+    # over 200 ns centred on 1.122 us and is within 60 mV of 0.6 V at 1.202 us
+    found, settled = crosscheck.captures(master_phases(), VDD)
+    assert list(settled) == [pytest.approx(1.005e-6, abs=1e-15)]
+    assert list(settled.values()) == [pytest.approx(1.202e-6 - 1.015e-6, abs=1e-12)]
 
 
 @pytest.mark.parametrize("rail", ["mf", "mt"])

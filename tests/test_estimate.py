@@ -1,4 +1,5 @@
 import copy
+import math
 import re
 from pathlib import Path
 
@@ -101,13 +102,97 @@ def test_stage_delay_by_hand(tmp_path, start, rising, model, w_um, l_um):
     history = estimate.Estimator(circuit, CONSTANTS).replay(10e-6)
     stage = next(group for group in history if abs(group.start_s - start) < 1e-9).stages["out"]
 
+    # The output moves half the supply, and the driving device's VDS falls from VDD to VDD / 2.
     found = FITS.get(model, l_um, w_um, "tt", 27)
-    current = np.mean([fit.drain_current(found.n, found.vth0, found.eta, found.ucox, w_um, l_um, VDD, vds,
-                                         fit.thermal_voltage(27)) for vds in (VDD, VDD / 2)])
+    vds = np.linspace(VDD / 2, VDD, 2001)
+    current = fit.drain_current(found.n, found.vth0, found.eta, found.ucox, w_um, l_um, VDD, vds,
+                                fit.thermal_voltage(27))
+    swing = np.sum(np.diff(vds) * 0.5 * (1 / current[1:] + 1 / current[:-1]))
     cap = circuit.cap[circuit.index["out"]]
     assert bool(stage.rising) is rising
     assert stage.flavour == "low_threshold"
-    assert stage.delay_s * 1e9 == pytest.approx(CONSTANTS["low_threshold"] * cap * VDD / current * 1e9, rel=0.05)
+    assert stage.delay_s * 1e9 == pytest.approx(CONSTANTS["low_threshold"] * cap * swing * 1e9, rel=0.05)
+
+
+# INTEGRAL OVER THE SWING
+
+# Each current has a closed-form charging time from 0 to 0.3 V into 1 fF (time = C * integral).
+VX, I0, NVT = 0.4, 1e-7, 0.035
+
+
+@pytest.mark.parametrize("current, expected", [
+    (lambda level: I0, 0.3 / I0),
+    (lambda level: I0 * (1 - level / VX), VX / I0 * np.log(VX / (VX - 0.3))),
+    (lambda level: I0 * np.exp(-level / NVT), NVT / I0 * (np.exp(0.3 / NVT) - 1)),
+])
+def test_swing_integral_by_hand(current, expected):
+    assert estimate.swing_integral(current, 0.0, 0.3) == pytest.approx(expected, rel=0.01)
+
+
+def test_swing_integral_falling_sense():
+    assert estimate.swing_integral(lambda level: I0 * level / 0.6, 0.6, 0.3) == pytest.approx(
+        0.6 / I0 * np.log(2), rel=0.01)
+
+
+@pytest.mark.parametrize("current", [
+    lambda level: I0 * (1 - level / 0.2),
+    lambda level: I0 * (0.25 - level),
+    lambda level: 0.0 * level,
+])
+def test_swing_integral_current_at_or_below_zero_is_lost(current):
+    with pytest.raises(estimate.LostWrite):
+        estimate.swing_integral(current, 0.0, 0.3)
+
+
+def test_swing_integral_that_never_settles_refused():
+    with pytest.raises(estimate.EstimateError, match="does not settle"):
+        estimate.swing_integral(lambda level: I0 * (1 + np.sin(level * 1e4) ** 2 * 50), 0.0, 0.3)
+
+
+
+# A node that follows the timed node one for one adds its charge, here half the node's own. One that
+# lags behind adds nothing, because the node's own charge still moves at the same current.
+@pytest.mark.parametrize("ratio, expected", [(1.5, 1.5 * 0.3 / I0), (0.5, 0.3 / I0)])
+def test_swing_integral_with_a_node_that_follows(ratio, expected):
+    found = estimate.swing_integral(lambda level: I0, 0.0, 0.3, charge_at=lambda level: ratio * level)
+    assert found == pytest.approx(expected, rel=1e-6)
+
+
+# INNER CHARGE
+
+STACK = """.subckt stack a b y vdd vss
+xtop y a m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35
+xbottom m b vss vss sky130_fd_pr__nfet_01v8 w=WIDTH l=0.35
+.ends
+"""
+
+
+def inner_of_stack(tmp_path, width, effective):
+    """Inner charge of the stack's middle node when b rises under y held at the supply, with the
+    middle node still at the supply."""
+    path = write_deck(tmp_path, f"{SUPPLY}\nva a 0 {{vdd}}\nvb b 0 {{vdd}}", STACK.replace("WIDTH", str(width)),
+                      "x1 a b out vdd 0 stack\nc1 out 0 20f", "1u")
+    circuit = circuit_of(path)
+    voltages = initial(circuit)
+    node, middle = circuit.index["out"], circuit.index["x1_m"]
+    voltages[node] = voltages[middle] = VDD
+    _, state = circuit.drive(voltages, node, VDD)
+    found = circuit.inner_charge(voltages, state, node, -1.0, effective)
+    bottom = [k for k, device in enumerate(circuit.devices) if device.name == "x1_xbottom"][0]
+    emptied = abs(circuit.currents(voltages, derivatives=False)[bottom])
+    return found, circuit.cap[middle] * (VDD - state[middle]), emptied
+
+
+def test_inner_charge_counted_whole_when_the_stage_current_is_the_larger(tmp_path):
+    found, whole, emptied = inner_of_stack(tmp_path, 0.42, 1.0)
+    assert whole > 0 and emptied < 1.0
+    assert found == pytest.approx(whole, rel=1e-9)
+
+
+def test_inner_charge_shared_when_its_own_device_empties_it_faster(tmp_path):
+    found, whole, emptied = inner_of_stack(tmp_path, 4, 1e-8)
+    assert emptied > 1e-8
+    assert found == pytest.approx(whole * 1e-8 / emptied, rel=1e-9)
 
 
 # LEAKAGE
@@ -302,22 +387,30 @@ def test_energy_window_bounds(release_s, assert_s, window):
     assert cycles == window[2]
 
 
-# RAMP
+# DRIVE FOLLOWING THE CAUSE
 
-# Without a ramp or a shape the delay is the charge time. Otherwise the ramp is 1 ns, a flat drive
-# delivers t by t, and a drive rising with the ramp delivers t^2 / 2, which is 0.18 at 0.6 ns and 0.5
-# at the ramp's end. Delays are from the ramp's midpoint.
-@pytest.mark.parametrize("ramp_ns, shape, charge_ns, delay_ns", [
-    (0.0, np.ones(11), 3.0, 3.0),
-    (1.0, None, 3.0, 3.0),
-    (1.0, np.ones(11), 0.3, -0.2),
-    (1.0, np.ones(11), 2.0, 1.5),
-    (1.0, np.linspace(0.0, 1.0, 11), 0.18, 0.1),
-    (1.0, np.linspace(0.0, 1.0, 11), 2.0, 2.0),
+# The cause ramps from 0 to 1 V over 1 ns, centred on its crossing. Without a ramp or a shape the
+# delay is the charge time. A flat drive delivers t by t, and a drive rising with the cause delivers
+# t^2 / 2, which is 0.18 at 0.6 ns and 0.5 at the ramp's end. A cause that stops at 0.5 V leaves the
+# drive at half its current. Delays are from the cause's crossing.
+@pytest.mark.parametrize("ramp_ns, top, shape, charge_ns, delay_ns", [
+    (0.0, 1.0, np.ones(11), 3.0, 3.0),
+    (1.0, 1.0, None, 3.0, 3.0),
+    (1.0, 1.0, np.ones(11), 0.3, -0.2),
+    (1.0, 1.0, np.ones(11), 2.0, 1.5),
+    (1.0, 1.0, np.linspace(0.0, 1.0, 11), 0.18, 0.1),
+    (1.0, 1.0, np.linspace(0.0, 1.0, 11), 2.0, 2.0),
+    (1.0, 0.5, np.linspace(0.0, 1.0, 11), 1.0, 2.0),
 ])
-def test_after_ramp_by_hand(ramp_ns, shape, charge_ns, delay_ns):
-    found = estimate.after_ramp(charge_ns * 1e-9, ramp_ns * 1e-9, shape)
-    assert found * 1e9 == pytest.approx(delay_ns, abs=1e-12)
+def test_after_cause_by_hand(ramp_ns, top, shape, charge_ns, delay_ns):
+    times = np.array([-0.5, 0.5]) * ramp_ns * 1e-9
+    found = estimate.after_cause(charge_ns * 1e-9, times, np.array([0.0, top]), np.linspace(0.0, 1.0, 11), shape)
+    assert found * 1e9 == pytest.approx(delay_ns, abs=1e-3)
+
+
+def test_after_cause_with_a_drive_that_stays_off():
+    times = np.array([-0.5e-9, 0.5e-9])
+    assert estimate.after_cause(1e-9, times, np.array([0.0, 1.0]), np.linspace(0.0, 1.0, 11), np.zeros(11)) == math.inf
 
 
 # DEVICE MODEL

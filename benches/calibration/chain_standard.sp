@@ -4,7 +4,7 @@
 
 * SUPPLY AND INPUT
 vdd vdd 0 {vdd}
-vin in 0 PULSE(0 {vdd} 50n 10n 10n 4990n 10u)
+vin in 0 PULSE(0 {vdd} 50n 10n 10n 24990n 50u)
 
 * CHAIN
 * Seven inverters, each loaded by the next and by 10 fF of wiring. The standard PMOS is
@@ -34,8 +34,8 @@ c7 n7 0 10f
 
 .control
 set num_threads=1
-* The largest internal step is 2 ns, checked against a 1 ns run.
-tran 2n 10.05u 0 2n
+* The largest internal step is 10 ns, checked against a 1 ns run.
+tran 10n 50.05u 0 10n
 wrdata chain.txt v(in) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)
 .endc
 .end
