@@ -308,7 +308,7 @@ The device sweeps and fits found these cases. Their figures come from ``make fit
 Estimator
 ---------
 
-The estimator and its cross-check found these cases while they were built. Their figures come from ``signoff run signoff/sar_register.toml`` and ``make calibrate`` at commit 677f42c and are given in ``doc/estimator.md``, except where a row names another run.
+The estimator and its cross-check found these cases while they were built, and the generality set the later ones. Their figures come from ``signoff run signoff/sar_register.toml`` and ``make calibrate`` at commit 677f42c, and for the rows from the integrated drive on from the runs of that change (``signoff/estimator.toml`` included), and are given in ``doc/estimator.md``, except where a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -346,8 +346,44 @@ The estimator and its cross-check found these cases while they were built. Their
      - Our 10% goal is missed by the capture at tt and ff
      - Not fixed. The rows hold 25% at every corner (19.6% at worst). The stages that carry the error are named in ``doc/estimator.md``.
      - ``slice_crosscheck_delay``; the per-capture table in ``doc/estimator.md``.
-   * - One estimate of the slice takes 1/5.5 of an ngspice transient of its bench, where the plan asks for a thousandth.
+   * - One estimate of the slice takes 1/5.5 of an ngspice transient of its bench, where the plan asks for a thousandth, and 1/1.6 since each swing is integrated.
      - The sizing search evaluates fewer candidates than planned
      - Not fixed. Listed as ``speed:estimate`` in ``signoff/pending``.
      - ``make estimate-speed``, outside CI.
+   * - Along a pass chain the mean of the net current at the start rail and at mid-supply overstated the drive about 50 times, so a falling edge through three standard transmission gates read 20 to 100 times fast.
+     - The estimator held only on the slice it was built on
+     - Each stage integrates dV / I over its swing with its group solved at each level, and nodes between it and its driver move with it. The chain's worst edge now misses by 49.9% at sf and holds 25% at five of eight points.
+     - ``test_swing_integral_by_hand`` and ``test_swing_integral_with_a_node_that_follows`` in ``tests/test_estimate.py``; ``estimator:spec:tgate_chain_delay``.
+   * - A stage whose net current stops before mid-supply would have been timed as a short sum.
+     - A lost write read as a slow one
+     - A net current at or below zero on the swing fails the stage with no arrival and records where it stopped.
+     - ``test_swing_integral_current_at_or_below_zero_is_lost`` and ``test_write_that_stalls_is_a_failed_stage`` in ``tests/test_estimate.py``.
+   * - The settled integral of a NOR's inner node, whose final level is 0.13 V, did not settle within 129 points and stopped the whole circuit's estimate.
+     - A crash in place of a figure
+     - The integral to the settled level is tried only beyond mid-supply, and one that does not settle leaves the settled arrival open while the crossing stands.
+     - ``nor2_low_threshold`` rows of ``signoff/estimator.toml``.
+   * - Following the cause's integrated trajectory to within 1% of its final level put the slice's capture at 37.9% at tt and 56.5% at tt and 0.55 V, because a stage gated by a slow rail waited for that rail's tail.
+     - ``slice_crosscheck_delay``
+     - The drive follows the cause's linear ramp over its full swing at its effective drive.
+     - ``slice_crosscheck_delay`` and ``slice_crosscheck_delay_0v55``.
+   * - Counting every node joined to a stage's node as moving with it put nor2_standard from 22% to 45% and write_8t from 72% to 516% at tt, the nodes beyond the node and the bitline pulled along by the held cell node counted as load.
+     - Stages read slow
+     - Only nodes ahead of the node at mid-supply and ending ahead are counted, and only beyond their present level and their level at the node's start.
+     - ``estimator:spec:nor2_standard_delay`` and ``write_8t_delay``.
+   * - The master's write counted twice the charge of the data rail behind it, which the input select empties far faster than the write current.
+     - Captures read slow, 39% at tt and 0.55 V
+     - An inner node that its own devices empty faster than the stage's current gives up only the share of its charge that the ratio of the two currents gives.
+     - ``test_inner_charge_shared_when_its_own_device_empties_it_faster`` in ``tests/test_estimate.py``; ``slice_crosscheck_delay_0v55``, still missed at 28.65%.
+   * - The 8T write misses delay at every point (385% at sf): the cell's high side is raised from its group solved at DC, so the charge on the driven bitline behind the access device is not counted.
+     - ``estimator:spec:write_8t_delay``; the 8T cell's timing would read slow
+     - Not fixed. Listed in ``signoff/pending`` with its figure.
+     - ``estimator:spec:write_8t_delay``.
+   * - At ss and 0 °C the backward Euler march leaves nodes charged through standard PMOS short of the rail, so held states read pA where ngspice reads fA (up to 190 times).
+     - Leakage rows of the generality set
+     - Not fixed. A march whose steps move no node more than 50 mV was tried and dropped (see ``doc/estimator.md``). Listed in ``signoff/pending``.
+     - ``estimator:spec:nor2_standard_leakage`` and the other leakage rows.
+   * - signoff judges a row only on a cell with a layout, and the generality set is never laid out.
+     - The set's rows stay open however they read
+     - The set is one cell without a layout, each row is judged on its schematic as ``ROW/schematic``, and each row itself stands in ``signoff/pending`` with a reason that starts with ``tool:``.
+     - ``signoff run signoff/estimator.toml``.
 

@@ -817,7 +817,7 @@ def swing_integral(current_at, start, target, tolerance=SWING_TOLERANCE, most=SW
         found = refined
 
 
-TRAJECTORY_POINTS = 64
+CAUSE_POINTS = 64
 
 
 def after_cause(charge_time, times, levels, shape_levels, shape):
@@ -827,7 +827,7 @@ def after_cause(charge_time, times, levels, shape_levels, shape):
     before the cause starts, and after the cause's last point it holds its last share."""
     if shape is None or len(times) < 2 or times[-1] <= times[0]:
         return charge_time
-    grid = np.linspace(times[0], times[-1], TRAJECTORY_POINTS)
+    grid = np.linspace(times[0], times[-1], CAUSE_POINTS)
     along = np.interp(grid, times, levels)
     order = np.argsort(shape_levels)
     shares = np.interp(along, np.asarray(shape_levels)[order], np.asarray(shape)[order])
@@ -849,7 +849,7 @@ class Stage:
     flavour: str
     current_a: float
     cap_f: float
-    trajectory: tuple = None  # times from the mid-supply crossing, and the node's levels at them
+    ramp: tuple = None  # times from the mid-supply crossing, and the node's levels at them
     settled_s: float = None  # arrival within a tenth of the supply of the final level
     stalled_v: float = None  # level at which the net current stops, for a lost write
 
@@ -927,11 +927,11 @@ class Estimator:
         before, after = group.before, group.after
         self.final = after
         switched = {}
-        self.trajectories = {}
+        self.ramps = {}
         for net, (when, sense, length) in group.inputs.items():
             switched[circuit.index[net]] = when
             levels = np.array([before[circuit.index[net]], after[circuit.index[net]]])
-            self.trajectories[circuit.index[net]] = (np.array([-length / 2, length / 2]), levels)
+            self.ramps[circuit.index[net]] = (np.array([-length / 2, length / 2]), levels)
         current = before.copy()
         for net in group.inputs:
             current[circuit.index[net]] = after[circuit.index[net]]
@@ -950,7 +950,7 @@ class Estimator:
             stage = best.pop(node)
             group.stages[stage.node] = stage
             switched[node] = stage.arrival_s
-            self.trajectories[node] = stage.trajectory
+            self.ramps[node] = stage.ramp
             current[node] = after[node]
             pending.remove(node)
             # A node keeps the earliest arrival that any moment of the group gives it.
@@ -1016,15 +1016,15 @@ class Estimator:
             crossing = swing_integral(current_at, start, vdd / 2, charge_at=charge_at)
         except LostWrite as lost:
             return Stage(circuit.names[node], rising, math.inf, math.inf, circuit.names[cause], flavour, 0.0,
-                         float(circuit.cap[node]), stalled_v=lost.level)
+                         float(circuit.cap[node]), settled_s=math.inf, stalled_v=lost.level)
         effective = abs(vdd / 2 - start) / crossing
         inner = circuit.inner_charge(voltages, state, node, sense, effective)
         scale = self.constants[flavour] * (circuit.cap[node] + 2 * inner / vdd)
 
         # Later stages follow the node along a ramp over its full swing at the effective drive.
         final = float(self.final[node])
-        ramp = scale * crossing * vdd / abs(vdd / 2 - start)
-        trajectory = (np.array([-ramp / 2, ramp / 2]), np.array([start, final]))
+        length = scale * crossing * vdd / abs(vdd / 2 - start)
+        ramp = (np.array([-length / 2, length / 2]), np.array([start, final]))
         target = final - sense * SETTLE_BAND * vdd
         settling = math.inf
         if sense * (target - vdd / 2) > 0:
@@ -1034,7 +1034,7 @@ class Estimator:
                 pass
 
         shape_levels, shape = circuit.ramp_shape(state, node, cause, rising)
-        cause_times, cause_levels = self.trajectories.get(cause) or (np.zeros(1), np.zeros(1))
+        cause_times, cause_levels = self.ramps.get(cause) or (np.zeros(1), np.zeros(1))
         delay = after_cause(scale * crossing, cause_times, cause_levels, shape_levels, shape)
         settled = math.inf
         if sense * (target - start) <= 0 or sense * (target - vdd / 2) <= 0:
@@ -1042,7 +1042,7 @@ class Estimator:
         elif math.isfinite(settling):
             settled = when + after_cause(scale * settling, cause_times, cause_levels, shape_levels, shape)
         return Stage(circuit.names[node], rising, when + delay, delay, circuit.names[cause], flavour, effective,
-                     float(circuit.cap[node]), trajectory, settled)
+                     float(circuit.cap[node]), ramp, settled)
 
     def path(self, group, node):
         """Stages from the input to `node`, in order."""

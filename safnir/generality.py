@@ -13,6 +13,7 @@ import numpy as np
 
 from . import estimate
 from .crosscheck import CrosscheckError, run_deck
+from .crosscheck import error_pct as crosscheck_error_pct
 from .measure import MeasureError, crossings, read_wrdata
 from .netlist import logical_lines
 from .standby import mean_drawn_current
@@ -238,11 +239,13 @@ def estimated_figures(path, plan, fits, constants, corner, temp_c, vdd, cells=CE
 
 # COMPARISON
 def error_pct(estimated, simulated, what):
-    if not (math.isfinite(simulated) and simulated > 0):
-        raise GeneralityError(f"{what}: the simulated figure {simulated!r} is not a positive number")
-    if not math.isfinite(estimated):
+    """The cross-check's error, with an estimate that is not finite named as a lost write."""
+    if not math.isfinite(estimated) and math.isfinite(simulated) and simulated > 0:
         raise GeneralityError(f"{what}: the estimate is not finite, a lost write")
-    return 100.0 * abs(estimated - simulated) / simulated
+    try:
+        return crosscheck_error_pct(estimated, simulated, what)
+    except CrosscheckError as error:
+        raise GeneralityError(str(error)) from None
 
 
 def compare(circuit, estimated, simulated):

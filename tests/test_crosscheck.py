@@ -5,28 +5,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from waves import steps
+
 from safnir import crosscheck, standby
 from safnir.measure import MeasureError, read_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 0.6
 STEP = 4e-9  # coarse against the 10 ns edges, so that crossings fall between samples
-EDGE = 10e-9
 SIGNOFF = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD")
 
 
 # SYNTHETIC WAVES
-
-def steps(time, start, changes, edge=EDGE):
-    """Logic wave from level `start` that crosses mid-supply at each (time, level) of `changes`."""
-    points = [(0.0, start * VDD)]
-    level = start
-    for when, value in changes:
-        points += [(when - edge / 2, level * VDD), (when + edge / 2, value * VDD)]
-        level = value
-    times, values = zip(*points)
-    return np.interp(time, times, values)
-
 
 def clock_and_b():
     # rising edges at 1.005, 3.005 and 5.005 us; b rises 20 ns after the first and falls after

@@ -158,6 +158,29 @@ def test_swing_integral_with_a_node_that_follows(ratio, expected):
     assert found == pytest.approx(expected, rel=1e-6)
 
 
+
+# A narrow NMOS writes against a wide low-threshold PMOS that is always on. At the rail the PMOS has
+# no drain voltage and the NMOS wins, but a few thermal voltages lower the PMOS carries more.
+FIGHT = """.subckt fight a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
+xp y vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
+.ends
+"""
+
+
+def test_write_that_stalls_is_a_failed_stage(tmp_path):
+    circuit = circuit_of(write_deck(tmp_path, f"{SUPPLY}\nvclk clk 0 {{vdd}}", FIGHT, "x1 clk out vdd 0 fight", "1u"))
+    estimator = estimate.Estimator(circuit, CONSTANTS)
+    voltages = initial(circuit)
+    node = circuit.index["out"]
+    voltages[node] = VDD
+    estimator.final, estimator.ramps = voltages.copy(), {}
+    assert circuit.drive(voltages, node, VDD)[0] < 0
+    stage = estimator.candidate(node, voltages, False, 0.0, circuit.index["clk"])
+    assert stage.arrival_s == math.inf and stage.settled_s == math.inf
+    assert VDD / 2 < stage.stalled_v < VDD
+
+
 # INNER CHARGE
 
 STACK = """.subckt stack a b y vdd vss

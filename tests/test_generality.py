@@ -4,25 +4,15 @@ import math
 import numpy as np
 import pytest
 
+from waves import steps
+
 from safnir import generality
 
 VDD = 0.6
 STEP = 4e-9
-EDGE = 10e-9
 
 
 # SYNTHETIC WAVES
-
-def steps(time, start, changes, edge=EDGE):
-    """Logic wave from level `start` that crosses mid-supply at each (time, level) of `changes`."""
-    points = [(0.0, start * VDD)]
-    level = start
-    for when, value in changes:
-        points += [(when - edge / 2, level * VDD), (when + edge / 2, value * VDD)]
-        level = value
-    times, values = zip(*points)
-    return np.interp(time, times, values)
-
 
 def inverter_waves():
     # in rises at 1 us and falls at 3 us; out falls 20 ns and rises 50 ns later; the supply
