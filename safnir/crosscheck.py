@@ -264,18 +264,28 @@ def report(rows, figures, errors, predicted, simulated_figures, paths):
     return lines, detail
 
 
+SIGNOFF_VARIABLES = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_TEMP",
+                     "SIGNOFF_VDD")
+
+
+def signoff_folder(program):
+    """The run folder of a command bench, or None, with the variables that signoff did not set named."""
+    missing = [name for name in SIGNOFF_VARIABLES if not os.environ.get(name)]
+    if missing:
+        print(f"{program}: {', '.join(missing)} not set; signoff runs this command", file=sys.stderr)
+        return None
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m safnir.crosscheck", description=__doc__)
     parser.add_argument("cell", choices=sorted(estimate.BLOCKS))
     parser.add_argument("--fits", default=str(estimate.FITS))
     parser.add_argument("--constants", default=str(estimate.CONSTANTS))
     args = parser.parse_args(argv)
-    needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD")
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        print(f"crosscheck: {', '.join(missing)} not set; signoff runs this command", file=sys.stderr)
+    folder = signoff_folder("crosscheck")
+    if folder is None:
         return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         corner = os.environ["SIGNOFF_PROCESS"]
         temp_c = float(os.environ["SIGNOFF_TEMP"])

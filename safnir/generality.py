@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import estimate
-from .crosscheck import CrosscheckError, run_deck
+from .crosscheck import CrosscheckError, run_deck, signoff_folder
 from .crosscheck import error_pct as crosscheck_error_pct
 from .measure import MeasureError, crossings, read_wrdata
 from .netlist import logical_lines
@@ -404,12 +404,9 @@ def main(argv=None):
         head, _, rest = text.partition("\n\n")
         print(head + "\n\n" + (args.header + "\n\n" if args.header else "") + rest)
         return 0
-    needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD")
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        print(f"generality: {', '.join(missing)} not set; signoff runs this command", file=sys.stderr)
+    folder = signoff_folder("generality")
+    if folder is None:
         return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
     chosen = args.only or CIRCUITS
     try:
         unknown = sorted(set(chosen) - set(CIRCUITS))

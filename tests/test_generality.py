@@ -202,3 +202,13 @@ def test_table_garbled_figures_fail(tmp_path):
     (tmp_path / "tt" / "generality_figures.json").write_text("[{")
     with pytest.raises(generality.GeneralityError, match="tt"):
         generality.read_figures(tmp_path)
+
+
+# COMMAND LINE
+
+def test_command_refuses_to_run_outside_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert generality.main([]) == 1
+    message = capsys.readouterr().err
+    assert "generality:" in message and "SIGNOFF_NETLIST" in message and "SIGNOFF_VDD" in message
