@@ -103,7 +103,7 @@ The figures at 0.6 V below come from `signoff run signoff/sar_register.toml` on 
 | ss, 0.6 V, 27 °C | 1 | 343.1 | 0 | -28.3 | |
 | ff, 0.6 V, 27 °C | 1 | 58.7 | 1 | 45.4 | 16.5 (printed only) |
 
-The late capture at ss takes 343.1 ns because the 70 ns of the old value pull the true rail part of the way down without flipping the latch or turning its restore on, and the rail then returns through its keeper alone. With the change at 400 ns, the old value has already flipped the master at ss, and the write back cannot settle in the 90 ns left, so the comparator captures of `slice_vlate` fail at ss. It is a stretch row. The master is sized for a comparator change up to 70 ns after the falling edge. The worst standby state at tt is the stored one with the clock high (1.41 nA); the other seven lie between 1.31 and 1.41 nA, and preset with the clock high draws 1.33 nA, so no held state shows a write fighting a restore.
+The late capture at ss takes 343.1 ns because the 70 ns of the old value pull the true rail part of the way down without flipping the latch or turning its restore on, and the rail then returns through its keeper alone. With the change at 400 ns, the old value has already flipped the master at ss, and the write back cannot settle in the 90 ns left, so the comparator captures of `slice_vlate` fail at ss. It is a stretch row. The master is sized for a comparator change up to 70 ns after the falling edge. The worst of the eight states at tt is the stored one with the clock high (1.41 nA). The other seven lie between 1.31 and 1.41 nA, and preset with the clock high draws 1.33 nA, so none of the eight shows a write fighting a restore. The bench holds no state in which the clock stops low while the master holds the other value (after a low phase whose select chose it, or under preset), and such a state draws more, at tt and at ff.
 
 The crossings run in CI as rows of `signoff/sar_bit_crossings.toml`, on the slices extracted with wiring capacitance only. The figures come from `signoff run signoff/sar_bit_crossings.toml` at commit 37d6bbf. A capture or preset that does not settle within its low phase is printed as the 500 ns window (490 ns where the data change 10 ns after the edge).
 
